@@ -1,0 +1,87 @@
+"""Decks for the command benches, written around the corner header and cell netlist that signoff hands over."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from . import rawfile
+
+ROOT = Path(__file__).resolve().parent.parent
+TOP = ROOT / "cells" / "blandtail.sp"
+
+_ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|timestep too small|"
+                    r"no such command|unable to open|undefined parameter|too (few|many) parameters|"
+                    r"could not find a valid modelname|singular matrix", re.I | re.M)
+_FAILED_MEASURE = re.compile(r"^\s*(?:error: measure\s+(\S+)|\.?meas\w*\s+\w+\s+(\S+).*failed!)", re.I | re.M)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+class Corner:
+    """The corner that signoff asked for, from its environment."""
+
+    def __init__(self, environ=os.environ):
+        try:
+            self.folder = Path(environ["SIGNOFF_DIR"])
+            self.header = Path(environ["SIGNOFF_HEADER"])
+            self.netlist = Path(environ["SIGNOFF_NETLIST"])
+            self.name = environ["SIGNOFF_CORNER"]
+            self.vdd = float(environ["SIGNOFF_VDD"])
+            self.temp = float(environ["SIGNOFF_TEMP"])
+        except KeyError as missing:
+            raise SimulationError(f"signoff did not set {missing}; run this bench through signoff") from None
+        self.seed = environ.get("SIGNOFF_SEED", "")
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise SimulationError(f"{path} is missing")
+
+    def deck(self, name, body, top=True, vdd=None):
+        """Write a deck; vdd, where given, overrides the corner's supply parameter."""
+        lines = [f"{name} at {self.name}", f".include {self.header}", f".include {self.netlist}"]
+        if vdd is not None:
+            lines.append(f".param vdd={vdd}")
+        if top:
+            lines.append(f".include {TOP}")
+        path = self.folder / f"{name}.sp"
+        path.write_text("\n".join(lines) + "\n" + body.strip() + "\n.end\n")
+        return path
+
+    def run(self, name, body, top=True, vdd=None):
+        """Run the deck; returns the log text. Any error or failed measure raises."""
+        deck = self.deck(name, body, top, vdd)
+        log = self.folder / f"{name}.log"
+        with open(log, "w") as out:
+            done = subprocess.run(["ngspice", "-b", str(deck)], cwd=self.folder, stdout=out, stderr=subprocess.STDOUT)
+        text = log.read_text(errors="replace")
+        found = _ERROR.search(text)
+        if done.returncode != 0 or found:
+            where = found.group(0) if found else f"exit code {done.returncode}"
+            raise SimulationError(f"ngspice failed in {name} ({where}); see {log}")
+        failed = [match[0] or match[1] for match in _FAILED_MEASURE.findall(text)]
+        if failed:
+            raise SimulationError(f"measure {failed[0]} found no event in {name}; see {log}")
+        return text
+
+    def raw(self, name):
+        path = self.folder / f"{name}.raw"
+        if not path.is_file():
+            raise SimulationError(f"{path} was not written")
+        return rawfile.read(path)
+
+
+def measures(text):
+    """{name: value} of the measure lines in a log."""
+    found = {}
+    for name, value in re.findall(r"(?m)^\s*(\w+)\s*=\s*([-+0-9.eE]+)", text):
+        try:
+            found[name.lower()] = float(value)
+        except ValueError:
+            continue
+    return found
+
+
+def figure(name, value, digits=4):
+    print(f"{name} = {value:.{digits}g}")
