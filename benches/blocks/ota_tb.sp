@@ -27,7 +27,17 @@ meas ac ugf_mhz when mag=0
 let ugf_mhz = ugf_mhz/1e6
 print ugf_mhz
 alter vinn dc=0.3
-alter vinp dc=0.3
+alter vinp dc=0.35
 op
-print v(out) v(x1.tail)
+let out_high = v(out)
+print out_high
+alter vinp dc=0.25
+op
+let out_low = v(out)
+print out_low
+alter vinn dc=0.15
+alter vinp dc=0.2
+op
+let out_high_015 = v(out)
+print out_high_015
 .endc

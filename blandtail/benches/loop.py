@@ -1,0 +1,35 @@
+"""Amplitude loop crossover and phase margin at both ends of the tuning range."""
+
+import sys
+
+from .. import loop, measure
+from ..spice import Corner, SimulationError, figure
+
+CASES = {"c0": (0, 0.1), "c7": (7, 1.1)}
+GATES = (0.50, 0.55, 0.60)
+
+
+def main():
+    corner = Corner()
+    crossovers, margins = {}, {}
+    for tag, (code, vtune) in CASES.items():
+        point = loop.equilibrium(corner, tag, code, vtune, GATES)
+        gain = loop.loop_gain(corner, f"{tag}_ac", point)
+        crossovers[tag] = gain.crossover / 1e3
+        margins[tag] = gain.phase_margin
+        figure(f"ugf_{tag}_khz", crossovers[tag])
+        figure(f"pm_{tag}_deg", margins[tag])
+        figure(f"dc_gain_{tag}", gain.dc_gain)
+        figure(f"ota_gain_{tag}", gain.ota_gain)
+        figure(f"core_pole_{tag}_mhz", gain.core_pole / 1e6)
+        figure(f"hold_pole_{tag}_mhz", gain.hold_pole / 1e6)
+    figure("ugf_khz", measure.largest(crossovers)[1])
+    figure("pm_deg", measure.smallest(margins)[1])
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, measure.MeasureError) as error:
+        print(f"loop failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,41 @@
+"""Settled amplitude, drift and power at code 0 with VTUNE at 0.1 V and code 7 with VTUNE at 1.1 V."""
+
+import sys
+
+from .. import loop, measure
+from ..spice import Corner, SimulationError, figure
+
+CASES = {"c0": (0, 0.1), "c7": (7, 1.1)}
+GATES = (0.50, 0.55, 0.60)
+
+
+def main():
+    corner = Corner()
+    amplitudes, drifts, powers = {}, {}, {}
+    for tag, (code, vtune) in CASES.items():
+        point = loop.equilibrium(corner, tag, code, vtune, GATES)
+        gain = loop.loop_gain(corner, f"{tag}_ac", point)
+        time_constant = 1 / (2 * 3.141592653589793 * gain.crossover)
+        run = loop.settled_run(corner, f"{tag}_run", point, code, vtune)
+        drifts[tag] = measure.drift_pct(run.start_amplitude, run.end_amplitude,
+                                        point.amplitude_per_gate * run.gate_slope, time_constant)
+        amplitudes[tag] = run.end_amplitude
+        powers[tag] = 1e3 * corner.vdd * run.supply_current
+        figure(f"amp_{tag}_vpk", run.end_amplitude)
+        figure(f"equilibrium_amp_{tag}_vpk", point.amplitude)
+        figure(f"drift_{tag}_pct", drifts[tag])
+        figure(f"power_{tag}_mw", powers[tag])
+        figure(f"tail_ma_{tag}", 1e3 * point.tail_current)
+        figure(f"cs_min_{tag}_v", run.least_tail_margin)
+        figure(f"f_{tag}_ghz", run.frequency / 1e9)
+    figure("amp_vpk", measure.farthest(amplitudes, 0.80)[1])
+    figure("drift_pct", measure.largest(drifts)[1])
+    figure("power_mw", measure.largest(powers)[1])
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, measure.MeasureError) as error:
+        print(f"settle failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,350 @@
+"""Loop equilibrium and loop gain of the amplitude loop, from block runs at one corner.
+
+The filter node is forced with a bench source in the core runs, which opens the loop at the
+filter resistor: each run gives the tank amplitude and the hold-node voltages at a fixed tail
+current. The DC transfer of the ota, v-to-i and input branch, from .dc with its offset, then
+gives the gate voltage that those hold nodes command. The loop stands where the two agree.
+"""
+
+from dataclasses import dataclass, field
+
+import numpy as np
+from scipy.optimize import brentq
+
+from . import measure
+from .spice import SimulationError
+
+GATE = "x1.xtail.ng"
+INPUT_GATE = "x1.xtail.gin"
+KICK_TIME = 0.2e-9
+
+
+def sources(code, vtune, enable_at="0", fast_start=False):
+    """Bench sources around the top level; enable and fast-start edges come from the caller's times."""
+    bits = [(code >> bit) & 1 for bit in range(3)]
+    fs = "pulse(0 {vdd} 0 50p 50p 101n 2)" if fast_start else "0"
+    return f"""
+vdd vdd 0 {{vdd}}
+ibias vdd ibias 50u
+rib vdd ibias 1meg
+cib vdd ibias 0.2p
+vref vrefs 0 0.8
+rref vrefs varef 10k
+vtune vtunes 0 {vtune}
+rtune vtunes vtune 1k
+ven ens 0 {"{vdd}" if enable_at == "0" else f"pulse(0 {{vdd}} {enable_at} 50p 50p 1 2)"}
+ren ens en 200
+vfs fss 0 {fs}
+rfs fss fs 200
+vb0 b0s 0 {{vdd*{bits[0]}}}
+rb0 b0s b0 200
+vb1 b1s 0 {{vdd*{bits[1]}}}
+rb1 b1s b1 200
+vb2 b2s 0 {{vdd*{bits[2]}}}
+rb2 b2s b2 200
+vdiv vddd 0 {{vdd}}
+xwop outp 0 cparasitic c=20f
+xwon outn 0 cparasitic c=20f
+xmdp divp outp divs 0 sg13_lv_nmos w=8u l=0.13u ng=2 as=1.44p ad=0.96p ps=13.4u pd=4.24u
+xmdn divn outn divs 0 sg13_lv_nmos w=8u l=0.13u ng=2 as=1.44p ad=0.96p ps=13.4u pd=4.24u
+xrdp vddd divp 0 rppd w=2u l=4u
+xrdn vddd divn 0 rppd w=2u l=4u
+xmdt divs nbd 0 0 sg13_lv_nmos w=8u l=0.5u ng=2 as=1.44p ad=0.96p ps=13.4u pd=4.24u
+xmdb nbd nbd 0 0 sg13_lv_nmos w=1u l=0.5u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+idb vddd nbd 75u
+x1 vdd 0 en fs b0 b1 b2 vtune ibias varef outp outn blandtail
+"""
+
+
+def kick(size=0.1):
+    """A differential charge kick into the tank, so that a run starts oscillating at once."""
+    return f"""
+vkick kick 0 pulse(0 {size} {KICK_TIME} 50p 50p 1 2)
+ckp kick x1.tp 100f
+vkickn kickn 0 pulse(0 {-size} {KICK_TIME} 50p 50p 1 2)
+ckn kickn x1.tn 100f
+"""
+
+
+@dataclass
+class Point:
+    gate: float
+    amplitude: float
+    frequency: float
+    vdet: float
+    vrep: float
+    supply_current: float
+    cs: float
+    envelope_tau: float
+    hold_tau: float
+
+
+@dataclass
+class Equilibrium:
+    gate: float
+    amplitude: float
+    frequency: float
+    vdet: float
+    vrep: float
+    vctrl: float
+    tail_current: float
+    supply_current: float
+    cs: float
+    current_per_gate: float
+    amplitude_per_gate: float
+    vdet_per_amplitude: float
+    points: list = field(default_factory=list)
+
+
+def forced_run(corner, name, gate, code, vtune, vdd=None, stop=60e-9, hold=None):
+    """Tank and hold nodes with the filter node held at the gate voltage."""
+    hold = hold or {}
+    ic = " ".join(f"v({node})={value:.5f}" for node, value in hold.items())
+    body = sources(code, vtune) + kick() + f"""
+vforce {GATE} 0 {gate:.5f}
+{".ic " + ic if ic else ""}
+.options method=gear reltol=1e-4
+.save v(x1.tp) v(x1.tn) v(x1.cs) v(x1.vdet) v(x1.vrep) i(vdd)
+.control
+tran 2p {stop:.4g} 0 2p
+write {name}.raw v(x1.tp) v(x1.tn) v(x1.cs) v(x1.vdet) v(x1.vrep) i(vdd)
+.endc
+"""
+    corner.run(name, body, vdd=vdd)
+    plot = corner.raw(name)[-1]
+    time = plot["time"]
+    tank = plot["v(x1.tp)"] - plot["v(x1.tn)"]
+    end = time[-1]
+    last = time >= end - 10e-9
+    middles, peaks = measure.envelope(time, tank, end - 40e-9, end)
+    return Point(gate=gate,
+                 amplitude=measure.amplitude(time, tank, end - 10e-9, end),
+                 frequency=measure.frequency(time, tank, end - 10e-9, end),
+                 vdet=float(np.mean(plot["v(x1.vdet)"][last])),
+                 vrep=float(np.mean(plot["v(x1.vrep)"][last])),
+                 supply_current=-float(np.mean(plot["i(vdd)"][last])),
+                 cs=float(np.mean(plot["v(x1.cs)"][last])),
+                 envelope_tau=_settling_tau(middles, peaks),
+                 hold_tau=_settling_tau(time[time >= end - 40e-9], plot["v(x1.vdet)"][time >= end - 40e-9]))
+
+
+def _settling_tau(time, value):
+    """Time constant of an exponential approach, from three equally spaced averages; nan where it is flat."""
+    thirds = np.array_split(np.arange(len(value)), 3)
+    first, second, third = (float(np.mean(value[part])) for part in thirds)
+    step = float(np.mean(time[thirds[1]]) - np.mean(time[thirds[0]]))
+    ratio = (third - second) / (second - first) if second != first else 0.0
+    return -step / np.log(ratio) if 0 < ratio < 1 else float("nan")
+
+
+def _loop_path(vrep, vdet, cs_volts):
+    """Bias, ota, v-to-i and input branch with the hold nodes and the tail output held by bench sources."""
+    return f"""
+vdd vdd 0 {{vdd}}
+ven en 0 {{vdd}}
+vfs fs 0 0
+ibias vdd ibias 50u
+rib vdd ibias 1meg
+xbias vdd 0 ibias en vbp itail idet irep ibuf bias
+xmld idet idet 0 0 sg13_lv_nmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xmlr irep irep 0 0 sg13_lv_nmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xmlb ibuf ibuf 0 0 sg13_lv_nmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+vrep vrep 0 {vrep:.5f}
+vdet vdet 0 dc {vdet:.5f} ac 1
+xota vdd 0 vrep vdet vctrl vbp ota
+xtail vdd 0 cs vctrl fs en itail tail
+vcs cs 0 {cs_volts:.4f}
+.options method=gear reltol=1e-4
+"""
+
+
+def transfer(corner, name, vrep, cs_volts, vdd=None, span=0.03):
+    """.dc of the loop path against the hold node, around the replica's voltage."""
+    body = _loop_path(vrep, vrep, cs_volts) + f"""
+.control
+dc vdet {vrep - span:.5f} {vrep + span:.5f} 0.0005
+write {name}.raw v(vdet) v(xtail.ng) v(vctrl) i(vcs)
+.endc
+"""
+    corner.run(name, body, top=False, vdd=vdd)
+    plot = corner.raw(name)[-1]
+    return plot["v(vdet)"], plot["v(xtail.ng)"], plot["v(vctrl)"], plot["i(vcs)"]
+
+
+def equilibrium(corner, tag, code, vtune, gates, vdd=None, cs_volts=None):
+    """Loop equilibrium from three forced core runs and one .dc transfer."""
+    points = []
+    hold = {}
+    for index, gate in enumerate(gates):
+        point = forced_run(corner, f"{tag}_core{index}", gate, code, vtune, vdd=vdd, hold=hold)
+        hold = {"x1.vdet": point.vdet, "x1.vrep": point.vrep}
+        points.append(point)
+    gate = np.array([point.gate for point in points])
+    amplitude = np.array([point.amplitude for point in points])
+    vdet = np.array([point.vdet for point in points])
+    vrep = float(np.mean([point.vrep for point in points]))
+    if np.any(np.diff(amplitude) <= 0):
+        raise SimulationError(f"{tag}: amplitude does not rise with the tail gate: {amplitude}")
+
+    cs_volts = cs_volts if cs_volts is not None else float(np.mean([point.cs for point in points]))
+    sweep_vdet, sweep_gate, sweep_vctrl, sweep_cs = transfer(corner, f"{tag}_dc", vrep, cs_volts, vdd=vdd)
+    order = np.argsort(sweep_vdet)
+    sweep_vdet, sweep_gate = sweep_vdet[order], sweep_gate[order]
+    sweep_vctrl, sweep_cs = sweep_vctrl[order], sweep_cs[order]
+
+    amplitude_fit = np.polyfit(gate, amplitude, 2)
+    vdet_fit = np.polyfit(amplitude, vdet, 1)
+
+    def commanded(candidate):
+        held = np.polyval(vdet_fit, np.polyval(amplitude_fit, candidate))
+        return np.interp(held, sweep_vdet, sweep_gate) - candidate
+
+    low, high = gate[0] - 0.05, gate[-1] + 0.05
+    if commanded(low) * commanded(high) > 0:
+        raise SimulationError(f"{tag}: no loop equilibrium between gate {low:.3f} and {high:.3f} V "
+                              f"(commanded minus forced {commanded(low):.3f}, {commanded(high):.3f} V)")
+    solved = brentq(commanded, low, high, xtol=1e-5)
+    solved_amplitude = float(np.polyval(amplitude_fit, solved))
+    solved_vdet = float(np.polyval(vdet_fit, solved_amplitude))
+    slope = np.gradient(-sweep_cs) / np.gradient(sweep_gate)
+    return Equilibrium(
+        gate=float(solved), amplitude=solved_amplitude,
+        frequency=float(np.polyval(np.polyfit(gate, [point.frequency for point in points], 2), solved)),
+        vdet=solved_vdet, vrep=vrep,
+        vctrl=float(np.interp(solved_vdet, sweep_vdet, sweep_vctrl)),
+        tail_current=-float(np.interp(solved_vdet, sweep_vdet, sweep_cs)),
+        supply_current=float(np.polyval(np.polyfit(gate, [point.supply_current for point in points], 2), solved)),
+        cs=cs_volts, current_per_gate=float(np.interp(solved_vdet, sweep_vdet, slope)),
+        amplitude_per_gate=float(np.polyval(np.polyder(amplitude_fit), solved)),
+        vdet_per_amplitude=float(vdet_fit[0]), points=points)
+
+
+@dataclass
+class LoopGain:
+    crossover: float
+    phase_margin: float
+    dc_gain: float
+    ota_gain: float
+    core_pole: float
+    hold_pole: float
+
+
+def loop_gain(corner, name, point, vdd=None):
+    """.ac of the loop path at the equilibrium, closed with the core and detector gain and pole from transients."""
+    body = _loop_path(point.vrep, point.vdet, point.cs) + f"""
+.control
+ac dec 40 100 1g
+write {name}.raw v(vctrl) i(vcs)
+.endc
+"""
+    corner.run(name, body, top=False, vdd=vdd)
+    plot = corner.raw(name)[-1]
+    frequency = np.real(plot["frequency"])
+    path = -plot["i(vcs)"]
+    core_tau = np.nanmedian([one.envelope_tau for one in point.points])
+    hold_tau = np.nanmedian([one.hold_tau for one in point.points])
+    if not (np.isfinite(core_tau) and np.isfinite(hold_tau)):
+        raise SimulationError(f"{name}: the core or hold-node settling gave no time constant")
+    amplitude_per_current = point.amplitude_per_gate / point.current_per_gate
+    plant = amplitude_per_current / (1 + 2j * np.pi * frequency * core_tau)
+    detector = point.vdet_per_amplitude / (1 + 2j * np.pi * frequency * hold_tau)
+    loop = -path * plant * detector
+    magnitude = np.abs(loop)
+    if magnitude[0] <= 1:
+        raise SimulationError(f"{name}: loop gain {magnitude[0]:.3g} at {frequency[0]:.3g} Hz is under one")
+    below = np.nonzero(magnitude < 1)[0]
+    if len(below) == 0:
+        raise SimulationError(f"{name}: the loop gain never falls under one below {frequency[-1]:.3g} Hz")
+    index = below[0]
+    share = np.log(magnitude[index - 1]) / (np.log(magnitude[index - 1]) - np.log(magnitude[index]))
+    crossover = float(np.exp(np.log(frequency[index - 1]) + share * np.log(frequency[index] / frequency[index - 1])))
+    phase = np.unwrap(np.angle(loop))
+    margin = 180 + np.degrees(np.interp(crossover, frequency, phase))
+    return LoopGain(crossover=crossover, phase_margin=float(margin), dc_gain=float(magnitude[0]),
+                    ota_gain=float(np.abs(plot["v(vctrl)"][0])),
+                    core_pole=1 / (2 * np.pi * core_tau), hold_pole=1 / (2 * np.pi * hold_tau))
+
+
+@dataclass
+class Settled:
+    start_amplitude: float
+    end_amplitude: float
+    gate_slope: float
+    supply_current: float
+    frequency: float
+    least_tail_margin: float
+
+
+def settled_run(corner, name, point, code, vtune, vdd=None, stop=300e-9):
+    """The whole circuit started with every slow node at its equilibrium value."""
+    hold = {GATE: point.gate, INPUT_GATE: point.gate, "x1.vctrl": point.vctrl,
+            "x1.vdet": point.vdet, "x1.vrep": point.vrep}
+    ic = " ".join(f"v({node})={value:.5f}" for node, value in hold.items())
+    body = sources(code, vtune) + kick() + f"""
+.ic {ic}
+.options method=gear reltol=1e-4
+.save v(x1.tp) v(x1.tn) v(x1.cs) v({GATE}) i(vdd)
+.control
+tran 2p {stop:.4g} 0 2p
+write {name}.raw v(x1.tp) v(x1.tn) v(x1.cs) v({GATE}) i(vdd)
+.endc
+"""
+    corner.run(name, body, vdd=vdd)
+    plot = corner.raw(name)[-1]
+    time = plot["time"]
+    tank = plot["v(x1.tp)"] - plot["v(x1.tn)"]
+    tail_start = 40e-9
+    late = time >= stop - 100e-9
+    slope = np.polyfit(time[late], plot[f"v({GATE.lower()})"][late], 1)[0]
+    settled = time >= tail_start
+    return Settled(start_amplitude=measure.amplitude(time, tank, tail_start, tail_start + 20e-9),
+                   end_amplitude=measure.amplitude(time, tank, stop - 20e-9, stop),
+                   gate_slope=float(slope),
+                   supply_current=-float(np.mean(plot["i(vdd)"][settled])),
+                   frequency=measure.frequency(time, tank, stop - 20e-9, stop),
+                   least_tail_margin=float(np.min(plot["v(x1.cs)"][settled])))
+
+
+HOLD_RESISTANCE = 20e3
+
+
+def tail_noise(corner, name, point, offset=1e6):
+    """Output noise current of the tail at the settled point, in A/rtHz at the offset.
+
+    The replica, its divider and the VAREF source are real; the hold node is driven at its settled
+    voltage through a bench resistor standing for the detector followers' output resistance.
+    """
+    body = f"""
+vdd vdd 0 {{vdd}}
+ven en 0 {{vdd}}
+vfs fs 0 0
+ibias vdd ibias 50u
+rib vdd ibias 1meg
+cib vdd ibias 0.2p
+vref vrefs 0 dc 0.8 ac 1
+rref vrefs varef 10k
+xbias vdd 0 ibias en vbp itail idet irep ibuf bias
+xmld idet idet 0 0 sg13_lv_nmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xmlb ibuf ibuf 0 0 sg13_lv_nmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xrep vdd 0 varef vrep vb en irep replica
+vhold held 0 {point.vdet:.5f}
+rhold held vdet {HOLD_RESISTANCE:g}
+xota vdd 0 vrep vdet vctrl vbp ota
+xtail vdd 0 cs vctrl fs en itail tail
+vcs cs csx {point.cs:.4f}
+vsense csx 0 0
+hsense sense 0 vsense 1
+.options method=gear reltol=1e-4
+.control
+op
+let need = v(vdet) - v(vrep)
+noise v(sense) vref dec 20 1e5 1e7
+setplot noise1
+write {name}.raw onoise_spectrum
+.endc
+"""
+    corner.run(name, body, top=False)
+    plot = corner.raw(name)[-1]
+    frequency = np.real(plot["frequency"])
+    density = np.real(plot["onoise_spectrum"])
+    return float(np.exp(np.interp(np.log(offset), np.log(frequency), np.log(density))))

@@ -1,0 +1,121 @@
+"""Types out cells/tail.sp: the tail's devices with their junction geometry."""
+
+from pathlib import Path
+
+
+def geo(w, ng, inner=0.38, outer=0.34):
+    wf = w/ng
+    strips = ng+1
+    # strips alternate s d s d ... starting with source
+    s = [i for i in range(strips) if i%2==0]
+    d = [i for i in range(strips) if i%2==1]
+    def width(i): return outer if i in (0, strips-1) else inner
+    a_s = sum(wf*width(i) for i in s); a_d = sum(wf*width(i) for i in d)
+    p_s = sum(2*(wf+width(i)) for i in s); p_d = sum(2*(wf+width(i)) for i in d)
+    return "as=%gp ad=%gp ps=%gu pd=%gu" % (round(a_s,3), round(a_d,3), round(p_s,2), round(p_d,2))
+
+
+out = []
+def m(name, d, g, s, kind, w, l, ng, why=''):
+    b = 'VSS' if kind == 'n' else 'VDD'
+    model = 'sg13_lv_nmos' if kind == 'n' else 'sg13_lv_pmos'
+    line = '%s %s %s %s %s %s w=%gu l=%gu ng=%d %s' % (name, d, g, s, b, model, w, l, ng, geo(w, ng))
+    out.append(line + ('  ; ' + why if why else ''))
+def r(name, a, b, kind, w, l, why=''):
+    out.append('%s %s %s VSS %s w=%gu l=%gu' % (name, a, b, kind, w, l) + ('  ; ' + why if why else ''))
+def t(text=''):
+    out.append(text)
+
+t('* typed out by tools/tail_netlist.py, which holds the sizes and their reasons')
+t('.subckt tail VDD VSS CS VCTRL FS EN IB')
+t()
+t('* control logic')
+m('xenb_n', 'enb', 'EN', 'VSS', 'n', 0.5, 0.13, 1, 'minimum inverter')
+m('xenb_p', 'enb', 'EN', 'VDD', 'p', 1, 0.13, 1)
+m('xfsenb_n1', 'fsenb', 'FS', 'nand_mid', 'n', 1, 0.13, 1, 'stacked pair doubled')
+m('xfsenb_n2', 'nand_mid', 'EN', 'VSS', 'n', 1, 0.13, 1)
+m('xfsenb_p1', 'fsenb', 'FS', 'VDD', 'p', 1, 0.13, 1)
+m('xfsenb_p2', 'fsenb', 'EN', 'VDD', 'p', 1, 0.13, 1)
+m('xfsen_n', 'fsen', 'fsenb', 'VSS', 'n', 2, 0.13, 1, 'drives the large switches')
+m('xfsen_p', 'fsen', 'fsenb', 'VDD', 'p', 4, 0.13, 2)
+m('xrun_n1', 'run', 'FS', 'VSS', 'n', 0.5, 0.13, 1)
+m('xrun_n2', 'run', 'enb', 'VSS', 'n', 0.5, 0.13, 1)
+m('xrun_p1', 'nor_mid', 'FS', 'VDD', 'p', 2, 0.13, 1, 'stacked pair doubled')
+m('xrun_p2', 'run', 'enb', 'nor_mid', 'p', 2, 0.13, 1)
+m('xrunb_n', 'runb', 'run', 'VSS', 'n', 2, 0.13, 1, 'drives the large switches')
+m('xrunb_p', 'runb', 'run', 'VDD', 'p', 4, 0.13, 2)
+t()
+t('* bias input')
+m('xmb', 'IB', 'IB', 'VSS', 'n', 4, 1, 2, '10 ua a finger, long for matching')
+m('xmb_off', 'IB', 'enb', 'VSS', 'n', 1, 0.13, 1)
+t()
+t('* bias line in normal run')
+m('xrun_tgn', 'IB', 'run', 'nrun', 'n', 1, 0.13, 1)
+m('xrun_tgp', 'IB', 'runb', 'nrun', 'p', 1, 0.13, 1)
+m('xrun_off', 'nrun', 'runb', 'VSS', 'n', 0.5, 0.13, 1)
+t()
+t('* bias line in fast-start')
+m('xpre_tgn', 'IB', 'fsen', 'npre', 'n', 1, 0.13, 1)
+m('xpre_tgp', 'IB', 'fsenb', 'npre', 'p', 1, 0.13, 1)
+m('xpre_off', 'npre', 'fsenb', 'VSS', 'n', 0.5, 0.13, 1)
+t()
+t('* v-to-i reference')
+m('xmref', 'pref', 'IB', 'VSS', 'n', 4, 1, 2, '20 ua')
+m('xpref', 'pref', 'pref', 'VDD', 'p', 8, 1, 2)
+m('xpref_out', 'vref', 'pref', 'VDD', 'p', 8, 1, 2)
+r('xrref', 'vref', 'VSS', 'rppd', 0.5, 37, 'about 20 kohm, vref near 0.4 v so the ota reaches 5 mA at ss_hot')
+m('xpref_off', 'pref', 'EN', 'VDD', 'p', 1, 0.13, 1)
+t()
+t('* v-to-i')
+m('xmv', 'pa', 'VCTRL', 'sv', 'n', 40, 0.5, 8, 'wide, low vgs for range at ss')
+r('xrv', 'sv', 'nv', 'rppd', 1, 3, 'sets gm near 0.35 ms')
+m('xmlim', 'nv', 'nrun', 'VSS', 'n', 56, 1, 28, 'clamp, 280 ua')
+m('xmped', 'pa', 'nrun', 'VSS', 'n', 28, 1, 14, 'pedestal, 140 ua')
+m('xmpre', 'pa', 'npre', 'VSS', 'n', 24, 1, 12, 'preset, 120 ua')
+t()
+t('* replica at vref')
+t('* its current is subtracted at pa, so the threshold of xmv drops out of the transfer')
+m('xmv2', 'pb', 'vref', 'sv2', 'n', 40, 0.5, 8, 'copy of xmv')
+r('xrv2', 'sv2', 'nv2', 'rppd', 1, 3, 'copy of xrv')
+m('xmlim2', 'nv2', 'nrun', 'VSS', 'n', 56, 1, 28, 'copy of xmlim')
+m('xpb', 'pb', 'pb', 'VDD', 'p', 32, 0.2, 8)
+m('xpb_out', 'pa', 'pb', 'VDD', 'p', 32, 0.2, 8)
+t()
+t('* pmos mirror, 1:2 into the input branch, 1:20 into the copy')
+m('xpa', 'pa', 'pa', 'VDD', 'p', 64, 0.2, 16, 'low density for headroom at 1.08 v')
+m('xpa_off', 'pa', 'EN', 'VDD', 'p', 1, 0.13, 1)
+m('xpc', 'gin', 'pa', 'VDD', 'p', 128, 0.2, 32)
+m('xpd_tgn', 'pa', 'fsen', 'pd', 'n', 10, 0.13, 1, 'charges the xpd gate in ns')
+m('xpd_tgp', 'pa', 'fsenb', 'pd', 'p', 20, 0.13, 2)
+m('xpd_off', 'pd', 'fsen', 'VDD', 'p', 1, 0.13, 1)
+m('xpd', 'pcopy', 'pd', 'VDD', 'p', 1280, 0.2, 320, '2.8 mA preset copy')
+t()
+t('* input branch')
+m('xmi', 'gin', 'gin', 'si', 'n', 180, 0.5, 18, 'one output unit')
+r('xri', 'si', 'VSS', 'rppd', 2, 3, 'about 420 ohm, one output unit')
+m('xgin_off', 'gin', 'enb', 'VSS', 'n', 10, 0.13, 2, 'also empties cf through xsh')
+t()
+t('* gate filter')
+r('xrf', 'gin', 'ng', 'rhigh', 0.5, 62, 'about 200 kohm')
+m('xcf', 'VSS', 'ng', 'VSS', 'n', 6150, 2, 615, 'about 140 pf, short l for low channel noise')
+t('* rf is shorted while run is low. when open it only sees its own small drop, so it adds no leakage at ng')
+m('xsh_n', 'gin', 'runb', 'ng', 'n', 300, 0.13, 30, 'wide, passes mid-rail at 1.08 v')
+m('xsh_p', 'gin', 'run', 'ng', 'p', 600, 0.13, 60)
+t()
+t('* pre-charge copy, ten input branches')
+m('xmc', 'pcopy', 'pcopy', 'sc', 'n', 1800, 0.5, 180)
+r('xrc', 'sc', 'VSS', 'rppd', 20, 3, 'about 42 ohm')
+m('xcp_n', 'pcopy', 'fsen', 'gin', 'n', 300, 0.13, 30, 'wide, passes mid-rail at 1.08 v')
+m('xcp_p', 'pcopy', 'fsenb', 'gin', 'p', 600, 0.13, 60)
+t()
+t('* output device, ten units for the common-centroid layout')
+for k in range(10):
+    m('xmo%d' % k, 'CS', 'ng', 'so%d' % k, 'n', 180, 0.5, 18, 'gm/id near 18 at 3 mA, l for 1/f' if k == 0 else '')
+for k in range(10):
+    r('xro%d' % k, 'so%d' % k, 'VSS', 'rppd', 2, 3, '0.23 v drop at 5.5 mA' if k == 0 else '')
+t()
+t('* wire loads')
+for net, c in [('CS', '50f'), ('ng', '50f'), ('gin', '20f'), ('pa', '20f'), ('pcopy', '50f')]:
+    out.append('xw_%s %s VSS cparasitic c=%s' % (net.lower(), net, c))
+t('.ends tail')
+Path(__file__).resolve().parent.parent.joinpath('cells', 'tail.sp').write_text('\n'.join(out) + '\n')
