@@ -158,11 +158,11 @@ vcs cs 0 {cs_volts:.4f}
 """
 
 
-def transfer(corner, name, vrep, cs_volts, vdd=None, span=0.03):
+def transfer(corner, name, vrep, cs_volts, vdd=None, span=0.1):
     """.dc of the loop path against the hold node, around the replica's voltage."""
     body = _loop_path(vrep, vrep, cs_volts) + f"""
 .control
-dc vdet {vrep - span:.5f} {vrep + span:.5f} 0.0005
+dc vdet {vrep - span:.5f} {vrep + span:.5f} 0.001
 write {name}.raw v(vdet) v(xtail.ng) v(vctrl) i(vcs)
 .endc
 """
@@ -171,53 +171,75 @@ write {name}.raw v(vdet) v(xtail.ng) v(vctrl) i(vcs)
     return plot["v(vdet)"], plot["v(xtail.ng)"], plot["v(vctrl)"], plot["i(vcs)"]
 
 
-def equilibrium(corner, tag, code, vtune, gates, vdd=None, cs_volts=None):
-    """Loop equilibrium from three forced core runs and one .dc transfer."""
-    points = []
-    hold = {}
-    for index, gate in enumerate(gates):
-        point = forced_run(corner, f"{tag}_core{index}", gate, code, vtune, vdd=vdd, hold=hold)
-        hold = {"x1.vdet": point.vdet, "x1.vrep": point.vrep}
+def equilibrium(corner, tag, code, vtune, vdd=None, vrep_guess=0.2, cs_guess=0.6):
+    """Loop equilibrium from three forced core runs, placed by secant steps, and the .dc transfer."""
+    sweep = _Sweep(*transfer(corner, f"{tag}_dc0", vrep_guess, cs_guess, vdd=vdd))
+    gate = sweep.gate_at(vrep_guess)
+    points, errors = [], []
+    for index in range(3):
+        point = forced_run(corner, f"{tag}_core{index}", gate, code, vtune, vdd=vdd,
+                           hold={"x1.vdet": points[-1].vdet, "x1.vrep": points[-1].vrep} if points else None)
+        if index == 0:
+            sweep = _Sweep(*transfer(corner, f"{tag}_dc", point.vrep, point.cs, vdd=vdd))
         points.append(point)
-    gate = np.array([point.gate for point in points])
+        errors.append(sweep.gate_at(point.vdet) - gate)
+        if index == 0:
+            gate = gate + float(np.clip(0.5 * errors[0], -0.05, 0.05))
+        elif errors[-1] != errors[-2]:
+            gate = gate - errors[-1] * (gate - points[-2].gate) / (errors[-1] - errors[-2])
+            gate = float(np.clip(gate, points[-1].gate - 0.08, points[-1].gate + 0.08))
+        if abs(gate - points[-1].gate) < 2e-4:
+            gate += 0.005
+
+    order = np.argsort([point.gate for point in points])
+    points = [points[index] for index in order]
+    gates = np.array([point.gate for point in points])
     amplitude = np.array([point.amplitude for point in points])
     vdet = np.array([point.vdet for point in points])
-    vrep = float(np.mean([point.vrep for point in points]))
     if np.any(np.diff(amplitude) <= 0):
         raise SimulationError(f"{tag}: amplitude does not rise with the tail gate: {amplitude}")
-
-    cs_volts = cs_volts if cs_volts is not None else float(np.mean([point.cs for point in points]))
-    sweep_vdet, sweep_gate, sweep_vctrl, sweep_cs = transfer(corner, f"{tag}_dc", vrep, cs_volts, vdd=vdd)
-    order = np.argsort(sweep_vdet)
-    sweep_vdet, sweep_gate = sweep_vdet[order], sweep_gate[order]
-    sweep_vctrl, sweep_cs = sweep_vctrl[order], sweep_cs[order]
-
-    amplitude_fit = np.polyfit(gate, amplitude, 2)
+    amplitude_fit = np.polyfit(gates, amplitude, 2)
     vdet_fit = np.polyfit(amplitude, vdet, 1)
 
     def commanded(candidate):
-        held = np.polyval(vdet_fit, np.polyval(amplitude_fit, candidate))
-        return np.interp(held, sweep_vdet, sweep_gate) - candidate
+        return sweep.gate_at(np.polyval(vdet_fit, np.polyval(amplitude_fit, candidate))) - candidate
 
-    low, high = gate[0] - 0.05, gate[-1] + 0.05
+    low, high = gates[0] - 0.03, gates[-1] + 0.03
     if commanded(low) * commanded(high) > 0:
         raise SimulationError(f"{tag}: no loop equilibrium between gate {low:.3f} and {high:.3f} V "
                               f"(commanded minus forced {commanded(low):.3f}, {commanded(high):.3f} V)")
     solved = brentq(commanded, low, high, xtol=1e-5)
     solved_amplitude = float(np.polyval(amplitude_fit, solved))
     solved_vdet = float(np.polyval(vdet_fit, solved_amplitude))
-    slope = np.gradient(-sweep_cs) / np.gradient(sweep_gate)
+
+    def at_gate(values):
+        return float(np.polyval(np.polyfit(gates, values, 2), solved))
+
     return Equilibrium(
         gate=float(solved), amplitude=solved_amplitude,
-        frequency=float(np.polyval(np.polyfit(gate, [point.frequency for point in points], 2), solved)),
-        vdet=solved_vdet, vrep=vrep,
-        vctrl=float(np.interp(solved_vdet, sweep_vdet, sweep_vctrl)),
-        tail_current=-float(np.interp(solved_vdet, sweep_vdet, sweep_cs)),
-        supply_current=float(np.polyval(np.polyfit(gate, [point.supply_current for point in points], 2), solved)),
-        cs=cs_volts, current_per_gate=float(np.interp(solved_vdet, sweep_vdet, slope)),
+        frequency=at_gate([point.frequency for point in points]),
+        vdet=solved_vdet, vrep=float(np.mean([point.vrep for point in points])),
+        vctrl=sweep.at(solved_vdet, sweep.vctrl), tail_current=sweep.at(solved_vdet, sweep.current),
+        supply_current=at_gate([point.supply_current for point in points]),
+        cs=at_gate([point.cs for point in points]),
+        current_per_gate=sweep.at(solved_vdet, np.gradient(sweep.current) / np.gradient(sweep.gate)),
         amplitude_per_gate=float(np.polyval(np.polyder(amplitude_fit), solved)),
         vdet_per_amplitude=float(vdet_fit[0]), points=points)
 
+
+class _Sweep:
+    """The .dc transfer, ordered by the hold-node voltage."""
+
+    def __init__(self, vdet, gate, vctrl, cs_current):
+        order = np.argsort(vdet)
+        self.vdet, self.gate, self.vctrl = vdet[order], gate[order], vctrl[order]
+        self.current = -cs_current[order]
+
+    def at(self, vdet, values):
+        return float(np.interp(vdet, self.vdet, values))
+
+    def gate_at(self, vdet):
+        return self.at(vdet, self.gate)
 
 @dataclass
 class LoopGain:

@@ -6,12 +6,12 @@
 xmt tail IB VDD VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 
 * input pair, wells on the sources so the input ceiling clears a 0.3 V hold node at ss_cold
-xmp1 out1 INP tail tail sg13_lv_pmos w=8u l=0.5u ng=2 as=1.44p ad=0.96p ps=13.4u pd=4.24u
-xmp2 OUT INN tail tail sg13_lv_pmos w=8u l=0.5u ng=2 as=1.44p ad=0.96p ps=13.4u pd=4.24u
+xmp1 out1 INP tail tail sg13_lv_pmos w=6u l=0.3u ng=2 as=1.08p ad=0.72p ps=10.4u pd=3.24u
+xmp2 OUT INN tail tail sg13_lv_pmos w=6u l=0.3u ng=2 as=1.08p ad=0.72p ps=10.4u pd=3.24u
 
-* mirror load, long for gain; OUT rests at one vgs, which the tail's v-to-i copies
-xmn1 out1 out1 VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xmn2 OUT out1 VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+* mirror load, short so the loop gain stays near 20 dB
+xmn1 out1 out1 VSS VSS sg13_lv_nmos w=0.6u l=0.3u ng=1 as=0.2p ad=0.2p ps=1.88u pd=1.88u
+xmn2 OUT out1 VSS VSS sg13_lv_nmos w=0.6u l=0.3u ng=1 as=0.2p ad=0.2p ps=1.88u pd=1.88u
 
 xwt tail VSS cparasitic c=5f
 .ends ota

@@ -40,15 +40,15 @@ xpref_off pref EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.
 
 * v-to-i
 xmv pa VCTRL sv VSS sg13_lv_nmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u  ; wide, low vgs for range at ss
-xrv sv nv VSS rppd w=1u l=3u  ; sets gm near 0.35 ms
+xrv sv nv VSS rppd w=1u l=2u  ; sets the v-to-i gm
 xmlim nv nrun VSS VSS sg13_lv_nmos w=56u l=1u ng=28 as=11.24p ad=10.64p ps=71.24u pd=66.64u  ; clamp, 280 ua
-xmped pa nrun VSS VSS sg13_lv_nmos w=28u l=1u ng=14 as=5.92p ad=5.32p ps=37.92u pd=33.32u  ; pedestal, 140 ua
+xmped pa nrun VSS VSS sg13_lv_nmos w=20u l=1u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u  ; pedestal, 100 ua, low enough for ff_hot code 0
 xmpre pa npre VSS VSS sg13_lv_nmos w=24u l=1u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u  ; preset, 120 ua
 
 * replica at vref
 * its current is subtracted at pa, so the threshold of xmv drops out of the transfer
 xmv2 pb vref sv2 VSS sg13_lv_nmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u  ; copy of xmv
-xrv2 sv2 nv2 VSS rppd w=1u l=3u  ; copy of xrv
+xrv2 sv2 nv2 VSS rppd w=1u l=2u  ; copy of xrv
 xmlim2 nv2 nrun VSS VSS sg13_lv_nmos w=56u l=1u ng=28 as=11.24p ad=10.64p ps=71.24u pd=66.64u  ; copy of xmlim
 xpb pb pb VDD VDD sg13_lv_pmos w=32u l=0.2u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
 xpb_out pa pb VDD VDD sg13_lv_pmos w=32u l=0.2u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u

@@ -6,7 +6,6 @@ from .. import loop, measure
 from ..spice import Corner, SimulationError, figure
 
 CASES = {"c0": (0, 0.1), "c7": (7, 1.1)}
-GATES = (0.50, 0.55, 0.60)
 STEP = 0.12
 
 
@@ -21,7 +20,7 @@ def main():
     for tag, (code, vtune) in CASES.items():
         frequencies = []
         for vdd in supplies(corner.vdd):
-            point = loop.equilibrium(corner, f"{tag}_{int(vdd * 1000)}", code, vtune, GATES, vdd=vdd)
+            point = loop.equilibrium(corner, f"{tag}_{int(vdd * 1000)}", code, vtune, vdd=vdd)
             frequencies.append(point.frequency)
             figure(f"f_{tag}_{int(vdd * 1000)}mv_ghz", point.frequency / 1e9)
         pushing[tag] = abs(frequencies[1] - frequencies[0]) / STEP / 1e6

@@ -6,14 +6,13 @@ from .. import loop, measure
 from ..spice import Corner, SimulationError, figure
 
 CASES = {"c0": (0, 0.1), "c7": (7, 1.1)}
-GATES = (0.50, 0.55, 0.60)
 
 
 def main():
     corner = Corner()
     amplitudes, drifts, powers = {}, {}, {}
     for tag, (code, vtune) in CASES.items():
-        point = loop.equilibrium(corner, tag, code, vtune, GATES)
+        point = loop.equilibrium(corner, tag, code, vtune)
         gain = loop.loop_gain(corner, f"{tag}_ac", point)
         time_constant = 1 / (2 * 3.141592653589793 * gain.crossover)
         run = loop.settled_run(corner, f"{tag}_run", point, code, vtune)

@@ -6,14 +6,13 @@ from .. import loop, measure
 from ..spice import Corner, SimulationError, figure
 
 CASES = {"c0": (0, 0.1), "c7": (7, 1.1)}
-GATES = (0.50, 0.55, 0.60)
 
 
 def main():
     corner = Corner()
     noise = {}
     for tag, (code, vtune) in CASES.items():
-        point = loop.equilibrium(corner, tag, code, vtune, GATES)
+        point = loop.equilibrium(corner, tag, code, vtune)
         noise[tag] = 1e12 * loop.tail_noise(corner, f"{tag}_noise", point)
         figure(f"in_{tag}_pa", noise[tag])
         figure(f"tail_ma_{tag}", 1e3 * point.tail_current)

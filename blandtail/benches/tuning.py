@@ -9,13 +9,12 @@ from ..spice import Corner, SimulationError, figure
 
 ENDS = (0.1, 1.1)
 INNER = (0.35, 0.6, 0.85)
-GATES = (0.50, 0.55, 0.60)
 
 
 def main():
     corner = Corner()
-    low = loop.equilibrium(corner, "eq_c0", 0, ENDS[0], GATES).gate
-    high = loop.equilibrium(corner, "eq_c7", 7, ENDS[1], GATES).gate
+    low = loop.equilibrium(corner, "eq_c0", 0, ENDS[0]).gate
+    high = loop.equilibrium(corner, "eq_c7", 7, ENDS[1]).gate
 
     # one equilibrium per end code, the gate in between taken in proportion to the code
     found = {}
