@@ -18,7 +18,7 @@ ckn kn x1.tn 11f
 set noaskquit
 
 * code 0
-tran 4p 300n 0 4p
+tran 5p 300n 0 5p
 let tank = v(x1.tp) - v(x1.tn)
 let out = v(outp) - v(outn)
 let vgs = v(x1.tn) - v(x1.cs)
@@ -47,7 +47,7 @@ alterparam code0=1
 alterparam code1=1
 alterparam code2=1
 reset
-tran 4p 300n 0 4p
+tran 5p 300n 0 5p
 let tank = v(x1.tp) - v(x1.tn)
 let out = v(outp) - v(outn)
 let vgs = v(x1.tn) - v(x1.cs)

@@ -16,6 +16,7 @@ from .spice import SimulationError
 
 GATE = "x1.xtail.ng"
 INPUT_GATE = "x1.xtail.gin"
+TAIL_SOURCE = "x1.xtail.so0"
 KICK_TIME = 0.2e-9
 
 
@@ -96,7 +97,7 @@ class Equilibrium:
     points: list = field(default_factory=list)
 
 
-def forced_run(corner, name, gate, code, vtune, vdd=None, stop=60e-9, hold=None):
+def forced_run(corner, name, gate, code, vtune, vdd=None, stop=50e-9, hold=None):
     """Tank and hold nodes with the filter node held at the gate voltage."""
     hold = hold or {}
     ic = " ".join(f"v({node})={value:.5f}" for node, value in hold.items())
@@ -106,7 +107,7 @@ vforce {GATE} 0 {gate:.5f}
 .options method=gear reltol=1e-4
 .save v(x1.tp) v(x1.tn) v(x1.cs) v(x1.vdet) v(x1.vrep) i(vdd)
 .control
-tran 2p {stop:.4g} 0 2p
+tran 5p {stop:.4g} 0 5p
 write {name}.raw v(x1.tp) v(x1.tn) v(x1.cs) v(x1.vdet) v(x1.vrep) i(vdd)
 .endc
 """
@@ -294,21 +295,22 @@ class Settled:
     gate_slope: float
     supply_current: float
     frequency: float
-    least_tail_margin: float
+    least_tail_vds: float
 
 
-def settled_run(corner, name, point, code, vtune, vdd=None, stop=300e-9):
-    """The whole circuit started with every slow node at its equilibrium value."""
-    hold = {GATE: point.gate, INPUT_GATE: point.gate, "x1.vctrl": point.vctrl,
+def settled_run(corner, name, point, code, vtune, vdd=None, stop=300e-9, gate_offset=0.0):
+    """The whole circuit started with every slow node at its equilibrium value, or the gate moved off it."""
+    gate = point.gate + gate_offset
+    hold = {GATE: gate, INPUT_GATE: gate, "x1.vctrl": point.vctrl,
             "x1.vdet": point.vdet, "x1.vrep": point.vrep}
     ic = " ".join(f"v({node})={value:.5f}" for node, value in hold.items())
     body = sources(code, vtune) + kick() + f"""
 .ic {ic}
 .options method=gear reltol=1e-4
-.save v(x1.tp) v(x1.tn) v(x1.cs) v({GATE}) i(vdd)
+.save v(x1.tp) v(x1.tn) v(x1.cs) v({GATE}) v({TAIL_SOURCE}) i(vdd)
 .control
-tran 2p {stop:.4g} 0 2p
-write {name}.raw v(x1.tp) v(x1.tn) v(x1.cs) v({GATE}) i(vdd)
+tran 5p {stop:.4g} 0 5p
+write {name}.raw v(x1.tp) v(x1.tn) v(x1.cs) v({GATE}) v({TAIL_SOURCE}) i(vdd)
 .endc
 """
     corner.run(name, body, vdd=vdd)
@@ -324,7 +326,7 @@ write {name}.raw v(x1.tp) v(x1.tn) v(x1.cs) v({GATE}) i(vdd)
                    gate_slope=float(slope),
                    supply_current=-float(np.mean(plot["i(vdd)"][settled])),
                    frequency=measure.frequency(time, tank, stop - 20e-9, stop),
-                   least_tail_margin=float(np.min(plot["v(x1.cs)"][settled])))
+                   least_tail_vds=float(np.min((plot["v(x1.cs)"] - plot[f"v({TAIL_SOURCE})"])[settled])))
 
 
 HOLD_RESISTANCE = 20e3

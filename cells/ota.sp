@@ -6,12 +6,13 @@
 xmt tail IB VDD VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 
 * input pair, wells on the sources so the input ceiling clears a 0.3 V hold node at ss_cold
-xmp1 out1 INP tail tail sg13_lv_pmos w=6u l=0.3u ng=2 as=1.08p ad=0.72p ps=10.4u pd=3.24u
-xmp2 OUT INN tail tail sg13_lv_pmos w=6u l=0.3u ng=2 as=1.08p ad=0.72p ps=10.4u pd=3.24u
+* short so the loop gain stays near 20 dB, wide for offset
+xmp1 out1 INP tail tail sg13_lv_pmos w=18u l=0.3u ng=4 as=3.24p ad=2.74p ps=26.72u pd=20.76u
+xmp2 OUT INN tail tail sg13_lv_pmos w=18u l=0.3u ng=4 as=3.24p ad=2.74p ps=26.72u pd=20.76u
 
-* mirror load, short so the loop gain stays near 20 dB
-xmn1 out1 out1 VSS VSS sg13_lv_nmos w=0.6u l=0.3u ng=1 as=0.2p ad=0.2p ps=1.88u pd=1.88u
-xmn2 OUT out1 VSS VSS sg13_lv_nmos w=0.6u l=0.3u ng=1 as=0.2p ad=0.2p ps=1.88u pd=1.88u
+* mirror load, same density as the pair so out rests under the pair's ceiling
+xmn1 out1 out1 VSS VSS sg13_lv_nmos w=1.8u l=0.3u ng=1 as=0.54p ad=0.54p ps=4.2u pd=4.2u
+xmn2 OUT out1 VSS VSS sg13_lv_nmos w=1.8u l=0.3u ng=1 as=0.54p ad=0.54p ps=4.2u pd=4.2u
 
 xwt tail VSS cparasitic c=5f
 .ends ota

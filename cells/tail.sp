@@ -35,7 +35,7 @@ xpre_off npre fsenb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p p
 xmref pref IB VSS VSS sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u  ; 20 ua
 xpref pref pref VDD VDD sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 xpref_out vref pref VDD VDD sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xrref vref VSS VSS rppd w=0.5u l=37u  ; about 20 kohm, vref near 0.4 v so the ota reaches 5 mA at ss_hot
+xrref vref VSS VSS rppd w=0.5u l=32u  ; about 17 kohm, vref near 0.35 v so the ota reaches 5 mA at ss_hot
 xpref_off pref EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * v-to-i

@@ -25,8 +25,15 @@ def main():
         figure(f"drift_{tag}_pct", drifts[tag])
         figure(f"power_{tag}_mw", powers[tag])
         figure(f"tail_ma_{tag}", 1e3 * point.tail_current)
-        figure(f"cs_min_{tag}_v", run.least_tail_margin)
+        figure(f"tail_vds_min_{tag}_v", run.least_tail_vds)
         figure(f"f_{tag}_ghz", run.frequency / 1e9)
+        if tag == "c0":
+            # a start placed 10% off must read as about 10%, or the drift figure proves nothing
+            offset = 0.10 * point.amplitude / point.amplitude_per_gate
+            off = loop.settled_run(corner, f"{tag}_off", point, code, vtune, gate_offset=offset)
+            guard = measure.drift_pct(off.start_amplitude, off.end_amplitude,
+                                      point.amplitude_per_gate * off.gate_slope, time_constant)
+            figure("drift_offstart_pct", guard)
     figure("amp_vpk", measure.farthest(amplitudes, 0.80)[1])
     figure("drift_pct", measure.largest(drifts)[1])
     figure("power_mw", measure.largest(powers)[1])

@@ -1,0 +1,58 @@
+import pytest
+
+from blandtail import spice
+
+
+def corner(tmp_path):
+    (tmp_path / "header.spice").write_text(".temp 27\n.param vdd=1.2\n")
+    (tmp_path / "cells.spice").write_text("* no cells\n")
+    return spice.Corner({"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
+                         "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"), "SIGNOFF_CORNER": "tt",
+                         "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "27"})
+
+
+def test_outside_signoff_fails():
+    with pytest.raises(spice.SimulationError):
+        spice.Corner({})
+
+
+def test_missing_header_fails(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        spice.Corner({"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(tmp_path / "none"),
+                      "SIGNOFF_NETLIST": str(tmp_path / "none"), "SIGNOFF_CORNER": "tt",
+                      "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "27"})
+
+
+def test_divider_runs_and_reads_back(tmp_path):
+    here = corner(tmp_path)
+    text = here.run("divider", """
+v1 a 0 {vdd}
+r1 a b 1k
+r2 b 0 3k
+.control
+op
+write divider.raw v(b)
+.endc
+""", top=False)
+    assert "error" not in text.lower()
+    assert here.raw("divider")[-1]["v(b)"][0] == pytest.approx(0.9)
+
+
+def test_bad_deck_fails(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        corner(tmp_path).run("broken", "x1 a b nosuchcell\n.op\n", top=False)
+
+
+def test_failed_measure_fails(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        corner(tmp_path).run("never", """
+v1 a 0 pulse(0 1 1n 1n 1n 5n 10n)
+r1 a 0 1k
+.tran 0.1n 20n
+.meas tran t_up when v(a)=2 rise=1
+""", top=False)
+
+
+def test_missing_raw_fails(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        corner(tmp_path).raw("none")
