@@ -39,6 +39,8 @@ xrref vref VSS VSS rppd w=0.5u l=32u  ; about 17 kohm, vref near 0.35 v so the o
 xpref_off pref EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * v-to-i
+* the ota output resistance and this cap put a pole near 300 khz, so loop-path noise is cut again at 1 mhz
+xcv VCTRL VSS cap_cmim w=58u l=58u  ; 5 pf
 xmv pa VCTRL sv VSS sg13_lv_nmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u  ; wide, low vgs for range at ss
 xrv sv nv VSS rppd w=1u l=2u  ; sets the v-to-i gm
 xmlim nv nrun VSS VSS sg13_lv_nmos w=56u l=1u ng=28 as=11.24p ad=10.64p ps=71.24u pd=66.64u  ; clamp, 280 ua

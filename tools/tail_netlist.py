@@ -67,6 +67,8 @@ r('xrref', 'vref', 'VSS', 'rppd', 0.5, 32, 'about 17 kohm, vref near 0.35 v so t
 m('xpref_off', 'pref', 'EN', 'VDD', 'p', 1, 0.13, 1)
 t()
 t('* v-to-i')
+t('* the ota output resistance and this cap put a pole near 300 khz, so loop-path noise is cut again at 1 mhz')
+out.append('xcv VCTRL VSS cap_cmim w=58u l=58u  ; 5 pf')
 m('xmv', 'pa', 'VCTRL', 'sv', 'n', 40, 0.5, 8, 'wide, low vgs for range at ss')
 r('xrv', 'sv', 'nv', 'rppd', 1, 2, 'sets the v-to-i gm')
 m('xmlim', 'nv', 'nrun', 'VSS', 'n', 56, 1, 28, 'clamp, 280 ua')
