@@ -8,7 +8,7 @@ cib vdd ibias 0.2p
 vref vrefs 0 0.8
 rref vrefs varef 10k
 
-xbias vdd 0 ibias en vbp itail idet irep ibuf bias
+xbias vdd 0 ibias en vbp itail idet irep ibuf vbk bias
 xdet vdd 0 tp tn vdet vb en idet detector
 xrep vdd 0 varef vrep vb en irep replica
 xota vdd 0 vrep vdet vctrl vbp ota
@@ -18,7 +18,7 @@ xmbl ibuf ibuf 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
 * bench servo in place of the core: the sine amplitude integrates the ota's imbalance,
 * so it settles where the ota output equals its own mirror node and the ota is balanced
-bamp amp 0 i = 6e-6 * (v(vctrl) - v(xota.out1))
+bamp 0 amp i = 6e-6 * (v(vctrl) - v(xota.out1))
 camp amp 0 1p
 ramp amp 0 1e9
 btp tps 0 v = {vdd} + 0.5 * v(amp) * sin(2 * pi * 2.4e9 * time)

@@ -94,10 +94,12 @@ class Equilibrium:
     current_per_gate: float
     amplitude_per_gate: float
     vdet_per_amplitude: float
+    code: int
+    sweep: object = None
     points: list = field(default_factory=list)
 
 
-def forced_run(corner, name, gate, code, vtune, vdd=None, stop=50e-9, hold=None):
+def forced_run(corner, name, gate, code, vtune, vdd=None, stop=80e-9, hold=None):
     """Tank and hold nodes with the filter node held at the gate voltage."""
     hold = hold or {}
     ic = " ".join(f"v({node})={value:.5f}" for node, value in hold.items())
@@ -138,30 +140,34 @@ def _settling_tau(time, value):
     return -step / np.log(ratio) if 0 < ratio < 1 else float("nan")
 
 
-def _loop_path(vrep, vdet, cs_volts):
+def _code(code):
+    return "".join(f"vb{bit} b{bit} 0 {{vdd*{(code >> bit) & 1}}}\n" for bit in range(3))
+
+
+def _loop_path(vrep, vdet, cs_volts, code):
     """Bias, ota, v-to-i and input branch with the hold nodes and the tail output held by bench sources."""
-    return f"""
+    return _code(code) + f"""
 vdd vdd 0 {{vdd}}
 ven en 0 {{vdd}}
 vfs fs 0 0
 ibias vdd ibias 50u
 rib vdd ibias 1meg
-xbias vdd 0 ibias en vbp itail idet irep ibuf bias
+xbias vdd 0 ibias en vbp itail idet irep ibuf vbk bias
 xmld idet idet 0 0 sg13_lv_nmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 xmlr irep irep 0 0 sg13_lv_nmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 xmlb ibuf ibuf 0 0 sg13_lv_nmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 vrep vrep 0 {vrep:.5f}
 vdet vdet 0 dc {vdet:.5f} ac 1
 xota vdd 0 vrep vdet vctrl vbp ota
-xtail vdd 0 cs vctrl fs en itail tail
+xtail vdd 0 cs vctrl fs en itail b0 b1 b2 tail
 vcs cs 0 {cs_volts:.4f}
 .options method=gear reltol=1e-4
 """
 
 
-def transfer(corner, name, vrep, cs_volts, vdd=None, span=0.1):
+def transfer(corner, name, vrep, cs_volts, code, vdd=None, span=0.1):
     """.dc of the loop path against the hold node, around the replica's voltage."""
-    body = _loop_path(vrep, vrep, cs_volts) + f"""
+    body = _loop_path(vrep, vrep, cs_volts, code) + f"""
 .control
 dc vdet {vrep - span:.5f} {vrep + span:.5f} 0.001
 write {name}.raw v(vdet) v(xtail.ng) v(vctrl) i(vcs)
@@ -174,14 +180,14 @@ write {name}.raw v(vdet) v(xtail.ng) v(vctrl) i(vcs)
 
 def equilibrium(corner, tag, code, vtune, vdd=None, vrep_guess=0.2, cs_guess=0.6):
     """Loop equilibrium from three forced core runs, placed by secant steps, and the .dc transfer."""
-    sweep = _Sweep(*transfer(corner, f"{tag}_dc0", vrep_guess, cs_guess, vdd=vdd))
+    sweep = _Sweep(*transfer(corner, f"{tag}_dc0", vrep_guess, cs_guess, code, vdd=vdd))
     gate = sweep.gate_at(vrep_guess)
     points, errors = [], []
     for index in range(3):
         point = forced_run(corner, f"{tag}_core{index}", gate, code, vtune, vdd=vdd,
                            hold={"x1.vdet": points[-1].vdet, "x1.vrep": points[-1].vrep} if points else None)
         if index == 0:
-            sweep = _Sweep(*transfer(corner, f"{tag}_dc", point.vrep, point.cs, vdd=vdd))
+            sweep = _Sweep(*transfer(corner, f"{tag}_dc", point.vrep, point.cs, code, vdd=vdd))
         points.append(point)
         errors.append(sweep.gate_at(point.vdet) - gate)
         if index == 0:
@@ -225,7 +231,7 @@ def equilibrium(corner, tag, code, vtune, vdd=None, vrep_guess=0.2, cs_guess=0.6
         cs=at_gate([point.cs for point in points]),
         current_per_gate=sweep.at(solved_vdet, np.gradient(sweep.current) / np.gradient(sweep.gate)),
         amplitude_per_gate=float(np.polyval(np.polyder(amplitude_fit), solved)),
-        vdet_per_amplitude=float(vdet_fit[0]), points=points)
+        vdet_per_amplitude=float(vdet_fit[0]), code=code, sweep=sweep, points=points)
 
 
 class _Sweep:
@@ -242,6 +248,11 @@ class _Sweep:
     def gate_at(self, vdet):
         return self.at(vdet, self.gate)
 
+    def vdet_at(self, gate):
+        """The hold-node voltage that keeps the filter node at this gate voltage."""
+        order = np.argsort(self.gate)
+        return float(np.interp(gate, self.gate[order], self.vdet[order]))
+
 @dataclass
 class LoopGain:
     crossover: float
@@ -254,7 +265,7 @@ class LoopGain:
 
 def loop_gain(corner, name, point, vdd=None):
     """.ac of the loop path at the equilibrium, closed with the core and detector gain and pole from transients."""
-    body = _loop_path(point.vrep, point.vdet, point.cs) + f"""
+    body = _loop_path(point.vrep, point.vdet, point.cs, point.code) + f"""
 .control
 ac dec 40 100 1g
 write {name}.raw v(vctrl) i(vcs)
@@ -292,10 +303,11 @@ write {name}.raw v(vctrl) i(vcs)
 class Settled:
     start_amplitude: float
     end_amplitude: float
-    gate_slope: float
     supply_current: float
     frequency: float
     least_tail_vds: float
+    end_gate: float
+    end_vdet: float
 
 
 def settled_run(corner, name, point, code, vtune, vdd=None, stop=300e-9, gate_offset=0.0):
@@ -307,10 +319,10 @@ def settled_run(corner, name, point, code, vtune, vdd=None, stop=300e-9, gate_of
     body = sources(code, vtune) + kick() + f"""
 .ic {ic}
 .options method=gear reltol=1e-4
-.save v(x1.tp) v(x1.tn) v(x1.cs) v({GATE}) v({TAIL_SOURCE}) i(vdd)
+.save v(x1.tp) v(x1.tn) v(x1.cs) v({GATE}) v({TAIL_SOURCE}) v(x1.vdet) i(vdd)
 .control
 tran 5p {stop:.4g} 0 5p
-write {name}.raw v(x1.tp) v(x1.tn) v(x1.cs) v({GATE}) v({TAIL_SOURCE}) i(vdd)
+write {name}.raw v(x1.tp) v(x1.tn) v(x1.cs) v({GATE}) v({TAIL_SOURCE}) v(x1.vdet) i(vdd)
 .endc
 """
     corner.run(name, body, vdd=vdd)
@@ -318,15 +330,19 @@ write {name}.raw v(x1.tp) v(x1.tn) v(x1.cs) v({GATE}) v({TAIL_SOURCE}) i(vdd)
     time = plot["time"]
     tank = plot["v(x1.tp)"] - plot["v(x1.tn)"]
     tail_start = 40e-9
-    late = time >= stop - 100e-9
-    slope = np.polyfit(time[late], plot[f"v({GATE.lower()})"][late], 1)[0]
     settled = time >= tail_start
     return Settled(start_amplitude=measure.amplitude(time, tank, tail_start, tail_start + 20e-9),
                    end_amplitude=measure.amplitude(time, tank, stop - 20e-9, stop),
-                   gate_slope=float(slope),
                    supply_current=-float(np.mean(plot["i(vdd)"][settled])),
                    frequency=measure.frequency(time, tank, stop - 20e-9, stop),
-                   least_tail_vds=float(np.min((plot["v(x1.cs)"] - plot[f"v({TAIL_SOURCE})"])[settled])))
+                   least_tail_vds=float(np.min((plot["v(x1.cs)"] - plot[f"v({TAIL_SOURCE})"])[settled])),
+                   end_gate=float(np.mean(plot[f"v({GATE.lower()})"][time >= stop - 20e-9])),
+                   end_vdet=float(np.mean(plot["v(x1.vdet)"][time >= stop - 20e-9])))
+
+
+def hold_error(point, run):
+    """Hold-node voltage at the end of a run less the one that would keep its filter node still."""
+    return run.end_vdet - point.sweep.vdet_at(run.end_gate)
 
 
 HOLD_RESISTANCE = 20e3
@@ -338,7 +354,7 @@ def tail_noise(corner, name, point, offset=1e6):
     The replica, its divider and the VAREF source are real; the hold node is driven at its settled
     voltage through a bench resistor standing for the detector followers' output resistance.
     """
-    body = f"""
+    body = _code(point.code) + f"""
 vdd vdd 0 {{vdd}}
 ven en 0 {{vdd}}
 vfs fs 0 0
@@ -347,14 +363,14 @@ rib vdd ibias 1meg
 cib vdd ibias 0.2p
 vref vrefs 0 dc 0.8 ac 1
 rref vrefs varef 10k
-xbias vdd 0 ibias en vbp itail idet irep ibuf bias
+xbias vdd 0 ibias en vbp itail idet irep ibuf vbk bias
 xmld idet idet 0 0 sg13_lv_nmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 xmlb ibuf ibuf 0 0 sg13_lv_nmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 xrep vdd 0 varef vrep vb en irep replica
 vhold held 0 {point.vdet:.5f}
 rhold held vdet {HOLD_RESISTANCE:g}
 xota vdd 0 vrep vdet vctrl vbp ota
-xtail vdd 0 cs vctrl fs en itail tail
+xtail vdd 0 cs vctrl fs en itail b0 b1 b2 tail
 vcs cs csx {point.cs:.4f}
 vsense csx 0 0
 hsense sense 0 vsense 1

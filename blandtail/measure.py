@@ -76,12 +76,22 @@ def first_time_above(time, value, level):
     return float(time[index - 1] + share * (time[index] - time[index - 1]))
 
 
-def drift_pct(start_amplitude, end_amplitude, slope_per_s, time_constant_s):
+def drift_pct(start_amplitude, end_amplitude, still_commanded):
     """Change over the run plus the change that the end state still commands, in % of the start."""
     if start_amplitude <= 0:
         raise MeasureError("the starting amplitude must be positive")
-    commanded = end_amplitude + slope_per_s * time_constant_s
-    return 100.0 * abs(commanded - start_amplitude) / start_amplitude
+    return 100.0 * abs(end_amplitude + still_commanded - start_amplitude) / start_amplitude
+
+
+def still_commanded(hold_error, loop_gain, detector_gain):
+    """Amplitude change that a hold-node error still commands once the loop has closed on it.
+
+    The error is the hold-node voltage less the one that would keep the filter node still. Taken
+    through the loop's small-signal gain, so it holds where the loop is saturated too.
+    """
+    if loop_gain <= 0 or detector_gain <= 0:
+        raise MeasureError("loop and detector gains must be positive")
+    return -hold_error / detector_gain * loop_gain / (1 + loop_gain)
 
 
 def farthest(values, target):

@@ -1,6 +1,6 @@
 * bias distribution from the 50 uA reference
 * each I* output sources 10 uA per unit into a block's nmos diode; VBP feeds the ota tail
-.subckt bias VDD VSS IBIAS EN VBP ITAIL IDET IREP IBUF
+.subckt bias VDD VSS IBIAS EN VBP ITAIL IDET IREP IBUF VBK
 
 * reference diode, 50 uA in
 xmref IBIAS IBIAS VSS VSS sg13_lv_nmos w=10u l=1u ng=2 as=1.8p ad=1.2p ps=17.2u pd=5.6u
@@ -16,6 +16,10 @@ xmpd1 IDET VBP VDD VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.
 xmpr1 IREP VBP VDD VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xmpb1 IBUF VBP VDD VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xmpb2 IBUF VBP VDD VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+
+* bank off-state bias, one nmos vgs at 10 uA, independent of vdd
+xmpk VBK VBP VDD VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmnk VBK VBK VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
 * enable: en low shorts the reference gate and lifts the pmos gate
 xmie enb EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

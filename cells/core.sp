@@ -1,4 +1,4 @@
-.subckt core VDD VSS TP TN CS VTUNE B0 B1 B2
+.subckt core VDD VSS TP TN CS VTUNE B0 B1 B2 VBK
 
 * cross-coupled pair
 * wide for moderate inversion, vgs at 2.5 mA is 0.62 V at ss_cold
@@ -24,9 +24,9 @@ xs0 P0 S0 Q0 VSS sg13_lv_nmos w=78u l=0.13u ng=12 as=16.77p ad=14.82p ps=96.16u 
 xr0p P0 M0 VSS rhigh w=0.5u l=10u $ 33 kohm, light load on the tank
 xr0n Q0 M0 VSS rhigh w=0.5u l=10u
 
-* the off-state switch nodes sit at 0.6 vdd rather than vdd, so the switch gate-drain voltage stays under 1.5 V at ff_hot
-xr0t N0 M0 VSS rhigh w=0.5u l=20u
-xr0b M0 VSS VSS rhigh w=0.5u l=30u
+* off-state switch nodes sit at vbk, one nmos vgs from the bias block, so their junctions do not follow vdd
+xr0t VBK M0 VSS rhigh w=0.5u l=100u $ 330 kohm, light on vbk
+xr0b M0 S0 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ pulls the nodes of an on switch to ground
 
 * bank bit 1
 xd1a N1 B1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -38,8 +38,8 @@ xc1n TN Q1 cap_cmim w=16u l=16u
 xs1 P1 S1 Q1 VSS sg13_lv_nmos w=156u l=0.13u ng=24 as=31.59p ad=29.64p ps=178.7u pd=165.1u
 xr1p P1 M1 VSS rhigh w=0.5u l=10u
 xr1n Q1 M1 VSS rhigh w=0.5u l=10u
-xr1t N1 M1 VSS rhigh w=0.5u l=20u
-xr1b M1 VSS VSS rhigh w=0.5u l=30u
+xr1t VBK M1 VSS rhigh w=0.5u l=100u
+xr1b M1 S1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * bank bit 2
 xd2a N2 B2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -51,8 +51,8 @@ xc2n TN Q2 cap_cmim w=22.63u l=22.63u
 xs2 P2 S2 Q2 VSS sg13_lv_nmos w=312u l=0.13u ng=48 as=61.23p ad=59.28p ps=343.8u pd=330.2u $ 2 ohm, branch q 45 at ss_hot
 xr2p P2 M2 VSS rhigh w=0.5u l=10u
 xr2n Q2 M2 VSS rhigh w=0.5u l=10u
-xr2t N2 M2 VSS rhigh w=0.5u l=20u
-xr2b M2 VSS VSS rhigh w=0.5u l=30u
+xr2t VBK M2 VSS rhigh w=0.5u l=100u
+xr2b M2 S2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * fixed trim
 xcf TP TN cap_cmim w=11.1u l=11.1u $ 0.185 pF, sets the top of band 0

@@ -1,5 +1,5 @@
 * typed out by tools/tail_netlist.py, which holds the sizes and their reasons
-.subckt tail VDD VSS CS VCTRL FS EN IB
+.subckt tail VDD VSS CS VCTRL FS EN IB B0 B1 B2
 
 * control logic
 xenb_n enb EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; minimum inverter
@@ -42,15 +42,24 @@ xpref_off pref EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.
 * the ota output resistance and this cap put a pole near 300 khz, so loop-path noise is cut again at 1 mhz
 xcv VCTRL VSS cap_cmim w=58u l=58u  ; 5 pf
 xmv pa VCTRL sv VSS sg13_lv_nmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u  ; wide, low vgs for range at ss
-xrv sv nv VSS rppd w=1u l=2u  ; sets the v-to-i gm
+xrv sv nv VSS rppd w=1u l=2.4u  ; sets the v-to-i gm, and with it the crossover
 xmlim nv nrun VSS VSS sg13_lv_nmos w=56u l=1u ng=28 as=11.24p ad=10.64p ps=71.24u pd=66.64u  ; clamp, 280 ua
-xmped pa nrun VSS VSS sg13_lv_nmos w=20u l=1u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u  ; pedestal, 100 ua, low enough for ff_hot code 0
-xmpre pa npre VSS VSS sg13_lv_nmos w=24u l=1u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u  ; preset, 120 ua
+xmped pa nrun VSS VSS sg13_lv_nmos w=16u l=1u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u  ; pedestal, 80 ua, the need of code 0
+xmpre pa npre VSS VSS sg13_lv_nmos w=16u l=1u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u  ; preset, 80 ua, the need of code 0
+
+* band step, 10 ua an lsb at pa, in run and in fast-start alike
+* the tank loss grows as the code lowers the frequency, so the zero-error current follows the code
+xsw0 pa B0 cd0 VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmcd0 cd0 IB VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 10 ua
+xsw1 pa B1 cd1 VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmcd1 cd1 IB VSS VSS sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u  ; 20 ua
+xsw2 pa B2 cd2 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmcd2 cd2 IB VSS VSS sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u  ; 40 ua
 
 * replica at vref
 * its current is subtracted at pa, so the threshold of xmv drops out of the transfer
 xmv2 pb vref sv2 VSS sg13_lv_nmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u  ; copy of xmv
-xrv2 sv2 nv2 VSS rppd w=1u l=2u  ; copy of xrv
+xrv2 sv2 nv2 VSS rppd w=1u l=2.4u  ; copy of xrv
 xmlim2 nv2 nrun VSS VSS sg13_lv_nmos w=56u l=1u ng=28 as=11.24p ad=10.64p ps=71.24u pd=66.64u  ; copy of xmlim
 xpb pb pb VDD VDD sg13_lv_pmos w=32u l=0.2u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
 xpb_out pa pb VDD VDD sg13_lv_pmos w=32u l=0.2u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
@@ -71,7 +80,7 @@ xgin_off gin enb VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.3
 
 * gate filter
 xrf gin ng VSS rhigh w=0.5u l=62u  ; about 200 kohm
-xcf VSS ng VSS VSS sg13_lv_nmos w=6150u l=2u ng=615 as=1170p ad=1170p ps=6394u pd=6394u  ; about 140 pf, short l for low channel noise
+xcf VSS ng VSS VSS sg13_lv_nmos w=6600u l=2u ng=660 as=1257p ad=1254p ps=6871.4u pd=6850.8u  ; about 150 pf for rfcf near 30 us, short l for low channel noise
 * rf is shorted while run is low. when open it only sees its own small drop, so it adds no leakage at ng
 xsh_n gin runb ng VSS sg13_lv_nmos w=300u l=0.13u ng=30 as=60p ad=57p ps=332u pd=311.4u  ; wide, passes mid-rail at 1.08 v
 xsh_p gin run ng VDD sg13_lv_pmos w=600u l=0.13u ng=60 as=117p ad=114p ps=643.4u pd=622.8u

@@ -60,12 +60,14 @@ def test_envelope_follows_a_decay():
     assert peaks == pytest.approx(0.4 * np.exp(-middles / 20e-9), rel=0.01)
 
 
-def relaxation(start_error, time_constant=2.7e-6, run=300e-9):
+def relaxation(start_error, loop_gain=15.0, detector_gain=0.36, run_share=0.05):
+    """A loop of one pole started off its equilibrium, read at a share of its time constant."""
     equilibrium = 0.80
-    time = np.linspace(0, run, 301)
-    amplitude = equilibrium * (1 + start_error * np.exp(-time / time_constant))
-    slope = np.polyfit(time[-50:], amplitude[-50:], 1)[0]
-    return measure.drift_pct(amplitude[0], amplitude[-1], slope, time_constant)
+    amplitude = equilibrium * (1 + start_error * np.exp(-np.array([0.0, run_share])))
+    # the hold node that keeps the filter still belongs to the equilibrium amplitude
+    hold_error = detector_gain * (amplitude[-1] - equilibrium) * (1 + loop_gain) / loop_gain
+    remaining = measure.still_commanded(hold_error, loop_gain, detector_gain)
+    return measure.drift_pct(amplitude[0], amplitude[-1], remaining)
 
 
 def test_drift_of_a_settled_start_is_small():
@@ -74,15 +76,23 @@ def test_drift_of_a_settled_start_is_small():
 
 
 def test_drift_of_a_start_ten_percent_off_reads_ten_percent():
-    for time_constant in (2.7e-6, 6.4e-6):
+    for loop_gain in (5.0, 15.0, 30.0):
         for error in (0.10, -0.10):
-            found = relaxation(error, time_constant) * (1 + error)
+            found = relaxation(error, loop_gain) * (1 + error)
             assert 8 < found < 12
 
 
 def test_drift_sign_does_not_hide_an_error():
-    assert measure.drift_pct(0.8, 0.78, -1e4, 2e-6) == pytest.approx(100 * 0.04 / 0.8)
-    assert measure.drift_pct(0.8, 0.82, 1e4, 2e-6) == pytest.approx(100 * 0.04 / 0.8)
+    assert measure.drift_pct(0.8, 0.78, -0.02) == pytest.approx(100 * 0.04 / 0.8)
+    assert measure.drift_pct(0.8, 0.82, 0.02) == pytest.approx(100 * 0.04 / 0.8)
+
+
+def test_hold_error_commands_the_opposite_move():
+    assert measure.still_commanded(0.01, 15.0, 0.36) < 0
+    assert measure.still_commanded(-0.01, 15.0, 0.36) > 0
+    assert measure.still_commanded(0.0, 15.0, 0.36) == 0
+    with pytest.raises(measure.MeasureError):
+        measure.still_commanded(0.01, 0.0, 0.36)
 
 
 @pytest.mark.parametrize("order", [1, -1])

@@ -3,7 +3,10 @@ core block bench
 
 vdd vdd 0 {vdd}
 xl tp tn vdd inductor
-xdut vdd 0 tp tn cs vtune b0 b1 b2 core
+* bank off-state bias, a diode as in the bias block
+ibk vdd vbk 10u
+xmbk vbk vbk 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xdut vdd 0 tp tn cs vtune b0 b1 b2 vbk core
 
 * buffer and detector inputs, 30 fF each as cparasitic
 xlp tp 0 cparasitic c=30f

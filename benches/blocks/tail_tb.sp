@@ -10,7 +10,10 @@ ven_src en_in 0 pulse(0 {vdd} 5n 50p 50p 1u 2u)
 ren en_in en 200
 vfs_src fs_in 0 pulse(0 {vdd} 1n 50p 50p 104n 2u)
 rfs fs_in fs 200
-xdut vdd 0 cs vctrl fs en ib tail
+vb0 b0 0 0
+vb1 b1 0 0
+vb2 b2 0 0
+xdut vdd 0 cs vctrl fs en ib b0 b1 b2 tail
 .csparam vsup = {vdd}
 
 .control

@@ -14,10 +14,9 @@ def main():
     for tag, (code, vtune) in CASES.items():
         point = loop.equilibrium(corner, tag, code, vtune)
         gain = loop.loop_gain(corner, f"{tag}_ac", point)
-        time_constant = 1 / (2 * 3.141592653589793 * gain.crossover)
         run = loop.settled_run(corner, f"{tag}_run", point, code, vtune)
-        drifts[tag] = measure.drift_pct(run.start_amplitude, run.end_amplitude,
-                                        point.amplitude_per_gate * run.gate_slope, time_constant)
+        remaining = measure.still_commanded(loop.hold_error(point, run), gain.dc_gain, point.vdet_per_amplitude)
+        drifts[tag] = measure.drift_pct(run.start_amplitude, run.end_amplitude, remaining)
         amplitudes[tag] = run.end_amplitude
         powers[tag] = 1e3 * corner.vdd * run.supply_current
         figure(f"amp_{tag}_vpk", run.end_amplitude)
@@ -31,8 +30,8 @@ def main():
             # a start placed 10% off must read as about 10%, or the drift figure proves nothing
             offset = 0.10 * point.amplitude / point.amplitude_per_gate
             off = loop.settled_run(corner, f"{tag}_off", point, code, vtune, gate_offset=offset)
-            guard = measure.drift_pct(off.start_amplitude, off.end_amplitude,
-                                      point.amplitude_per_gate * off.gate_slope, time_constant)
+            remaining = measure.still_commanded(loop.hold_error(point, off), gain.dc_gain, point.vdet_per_amplitude)
+            guard = measure.drift_pct(off.start_amplitude, off.end_amplitude, remaining)
             figure("drift_offstart_pct", guard)
     figure("amp_vpk", measure.farthest(amplitudes, 0.80)[1])
     figure("drift_pct", measure.largest(drifts)[1])
