@@ -39,10 +39,10 @@ xrref vref VSS VSS rppd w=0.5u l=32u  ; about 17 kohm, vref near 0.35 v so the o
 xpref_off pref EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * v-to-i
-* the ota output resistance and this cap put a pole near 300 khz, so loop-path noise is cut again at 1 mhz
-xcv VCTRL VSS cap_cmim w=58u l=58u  ; 5 pf
+* the ota output resistance and this cap put a pole near 150 khz, so loop-path noise is cut again at 1 mhz
+xcv VCTRL VSS cap_cmim w=82u l=82u  ; 10 pf
 xmv pa VCTRL sv VSS sg13_lv_nmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u  ; wide, low vgs for range at ss
-xrv sv nv VSS rppd w=1u l=2.4u  ; sets the v-to-i gm, and with it the crossover
+xrv sv nv VSS rppd w=1u l=2.8u  ; sets the v-to-i gm, and with it the crossover
 xmlim nv nrun VSS VSS sg13_lv_nmos w=56u l=1u ng=28 as=11.24p ad=10.64p ps=71.24u pd=66.64u  ; clamp, 280 ua
 xmped pa nrun VSS VSS sg13_lv_nmos w=16u l=1u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u  ; pedestal, 80 ua, the need of code 0
 xmpre pa npre VSS VSS sg13_lv_nmos w=16u l=1u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u  ; preset, 80 ua, the need of code 0
@@ -59,7 +59,7 @@ xmcd2 cd2 IB VSS VSS sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=
 * replica at vref
 * its current is subtracted at pa, so the threshold of xmv drops out of the transfer
 xmv2 pb vref sv2 VSS sg13_lv_nmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u  ; copy of xmv
-xrv2 sv2 nv2 VSS rppd w=1u l=2.4u  ; copy of xrv
+xrv2 sv2 nv2 VSS rppd w=1u l=2.8u  ; copy of xrv
 xmlim2 nv2 nrun VSS VSS sg13_lv_nmos w=56u l=1u ng=28 as=11.24p ad=10.64p ps=71.24u pd=66.64u  ; copy of xmlim
 xpb pb pb VDD VDD sg13_lv_pmos w=32u l=0.2u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
 xpb_out pa pb VDD VDD sg13_lv_pmos w=32u l=0.2u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
@@ -79,7 +79,7 @@ xri si VSS VSS rppd w=2u l=3u  ; about 420 ohm, one output unit
 xgin_off gin enb VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u  ; also empties cf through xsh
 
 * gate filter
-xrf gin ng VSS rhigh w=0.5u l=62u  ; about 200 kohm
+xrf gin ng VSS rppd w=0.5u l=385u  ; about 200 kohm, rppd so rfcf and the crossover hold at 125 c
 xcf VSS ng VSS VSS sg13_lv_nmos w=6600u l=2u ng=660 as=1257p ad=1254p ps=6871.4u pd=6850.8u  ; about 150 pf for rfcf near 30 us, short l for low channel noise
 * rf is shorted while run is low. when open it only sees its own small drop, so it adds no leakage at ng
 xsh_n gin runb ng VSS sg13_lv_nmos w=300u l=0.13u ng=30 as=60p ad=57p ps=332u pd=311.4u  ; wide, passes mid-rail at 1.08 v
