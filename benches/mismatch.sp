@@ -1,36 +1,44 @@
-amplitude set by the detectors, replica and ota with their mismatch, fixed sine
+amplitude set by the detectors, replica and ota with their mismatch, from two fixed sines
 vdd vdd 0 {vdd}
-ven ens 0 pulse(0 {vdd} 1n 50p 50p 1 2)
-ren ens en 200
+ven en 0 {vdd}
 ibias vdd ibias 50u
 rib vdd ibias 1meg
 cib vdd ibias 0.2p
 vref vrefs 0 0.8
 rref vrefs varef 10k
+.param amp=0.78
 
 xbias vdd 0 ibias en vbp itail idet irep ibuf vbk bias
 xdet vdd 0 tp tn vdet vb en idet detector
 xrep vdd 0 varef vrep vb en irep replica
 xota vdd 0 vrep vdet vctrl vbp ota
-xwvc vctrl 0 cparasitic c=200f
 xmtl itail itail 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xmbl ibuf ibuf 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmkl vbk 0 cparasitic c=10f
 
-* bench servo in place of the core: the sine amplitude integrates the ota's imbalance,
-* so it settles where the ota output equals its own mirror node and the ota is balanced
-bamp 0 amp i = 6e-6 * (v(vctrl) - v(xota.out1))
-camp amp 0 1p
-ramp amp 0 1e9
-btp tps 0 v = {vdd} + 0.5 * v(amp) * sin(2 * pi * 2.4e9 * time)
-btn tns 0 v = {vdd} - 0.5 * v(amp) * sin(2 * pi * 2.4e9 * time)
+* the ota output is held near its own mirror level through 100 kohm, so it stays linear and its
+* imbalance reads as a voltage; the amplitude at which it vanishes is the one the loop would hold
+xwvc vctrl 0 cparasitic c=20f
+eob ob 0 xota.out1 0 1
+rob vctrl ob 100k
+
+* tank drive, fixed sines around vdd through 20 ohm
+vtp tps 0 sin({vdd} {amp/2} 2.4g 0 0 0)
+vtn tns 0 sin({vdd} {amp/2} 2.4g 0 0 180)
 rtp tps tp 20
 rtn tns tn 20
 
 .options method=gear reltol=1e-4
-.ic v(amp)=0.8
-.tran 5p 400n 0 5p
-.meas tran amp_vpk avg v(amp) from=350n to=400n
-.meas tran amp_early avg v(amp) from=300n to=350n
-.meas tran vdet_v avg v(vdet) from=350n to=400n
-.meas tran vrep_v avg v(vrep) from=350n to=400n
-.end
+.control
+set noaskquit
+tran 5p 150n 0 5p
+let imbalance = v(vctrl) - v(xota.out1)
+meas tran low_imbalance avg imbalance from=100n to=150n
+alterparam amp=0.82
+reset
+tran 5p 150n 0 5p
+let imbalance = v(vctrl) - v(xota.out1)
+meas tran high_imbalance avg imbalance from=100n to=150n
+let amp_vpk = 0.78 + 0.04 * tran1.low_imbalance / (tran1.low_imbalance - high_imbalance)
+echo amp_vpk = $&amp_vpk
+.endc

@@ -119,7 +119,7 @@ write {name}.raw v(x1.tp) v(x1.tn) v(x1.cs) v(x1.vdet) v(x1.vrep) i(vdd)
     tank = plot["v(x1.tp)"] - plot["v(x1.tn)"]
     end = time[-1]
     last = time >= end - 10e-9
-    middles, peaks = measure.envelope(time, tank, end - 40e-9, end)
+    middles, peaks = measure.envelope(time, tank, 5e-9, end)
     return Point(gate=gate,
                  amplitude=measure.amplitude(time, tank, end - 10e-9, end),
                  frequency=measure.frequency(time, tank, end - 10e-9, end),
@@ -128,16 +128,25 @@ write {name}.raw v(x1.tp) v(x1.tn) v(x1.cs) v(x1.vdet) v(x1.vrep) i(vdd)
                  supply_current=-float(np.mean(plot["i(vdd)"][last])),
                  cs=float(np.mean(plot["v(x1.cs)"][last])),
                  envelope_tau=_settling_tau(middles, peaks),
-                 hold_tau=_settling_tau(time[time >= end - 40e-9], plot["v(x1.vdet)"][time >= end - 40e-9]))
+                 hold_tau=_settling_tau(time[time >= 5e-9], plot["v(x1.vdet)"][time >= 5e-9]))
 
 
 def _settling_tau(time, value):
-    """Time constant of an exponential approach, from three equally spaced averages; nan where it is flat."""
-    thirds = np.array_split(np.arange(len(value)), 3)
-    first, second, third = (float(np.mean(value[part])) for part in thirds)
-    step = float(np.mean(time[thirds[1]]) - np.mean(time[thirds[0]]))
-    ratio = (third - second) / (second - first) if second != first else 0.0
-    return -step / np.log(ratio) if 0 < ratio < 1 else float("nan")
+    """Time constant of the last approach to the final value, from a fit of the log of the distance.
+
+    nan where the approach is too short to fit.
+    """
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    final = float(np.mean(value[time >= time[-1] - 0.1 * (time[-1] - time[0])]))
+    distance = np.abs(value - final)
+    start = int(np.argmax(distance))
+    kept = np.arange(len(value)) >= start
+    kept &= (distance <= 0.5 * distance[start]) & (distance >= 0.01 * distance[start])
+    kept &= time <= time[-1] - 0.1 * (time[-1] - time[0])
+    if kept.sum() < 5:
+        return float("nan")
+    slope = np.polyfit(time[kept], np.log(distance[kept]), 1)[0]
+    return -1 / slope if slope < 0 else float("nan")
 
 
 def _code(code):
