@@ -1,0 +1,191 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who worked cases through it by hand. A
+second review of the plan and the specification followed the first cut. Each finding is kept here
+with the case that failed, its severity, what was done, and the row, bench or run that covers it.
+Rows are named as in the sign-off configuration. Where a finding is still open it is also listed in
+``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - Fixed tank parts left no room for the varactor minimum, so the top of band 0 fell under
+       2.55 GHz at the slow corners.
+     - serious
+     - Fixed part budgeted at 1.55 pF a side. The core's own small-signal budget is 1.395 pF fixed
+       and 0.207 pF of varactor minimum a side at code 0, VTUNE 0.1 V.
+     - ``tuning_high`` at every corner
+   * - R2
+     - Fast-start could not charge the filter capacitor, and the running loop drained it.
+     - serious
+     - The OTA is out of the loop while FS is high. The input branch is held at a preset from IB,
+       and a copy of ten input branches pre-charges Cf with Rf shorted.
+     - ``startup_time`` at every corner. The run with FS moved by 20 ns is not recorded yet.
+   * - R3
+     - A 10 mV imbalance set at time zero decays before the tail conducts.
+     - serious
+     - The start-up bench applies an 11 fC charge kick to each tank node 10 ns after EN.
+     - ``startup_time``, ``function``. The run with a halved and a reversed kick is not recorded yet.
+   * - R4
+     - A 300 ns settled run cannot see an equilibrium error, and the equilibrium ignored loop gain.
+     - serious
+     - The equilibrium uses forced core runs and the .dc transfer of the OTA, V-to-I and input
+       branch. Every slow node starts at its equilibrium value, and drift adds the gate slope times
+       the closed-loop time constant.
+     - ``settled_drift``, ``drift_guard``, and the drift tests of the measurement code
+   * - R5
+     - The tail had no headroom at ss_cold, code 7.
+     - serious
+     - Output device near gm/Id of 18, drop 0.23 V at 5.5 mA, pair VGS at I/2 of 0.617 V at
+       ss_cold.
+     - the settle bench prints the output device's least VDS; ``tail_noise`` at ss_cold
+   * - R6
+     - A DC replica does not copy a peak detector.
+     - serious
+     - The replica runs four detector units at the current density whose VGS tracks the detector's
+       peak conduction, and the coupling ratio is in the VB divider.
+     - ``amplitude``, ``amplitude_mismatch``
+   * - R7
+     - The OTA input ceiling lay under the hold node at ss_cold.
+     - serious
+     - Hold window 0.147 to 0.282 V at 0.80 V amplitude over the corners, PMOS pair with its well
+       on its sources.
+     - the loop bench prints the OTA gain; ``amplitude`` at ss_cold
+   * - R8
+     - Varactor gate bias resistors frequency-modulate the tank.
+     - serious
+     - Gate bias resistors of 5.3 kOhm to ground.
+     - ``phase_noise``, which waits for the model
+   * - R9
+     - A rising tuning characteristic needs a supply-referenced bias.
+     - serious
+     - Frequency falls with VTUNE, gates referenced to ground.
+     - ``tuning_sign``, ``supply_pushing``
+   * - R10
+     - A clamp at 1.5 times nominal could not cover the need nor bound the overshoot.
+     - serious
+     - Tail built for 5.5 mA, clamp near 1.2 times the worst need, settle runs at code 0 and code 7.
+     - ``amplitude``, ``pair_peak_vgs``, ``pair_peak_vds``, ``pair_peak_vgd``
+   * - R11
+     - Loop settling was set by the slewing of Cf, not the crossover.
+     - serious
+     - RfCf near 30 us (Rf 200 kOhm of rppd, whose small temperature coefficient keeps the pole
+       at 125 C, and Cf 150 pF of MOS capacitance).
+     - ``loop_settling``, which waits for the model
+   * - R12
+     - The CI time budget undercounted the tuning bench and left out faults and extraction.
+     - serious
+     - One equilibrium at each end code, forced runs of 40 ns for the other points.
+     - the bench time table in the README, from the CI log
+   * - R13
+     - Drain voltages reach 1.72 V above the substrate at ff_hot.
+     - minor
+     - No header device, since it would cost the tail its headroom.
+     - the start-up bench prints the pair's peak voltages; the datasheet is not written yet
+   * - R14
+     - Three poles at three times the crossover cost 55 degrees.
+     - minor
+     - The core envelope and hold-node poles are measured from the forced core runs and enter the
+       loop gain with the 150 kHz pole at the V-to-I input. The margin is 50 to 59 degrees over
+       the corners, least at ff_hot.
+     - ``loop_phase_margin``
+   * - R15
+     - The plant spans 2.8 to 1 over corners and codes, so a narrow crossover window cannot hold.
+     - minor
+     - Window of 25 to 95 kHz taken as the design target. The zero-error current now follows the
+       code, which narrowed the spread of loop gain between code 0 and code 7.
+     - ``loop_crossover``
+   * - R16
+     - Filter resistor noise was underestimated at small Cf.
+     - minor
+     - Cf near 150 pF, and a second pole at the V-to-I input near 150 kHz.
+     - ``tail_noise``
+   * - R17
+     - Loop-path noise reaches the tail.
+     - minor
+     - The tailnoise bench includes the OTA, replica, divider, bias and VAREF source.
+     - ``tail_noise``
+   * - R18
+     - A 100 kOhm divider loads VAREF by 9%.
+     - minor
+     - Divider of 3.96 MOhm, loading 0.17 to 0.42%.
+     - ``amplitude``
+   * - R19
+     - A 60 mV supply step resolves too little frequency.
+     - minor
+     - 120 mV step.
+     - ``supply_pushing``
+   * - R20
+     - Without a reset of the hold nodes a quick re-enable starts with the tail low.
+     - minor
+     - EN low empties VDET and VREP.
+     - the runs of EN off for 50 ns and of VAREF at 0 V are not recorded yet
+   * - R21
+     - The crossing corners had been replaced.
+     - minor
+     - Crossings are ss at -40 C and 1.32 V, ff at 125 C and 1.08 V, and the passive corners
+       swapped.
+     - not run yet
+   * - R22
+     - No configuration judged the drawn blocks.
+     - minor
+     - The drawn core and tail get configurations of kind analog.
+     - not drawn yet
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - One zero-error current serves a plant that spans 2.8 to 1, so the static amplitude error
+       cannot stay within 3% at both ends of the band.
+     - serious
+     - Fixed. The code drives the tail, which adds 10 uA at its V-to-I node for each step of the
+       code, in run and in fast-start alike, so the zero-error current follows the band and the
+       preset of fast-start does too. The loop only corrects the corner.
+     - ``amplitude``, ``loop_crossover``
+   * - 2
+     - The settle and mismatch rows each take the whole 10%, so their sum is never judged.
+     - serious
+     - Still open. The mismatch bench reports the amplitude at which the detectors, replica and
+       OTA balance, from two fixed sines, and it is not yet added to the settled amplitudes.
+     - ``amplitude_mismatch``
+   * - 3
+     - Start-up at code 4 alone hides code 7, and no row gates the pair voltages.
+     - serious
+     - Fixed. The start-up bench runs code 0 and code 7 and reports the later t_half and the lower
+       output, the preset follows the code, and the pair's peak voltages are rows.
+     - ``startup_time``, ``pair_peak_vgs``, ``pair_peak_vds``, ``pair_peak_vgd``
+   * - 4
+     - A start 8% off the equilibrium can read under 2% of drift.
+     - serious
+     - Fixed. Drift now takes the hold-node error at the end of the run through the .dc transfer and
+       the small-signal loop gain, so it holds where the loop saturates. The settle bench also
+       starts code 0 with the gate moved for 10% of amplitude, and that run must read 8 to 12%.
+     - ``drift_guard``
+   * - 5
+     - Pushing, loop and tail noise benches had no stated code or VTUNE.
+     - serious
+     - Fixed for the transistor benches, which run code 0 at VTUNE 0.1 V and code 7 at VTUNE
+       1.1 V and report the worst. The phase noise model, not built yet, must add the steepest
+       Kvco point of the top band.
+     - ``supply_pushing``, ``loop_crossover``, ``loop_phase_margin``, ``tail_noise``

@@ -1,0 +1,88 @@
+Design failures
+===============
+
+Each failure met while building the circuit is kept here with its cause and its fix.
+
+Loop pinned at the tail's lowest current
+  At tt, code 0, the first equilibrium settled with VCTRL at its lower rail and 0.94 V of
+  amplitude. The V-to-I pedestal of 140 uA put a 2.0 mA floor under the tail current, while the
+  tank needs about 1.5 mA there. The pedestal was cut to 100 uA.
+
+OTA output short of the V-to-I's 5 mA point
+  The five-transistor OTA with its inputs at 0.12 to 0.3 V can drive its output only to 0.55 V
+  (ff_hot) to 0.78 V (ss_cold). The V-to-I needed 0.87 V for 5 mA at ss_hot. Its reference was
+  lowered from 0.5 to 0.35 V, which moves the whole transfer down.
+
+Loop amplifier offset
+  With a 6/0.3 um input pair and a 0.6/0.3 um mirror the first mismatch run gave 39 mV of
+  sigma at the hold node, about 14% of amplitude. Both devices were made three times wider at the
+  same length, which keeps the gain and the output levels.
+
+OTA mirror in strong inversion
+  A 1/3 um mirror load was tried to shrink its share of the offset. Its VGS put the balanced
+  output at the pair's ceiling, so the pair left saturation and the gain at ss_hot and ff_hot fell
+  under one. The mirror runs at the pair's current density instead (1.8/0.3 um), and the OTA gain
+  is 11 to 19 over the corners.
+
+Bias current of the detector and replica
+  The bias block first gave 20 uA to the detector and replica, which were sized for 10 uA. The
+  hold level and the VB divider trim depend on it. Each now gets one 10 uA unit.
+
+Filter switch leaking into the output gate
+  A pre-charge switch placed directly on the filtered gate leaked enough at ff_hot to add 6.5 pA
+  of noise and pull the gate 75 mV low. The pre-charge now reaches Cf through the input-branch node
+  and a switch that shorts Rf, which sees only the small static drop across Rf when open.
+
+Filter capacitor channel resistance
+  A 10 um channel length on the MOS filter capacitor added 5 pA/rtHz at 1 MHz through its channel
+  resistance. It is now 2 um long.
+
+Temperature trim of the VB divider
+  An rppd section in the VB divider, meant to cancel the detector's temperature term, moved the
+  amplitude by 2 to 4% over the resistor corners. The divider is rhigh alone, and the temperature
+  term is held by matching the replica's current density to the detector's peak conduction.
+
+Start-up figures lost across a reset
+  The start-up deck stored each code's figures as vectors of the first transient's plot. After
+  ``reset`` and the second transient those names no longer resolved. The worst-case lines now name
+  the first plot (``tran1``) explicitly.
+
+Mismatch servo with the wrong sign, then ringing
+  The first mismatch deck closed a bench servo around the OTA in place of the core. Its current
+  source drew from the amplitude node instead of feeding it, so the amplitude ran away to 1.5 V in
+  most samples. With the sign mended, the servo rang with the OTA's output pole at a period near
+  200 ns and had not settled after 400 ns. The deck now drives the detectors with two fixed sines,
+  0.78 and 0.82 V, holds the OTA output at its own mirror level through 100 kOhm, and takes the
+  amplitude at which the OTA imbalance vanishes.
+
+OTA mirror offset
+  After the input pair was widened, the 1.8/0.3 um mirror still gave about 9 mV of offset sigma,
+  3.4% of amplitude. The mirror is now 5.4/0.9 um at the same W/L. Its longer channel raised the
+  OTA gain to about 20, so the V-to-I degeneration was lengthened to keep the crossover under
+  100 kHz.
+
+Loop pinned at the floor at code 0
+  With one zero-error current for every band, code 0 needed 1.6 mA at tt while code 7 needed
+  3.1 mA. Code 0 settled near the V-to-I floor with a loop gain of 5, and at ss_cold the loop sat on
+  its rail with no gain at all. The tail now adds 10 uA per code step at its V-to-I node, in run and
+  in fast-start alike, so the zero-error current follows the band and the loop only corrects the
+  corner. The loop gain at tt became 16 at code 0 and 7.4 at code 7.
+
+Supply pushing from the bank bias
+  The off-state switch nodes of the bank were held at 0.6 VDD by a divider, so their junction
+  capacitance followed the supply. Code 0 pushed by 45 to 97 MHz/V. The nodes now sit at an NMOS
+  VGS from the bias block (VBK), and code 0 at ss_cold pushes by 6 MHz/V.
+
+Loop-path noise at 1 MHz
+  The OTA, the hold node and the bias reached the tail through the V-to-I with only the Rf Cf pole
+  to cut them, which gave 45 pA/rtHz at tt, code 7. A 5 pF capacitor at the V-to-I input adds a pole
+  near 300 kHz with the OTA's output resistance, and the figure fell to 21 pA/rtHz. At ff_hot it
+  was still 29 pA/rtHz, because rhigh in the filter resistor loses 22% at 125 C and the crossover
+  rose to 156 kHz. Rf is now rppd, the capacitor is 10 pF, and the V-to-I gain was lowered.
+
+Drift figure of a saturated loop
+  Drift was first the gate slope times the closed-loop time constant. A start 10% off the
+  equilibrium drives the OTA to its rail, so the slope shows only the slew of Cf and read 2 to 4%.
+  Drift now takes the hold-node error at the end of the run, against the hold voltage that keeps the
+  filter still on the .dc transfer, through the small-signal loop gain. The same start reads 8.3% at
+  tt.

@@ -1,0 +1,121 @@
+# BLANDTAIL
+
+BLANDTAIL is a 2.4 GHz LC VCO for the clock PLL of a processor, delivered as hard IP on the
+1.2 V devices of IHP SG13G2. An NMOS cross-coupled pair drives a centre-tapped 4 nH inductor. A
+3-bit binary bank of cap_cmim sets the band, and AC-coupled sg13_lv_pmos varactors tune within it.
+The tail current comes from a source-degenerated NMOS mirror run at a raised gate voltage, so its
+output noise is the device noise divided by (1 + gm·R)^2 plus the resistor's 4kT/R. A 200 kOhm,
+150 pF gate filter removes the noise of the mirror's input side, and fast-start bypasses it.
+Source-follower peak detectors are compared with a matched replica driven by the amplitude
+reference, and a five-transistor OTA closes the amplitude loop onto the mirror's input branch. A
+resistively loaded pair buffers the tank into the divider.
+
+```
+                 VDD
+                  |
+             [inductor]  2 x 2 nH, Q = 10 at 2.4 GHz, outside the drawn core
+              TP     TN
+   VTUNE --> [core: pair, varactors, bank] <-- B0 B1 B2, VBK
+                  | CS
+   FS, EN -> [tail: V-to-I, degenerated mirror, gate filter, pre-charge] <-- VCTRL, B0 B1 B2
+                                                                   |
+   TP,TN --> [detector] -- VDET --> [ota] -- VCTRL ----------------+
+   VAREF --> [replica]  -- VREP --> [ota]
+   IBIAS --> [bias] --> bias currents to tail, detector, replica, ota, buffer; VBK to the bank
+   TP,TN --> [buffer] --> OUTP, OUTN --> divider
+```
+
+## Results
+
+Every figure below is from the schematic netlists (no layout is drawn yet), from the run
+`signoff run signoff/blandtail.toml` on commit c1eacca, 2026-12-25, which ended with every
+transistor row met and the three model rows failing as not built. Each figure is the worst of
+code 0 (VTUNE 0.1 V) and code 7 (VTUNE 1.1 V) at that corner where the bench runs both.
+
+| Row | Limit | Unit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|---|
+| function_typical | ≥ 0.3 | V | 0.5612 |  |  |  |
+| function | ≥ 0.3 | V | 0.5612 | 0.4723 | 0.5186 | 0.5683 |
+| tuning_low | ≤ 2.25 | GHz | 1.992 | 1.934 | 1.941 | 2.051 |
+| tuning_high | ≥ 2.55 | GHz | 2.703 | 2.704 | 2.67 | 2.673 |
+| tuning_continuous | ≥ 0 | MHz | 51.95 | 54.72 | 39.61 | 37.2 |
+| amplitude | ≥ 0.72 and ≤ 0.88 | V | 0.8384 | 0.8386 | 0.815 | 0.7722 |
+| amplitude_mismatch, mean ± 3 sigma of 12 samples | ≥ 0.72 and ≤ 0.88 | V | 0.766 to 0.827 | 0.756 to 0.816 | 0.763 to 0.825 | 0.774 to 0.835 |
+| settled_drift | ≤ 2 | % | 0.3143 | 0.4355 | 0.7564 | 0.2335 |
+| startup_time | ≤ 150 | ns | 45.97 | 78.35 | 54.4 | 31.93 |
+| tail_noise | ≤ 25 | pA/rtHz | 18.87 | 16.67 | 20.07 | 21.78 |
+| supply_pushing | ≤ 50 | MHz/V | 24.32 | 15.1 | 23.88 | 25.4 |
+| power, at 1.2 V and 27 C | ≤ 10 | mW | 6.802 | 6.753 |  | 6.769 |
+| loop_phase_margin | ≥ 45 | deg | 54.07 | 59.39 | 54.87 | 50.11 |
+| loop_crossover | ≤ 100 | kHz | 69.5 | 52.78 | 55.79 | 91.68 |
+| pair_peak_vgs | ≤ 1.5 | V | 0.9695 | 0.7886 | 0.8566 | 1.098 |
+| pair_peak_vds | ≤ 1.5 | V | 0.9694 | 0.7886 | 0.8564 | 1.098 |
+| pair_peak_vgd | ≤ 1.5 | V | 0.9533 | 0.7258 | 0.8241 | 1.088 |
+| drift_guard | ≥ 8 and ≤ 12 | % | 9.626 | 9.741 | 9.592 | 9.254 |
+| tuning_sign | ≤ 0 | steps | 0 | 0 | 0 | 0 |
+
+The stretch row (-114 dBc/Hz) and the rows of the model (phase noise, loop settling, agreement
+of model and transistors) are not measured yet: the model is not built. `signoff/pending` lists
+them with every other part not built yet. The rows after `loop_crossover` are the project's own:
+the pair's peak voltages through start-up, the drift figure of a start placed 10% off the
+equilibrium, and the count of tuning steps where frequency rises with VTUNE.
+
+## Quick start
+
+On a fresh machine with the tools below, this runs the start-up bench at tt and prints the
+oscillation frequency, the output amplitude and the start-up time at codes 0 and 7:
+
+    make startup
+
+and this runs the tests of the measurement code:
+
+    make test
+
+`make CORNER=ss_cold settle` runs any bench at any corner of the configuration.
+
+## Tools
+
+| Tool | Use |
+|---|---|
+| `signoff` | the project's sign-off command: runs every bench at every corner and holds each figure to its row |
+| ngspice 45 with the kit's OSDI models | every simulation |
+| IHP SG13G2 PDK under `$PDK_ROOT` | devices, corners and mismatch models |
+| Python 3 with numpy, scipy and pytest | command benches, measurement code and tests |
+
+`signoff run signoff/blandtail.toml` ends in one of SIGNOFF PASS, OPEN, PARTIAL or FAIL. Only
+SIGNOFF PASS is signed off. OPEN means that every failing item is listed in `signoff/pending`,
+which `.ci/run` prints.
+
+## Files
+
+| Path | Contents |
+|---|---|
+| `cells/` | one SPICE subcircuit a block, and the top level `blandtail` that connects them |
+| `tools/tail_netlist.py` | types out `cells/tail.sp` with its junction geometry |
+| `benches/` | the start-up and mismatch decks, the shared bench sources, and block benches under `blocks/` |
+| `blandtail/` | raw-file reader, measurements, the loop equilibrium, and the command benches |
+| `signoff/` | the configuration, the locked limits and the pending list |
+| `tests/` | tests of the measurement code; inputs written here are in `tests/cases/` |
+| `doc/` | the design review table and the record of design failures |
+
+## Benches
+
+| Bench | Form | What it runs | Rows | Time of one run, s |
+|---|---|---|---|---|
+| startup | deck | EN at 5 ns, FS for 100 ns, an 11 fC kick a side at 15 ns, 300 ns at code 0 and at code 7 | function_typical, function, startup_time, pair_peak_* | 207 to 245 |
+| settle | command | loop equilibrium, then 300 ns of the whole circuit at code 0 and code 7, and a start 10% off at code 0 | amplitude, settled_drift, power, drift_guard | 535 to 765 |
+| tuning | command | equilibria at codes 0 and 7, then 40 ns forced runs at every code and both ends of VTUNE, with three inner points at codes 0 and 7 | tuning_low, tuning_high, tuning_continuous, tuning_sign | 519 to 549 |
+| pushing | command | settled frequency at two supplies 120 mV apart, codes 0 and 7 | supply_pushing | 470 to 499 |
+| tailnoise | command | .noise of the tail with the replica, OTA, bias and VAREF source at the settled point | tail_noise | 200 to 213 |
+| loop | command | .ac of OTA, V-to-I, filter and mirror, closed with the core and detector gain and pole from transients | loop_crossover, loop_phase_margin | 265 to 312 |
+| mismatch | deck | detectors, replica, OTA and bias at two fixed sines, one sample a run | amplitude_mismatch | 29 to 33 |
+
+The times come from the file times of each run folder in the run named above, where eight runs
+went at once on eight cores. The settle bench runs seven times, since the power row adds
+three points at 1.2 V and 27 C. The whole sign-off took 30 minutes of wall time.
+
+The loop equilibrium comes from three runs of the whole circuit with the filter node held by a
+bench source, placed by secant steps, and the .dc transfer of the OTA, V-to-I and input branch. The
+settled run starts every slow node there. Drift is the change over the run plus the change that
+the end state still commands, taken from the hold-node error through the .dc transfer and the
+small-signal loop gain.
