@@ -19,6 +19,9 @@ INPUT_GATE = "x1.xtail.gin"
 TAIL_SOURCE = "x1.xtail.so0"
 KICK_TIME = 0.2e-9
 
+# code 0 at the top of its band and code 7 at the bottom of its own
+END_CASES = {"c0": (0, 0.1), "c7": (7, 1.1)}
+
 
 def sources(code, vtune, enable_at="0", fast_start=False):
     """Bench sources around the top level; enable and fast-start edges come from the caller's times."""

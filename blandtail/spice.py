@@ -1,11 +1,13 @@
 """Decks for the command benches, written around the corner header and cell netlist that signoff hands over."""
 
 import os
+import sys
 import re
 import subprocess
 from pathlib import Path
 
 from . import rawfile
+from .measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "cells" / "blandtail.sp"
@@ -85,3 +87,12 @@ def measures(text):
 
 def figure(name, value, digits=4):
     print(f"{name} = {value:.{digits}g}")
+
+
+def bench(name, main):
+    """Run a command bench; a failed simulation or measure ends it with a non-zero exit."""
+    try:
+        main()
+    except (SimulationError, MeasureError) as error:
+        print(f"{name} failed: {error}", file=sys.stderr)
+        sys.exit(1)

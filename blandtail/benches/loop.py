@@ -1,17 +1,14 @@
 """Amplitude loop crossover and phase margin at both ends of the tuning range."""
 
-import sys
-
 from .. import loop, measure
-from ..spice import Corner, SimulationError, figure
+from ..spice import Corner, bench, figure
 
-CASES = {"c0": (0, 0.1), "c7": (7, 1.1)}
 
 
 def main():
     corner = Corner()
     crossovers, margins = {}, {}
-    for tag, (code, vtune) in CASES.items():
+    for tag, (code, vtune) in loop.END_CASES.items():
         point = loop.equilibrium(corner, tag, code, vtune)
         gain = loop.loop_gain(corner, f"{tag}_ac", point)
         crossovers[tag] = gain.crossover / 1e3
@@ -27,8 +24,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, measure.MeasureError) as error:
-        print(f"loop failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench("loop", main)

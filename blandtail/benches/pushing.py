@@ -1,11 +1,8 @@
 """Settled frequency at two supplies 120 mV apart inside 1.08 to 1.32 V, at both ends of the tuning range."""
 
-import sys
-
 from .. import loop, measure
-from ..spice import Corner, SimulationError, figure
+from ..spice import Corner, bench, figure
 
-CASES = {"c0": (0, 0.1), "c7": (7, 1.1)}
 STEP = 0.12
 
 
@@ -17,7 +14,7 @@ def supplies(vdd):
 def main():
     corner = Corner()
     pushing = {}
-    for tag, (code, vtune) in CASES.items():
+    for tag, (code, vtune) in loop.END_CASES.items():
         frequencies = []
         for vdd in supplies(corner.vdd):
             point = loop.equilibrium(corner, f"{tag}_{int(vdd * 1000)}", code, vtune, vdd=vdd)
@@ -29,8 +26,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, measure.MeasureError) as error:
-        print(f"pushing failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench("pushing", main)

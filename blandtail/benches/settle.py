@@ -1,17 +1,14 @@
 """Settled amplitude, drift and power at code 0 with VTUNE at 0.1 V and code 7 with VTUNE at 1.1 V."""
 
-import sys
-
 from .. import loop, measure
-from ..spice import Corner, SimulationError, figure
+from ..spice import Corner, bench, figure
 
-CASES = {"c0": (0, 0.1), "c7": (7, 1.1)}
 
 
 def main():
     corner = Corner()
     amplitudes, drifts, powers = {}, {}, {}
-    for tag, (code, vtune) in CASES.items():
+    for tag, (code, vtune) in loop.END_CASES.items():
         point = loop.equilibrium(corner, tag, code, vtune)
         gain = loop.loop_gain(corner, f"{tag}_ac", point)
         run = loop.settled_run(corner, f"{tag}_run", point, code, vtune)
@@ -39,8 +36,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, measure.MeasureError) as error:
-        print(f"settle failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench("settle", main)

@@ -1,17 +1,14 @@
 """Tail output noise current at 1 MHz at the settled point, at both ends of the tuning range."""
 
-import sys
-
 from .. import loop, measure
-from ..spice import Corner, SimulationError, figure
+from ..spice import Corner, bench, figure
 
-CASES = {"c0": (0, 0.1), "c7": (7, 1.1)}
 
 
 def main():
     corner = Corner()
     noise = {}
-    for tag, (code, vtune) in CASES.items():
+    for tag, (code, vtune) in loop.END_CASES.items():
         point = loop.equilibrium(corner, tag, code, vtune)
         noise[tag] = 1e12 * loop.tail_noise(corner, f"{tag}_noise", point)
         figure(f"in_{tag}_pa", noise[tag])
@@ -20,8 +17,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, measure.MeasureError) as error:
-        print(f"tailnoise failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench("tailnoise", main)

@@ -1,11 +1,9 @@
 """Frequency over every coarse code at both ends of VTUNE, with inner points at codes 0 and 7 for the sign of Kvco."""
 
-import sys
-
 import numpy as np
 
 from .. import loop, measure
-from ..spice import Corner, SimulationError, figure
+from ..spice import Corner, bench, figure
 
 ENDS = (0.1, 1.1)
 INNER = (0.35, 0.6, 0.85)
@@ -40,8 +38,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, measure.MeasureError) as error:
-        print(f"tuning failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench("tuning", main)
