@@ -1,11 +1,3 @@
-"""Loop equilibrium and loop gain of the amplitude loop, from block runs at one corner.
-
-The filter node is forced with a bench source in the core runs, which opens the loop at the
-filter resistor: each run gives the tank amplitude and the hold-node voltages at a fixed tail
-current. The DC transfer of the ota, v-to-i and input branch, from .dc with its offset, then
-gives the gate voltage that those hold nodes command. The loop stands where the two agree.
-"""
-
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -23,10 +15,9 @@ KICK_TIME = 0.2e-9
 END_CASES = {"c0": (0, 0.1), "c7": (7, 1.1)}
 
 
-def sources(code, vtune, enable_at="0", fast_start=False):
-    """Bench sources around the top level; enable and fast-start edges come from the caller's times."""
+def sources(code, vtune):
+    """Bench sources and the divider load around the top level, enabled and out of fast-start."""
     bits = [(code >> bit) & 1 for bit in range(3)]
-    fs = "pulse(0 {vdd} 0 50p 50p 101n 2)" if fast_start else "0"
     return f"""
 vdd vdd 0 {{vdd}}
 ibias vdd ibias 50u
@@ -36,9 +27,9 @@ vref vrefs 0 0.8
 rref vrefs varef 10k
 vtune vtunes 0 {vtune}
 rtune vtunes vtune 1k
-ven ens 0 {"{vdd}" if enable_at == "0" else f"pulse(0 {{vdd}} {enable_at} 50p 50p 1 2)"}
+ven ens 0 {{vdd}}
 ren ens en 200
-vfs fss 0 {fs}
+vfs fss 0 0
 rfs fss fs 200
 vb0 b0s 0 {{vdd*{bits[0]}}}
 rb0 b0s b0 200
@@ -191,7 +182,13 @@ write {name}.raw v(vdet) v(xtail.ng) v(vctrl) i(vcs)
 
 
 def equilibrium(corner, tag, code, vtune, vdd=None, vrep_guess=0.2, cs_guess=0.6):
-    """Loop equilibrium from three forced core runs, placed by secant steps, and the .dc transfer."""
+    """Loop equilibrium from three forced core runs, placed by secant steps, and the .dc transfer.
+
+    Holding the filter node with a bench source opens the loop at the filter resistor, so each
+    forced run gives the amplitude and hold-node voltages at one tail current. The .dc transfer of
+    the ota, v-to-i and input branch, offset included, gives the gate that those hold nodes
+    command. The loop stands where the two agree.
+    """
     sweep = _Sweep(*transfer(corner, f"{tag}_dc0", vrep_guess, cs_guess, code, vdd=vdd))
     gate = sweep.gate_at(vrep_guess)
     points, errors = [], []

@@ -50,7 +50,7 @@ def test_cut_file_fails(tmp_path):
 
 def test_garbled_file_fails():
     with pytest.raises(rawfile.RawFileError):
-        rawfile.read(CASES / "garbled.raw")
+        rawfile.read(CASES / "garbled_raw.txt")
 
 
 def test_empty_file_fails(tmp_path):
