@@ -1,15 +1,14 @@
-* bias distribution from the 50 uA reference
-* each I* output sources 10 uA per unit into a block's nmos diode; VBP feeds the ota tail
+* bias distribution from the 50 ua reference
 .subckt bias VDD VSS IBIAS EN VBP ITAIL IDET IREP IBUF VBK
 
-* reference diode, 50 uA in
+* reference diode, 50 ua in
 xmref IBIAS IBIAS VSS VSS sg13_lv_nmos w=10u l=1u ng=2 as=1.8p ad=1.2p ps=17.2u pd=5.6u
 xmcopy VBP IBIAS VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
-* pmos diode, 10 uA; every pmos below is one unit of it
+* pmos diode, 10 ua; every pmos below is one unit of it
 xmpd VBP VBP VDD VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 
-* outputs: tail 2 units, detector 1, replica 1, buffer 2
+* outputs into each block's nmos diode, 10 ua a unit: tail 2, detector 1, replica 1, buffer 2
 xmpt1 ITAIL VBP VDD VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xmpt2 ITAIL VBP VDD VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xmpd1 IDET VBP VDD VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
@@ -17,7 +16,7 @@ xmpr1 IREP VBP VDD VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.
 xmpb1 IBUF VBP VDD VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xmpb2 IBUF VBP VDD VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 
-* bank off-state bias, one nmos vgs at 10 uA, independent of vdd
+* bank off-state bias, one nmos vgs at 10 ua, independent of vdd
 xmpk VBK VBP VDD VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xmnk VBK VBK VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
