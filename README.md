@@ -27,9 +27,10 @@ resistively loaded pair buffers the tank into the divider.
 
 ## Results
 
-Every figure below is from the schematic netlists (no layout is drawn yet), from the run
-`signoff run signoff/blandtail.toml` on commit c1eacca, 2026-12-25, which ended with every
-transistor row met and the three model rows failing as not built. Each figure is the worst of
+Every figure below is from the schematic netlists (no layout is drawn yet), from the CI check
+of commit 896017b on 2026-12-25 (`.ci/run` in a clean clone with an empty HOME), whose sign-off
+ended in SIGNOFF OPEN with every transistor row met and only the three model rows open, as not
+built. Each figure is the worst of
 code 0 (VTUNE 0.1 V) and code 7 (VTUNE 1.1 V) at that corner where the bench runs both.
 
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_hot |
@@ -102,17 +103,18 @@ which `.ci/run` prints.
 
 | Bench | Form | What it runs | Rows | Time of one run, s |
 |---|---|---|---|---|
-| startup | deck | EN at 5 ns, FS for 100 ns, an 11 fC kick a side at 15 ns, 300 ns at code 0 and at code 7 | function_typical, function, startup_time, pair_peak_* | 207 to 245 |
-| settle | command | loop equilibrium, then 300 ns of the whole circuit at code 0 and code 7, and a start 10% off at code 0 | amplitude, settled_drift, power, drift_guard | 535 to 765 |
-| tuning | command | equilibria at codes 0 and 7, then 40 ns forced runs at every code and both ends of VTUNE, with three inner points at codes 0 and 7 | tuning_low, tuning_high, tuning_continuous, tuning_sign | 519 to 549 |
-| pushing | command | settled frequency at two supplies 120 mV apart, codes 0 and 7 | supply_pushing | 470 to 499 |
-| tailnoise | command | .noise of the tail with the replica, OTA, bias and VAREF source at the settled point | tail_noise | 200 to 213 |
-| loop | command | .ac of OTA, V-to-I, filter and mirror, closed with the core and detector gain and pole from transients | loop_crossover, loop_phase_margin | 265 to 312 |
-| mismatch | deck | detectors, replica, OTA and bias at two fixed sines, one sample a run | amplitude_mismatch | 29 to 33 |
+| startup | deck | EN at 5 ns, FS for 100 ns, an 11 fC kick a side at 15 ns, 300 ns at code 0 and at code 7 | function_typical, function, startup_time, pair_peak_* | 204 to 253 |
+| settle | command | loop equilibrium, then 300 ns of the whole circuit at code 0 and code 7, and a start 10% off at code 0 | amplitude, settled_drift, power, drift_guard | 480 to 562 |
+| tuning | command | equilibria at codes 0 and 7, then 40 ns forced runs at every code and both ends of VTUNE, with three inner points at codes 0 and 7 | tuning_low, tuning_high, tuning_continuous, tuning_sign | 541 to 559 |
+| pushing | command | settled frequency at two supplies 120 mV apart, codes 0 and 7 | supply_pushing | 338 to 356 |
+| tailnoise | command | .noise of the tail with the replica, OTA, bias and VAREF source at the settled point | tail_noise | 177 to 187 |
+| loop | command | .ac of OTA, V-to-I, filter and mirror, closed with the core and detector gain and pole from transients | loop_crossover, loop_phase_margin | 167 to 174 |
+| mismatch | deck | detectors, replica, OTA and bias at two fixed sines, one sample a run | amplitude_mismatch | 27 to 35 |
 
-The times come from the file times of each run folder in the run named above, where eight runs
-went at once on eight cores. The settle bench runs seven times, since the power row adds
-three points at 1.2 V and 27 C. The whole sign-off took 30 minutes of wall time.
+The times are the spans of the file times of each run folder in the CI check named above, where
+eight runs went at once on eight cores, and the range is over the corners (the samples, for the
+mismatch deck). The settle bench runs seven times, since the power row adds three points at
+1.2 V and 27 C. The sign-off step took 1530 s of wall time.
 
 The loop equilibrium comes from three runs of the whole circuit with the filter node held by a
 bench source, placed by secant steps, and the .dc transfer of the OTA, V-to-I and input branch. The
