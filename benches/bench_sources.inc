@@ -20,15 +20,6 @@ rb1 b1s b1 200
 vb2 b2s 0 {vdd*code2}
 rb2 b2s b2 200
 
-* divider input pair with its wire
-xwop outp 0 cparasitic c=20f
-xwon outn 0 cparasitic c=20f
-xmdp divp outp divs 0 sg13_lv_nmos w=8u l=0.13u ng=2 as=1.44p ad=0.96p ps=13.4u pd=4.24u
-xmdn divn outn divs 0 sg13_lv_nmos w=8u l=0.13u ng=2 as=1.44p ad=0.96p ps=13.4u pd=4.24u
-xrdp vdd divp 0 rppd w=2u l=4u
-xrdn vdd divn 0 rppd w=2u l=4u
-xmdt divs nbd 0 0 sg13_lv_nmos w=8u l=0.5u ng=2 as=1.44p ad=0.96p ps=13.4u pd=4.24u
-xmdb nbd nbd 0 0 sg13_lv_nmos w=1u l=0.5u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-idb vdd nbd 75u
+.include benches/divider.inc
 
 x1 vdd 0 en fs b0 b1 b2 vtune ibias varef outp outn blandtail

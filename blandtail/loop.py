@@ -4,12 +4,13 @@ import numpy as np
 from scipy.optimize import brentq
 
 from . import measure
-from .spice import SimulationError
+from .spice import ROOT, SimulationError
 
 GATE = "x1.xtail.ng"
 INPUT_GATE = "x1.xtail.gin"
 TAIL_SOURCE = "x1.xtail.so0"
 KICK_TIME = 0.2e-9
+DIVIDER = ROOT / "benches" / "divider.inc"
 
 # code 0 at the top of its band and code 7 at the bottom of its own
 END_CASES = {"c0": (0, 0.1), "c7": (7, 1.1)}
@@ -37,16 +38,7 @@ vb1 b1s 0 {{vdd*{bits[1]}}}
 rb1 b1s b1 200
 vb2 b2s 0 {{vdd*{bits[2]}}}
 rb2 b2s b2 200
-vdiv vddd 0 {{vdd}}
-xwop outp 0 cparasitic c=20f
-xwon outn 0 cparasitic c=20f
-xmdp divp outp divs 0 sg13_lv_nmos w=8u l=0.13u ng=2 as=1.44p ad=0.96p ps=13.4u pd=4.24u
-xmdn divn outn divs 0 sg13_lv_nmos w=8u l=0.13u ng=2 as=1.44p ad=0.96p ps=13.4u pd=4.24u
-xrdp vddd divp 0 rppd w=2u l=4u
-xrdn vddd divn 0 rppd w=2u l=4u
-xmdt divs nbd 0 0 sg13_lv_nmos w=8u l=0.5u ng=2 as=1.44p ad=0.96p ps=13.4u pd=4.24u
-xmdb nbd nbd 0 0 sg13_lv_nmos w=1u l=0.5u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-idb vddd nbd 75u
+.include {DIVIDER}
 x1 vdd 0 en fs b0 b1 b2 vtune ibias varef outp outn blandtail
 """
 
@@ -68,7 +60,6 @@ class Point:
     frequency: float
     vdet: float
     vrep: float
-    supply_current: float
     cs: float
     envelope_tau: float
     hold_tau: float
@@ -83,7 +74,6 @@ class Equilibrium:
     vrep: float
     vctrl: float
     tail_current: float
-    supply_current: float
     cs: float
     current_per_gate: float
     amplitude_per_gate: float
@@ -101,10 +91,10 @@ def forced_run(corner, name, gate, code, vtune, vdd=None, stop=80e-9, hold=None)
 vforce {GATE} 0 {gate:.5f}
 {".ic " + ic if ic else ""}
 .options method=gear reltol=1e-4
-.save v(x1.tp) v(x1.tn) v(x1.cs) v(x1.vdet) v(x1.vrep) i(vdd)
+.save v(x1.tp) v(x1.tn) v(x1.cs) v(x1.vdet) v(x1.vrep)
 .control
 tran 5p {stop:.4g} 0 5p
-write {name}.raw v(x1.tp) v(x1.tn) v(x1.cs) v(x1.vdet) v(x1.vrep) i(vdd)
+write {name}.raw v(x1.tp) v(x1.tn) v(x1.cs) v(x1.vdet) v(x1.vrep)
 .endc
 """
     corner.run(name, body, vdd=vdd)
@@ -119,7 +109,6 @@ write {name}.raw v(x1.tp) v(x1.tn) v(x1.cs) v(x1.vdet) v(x1.vrep) i(vdd)
                  frequency=measure.frequency(time, tank, end - 10e-9, end),
                  vdet=float(np.mean(plot["v(x1.vdet)"][last])),
                  vrep=float(np.mean(plot["v(x1.vrep)"][last])),
-                 supply_current=-float(np.mean(plot["i(vdd)"][last])),
                  cs=float(np.mean(plot["v(x1.cs)"][last])),
                  envelope_tau=_settling_tau(middles, peaks),
                  hold_tau=_settling_tau(time[time >= 5e-9], plot["v(x1.vdet)"][time >= 5e-9]))
@@ -236,7 +225,6 @@ def equilibrium(corner, tag, code, vtune, vdd=None, vrep_guess=0.2, cs_guess=0.6
         frequency=at_gate([point.frequency for point in points]),
         vdet=solved_vdet, vrep=float(np.mean([point.vrep for point in points])),
         vctrl=sweep.at(solved_vdet, sweep.vctrl), tail_current=sweep.at(solved_vdet, sweep.current),
-        supply_current=at_gate([point.supply_current for point in points]),
         cs=at_gate([point.cs for point in points]),
         current_per_gate=sweep.at(solved_vdet, np.gradient(sweep.current) / np.gradient(sweep.gate)),
         amplitude_per_gate=float(np.polyval(np.polyder(amplitude_fit), solved)),
