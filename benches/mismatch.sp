@@ -28,15 +28,17 @@ vtn tns 0 sin({vdd} {amp/2} 2.4g 0 0 180)
 rtp tps tp 20
 rtn tns tn 20
 
-.options method=gear reltol=1e-4
+* trapezoidal steps of at most 10 ps: the figures of gear at 5 ps within 0.1%, in about half the
+* time (Design failures, "Sign-off run over its 30-minute budget")
+.options method=trap reltol=3e-4
 .control
 set noaskquit
-tran 5p 150n 0 5p
+tran 10p 150n 0 10p
 let imbalance = v(vctrl) - v(xota.out1)
 meas tran low_imbalance avg imbalance from=100n to=150n
 alterparam amp=0.82
 reset
-tran 5p 150n 0 5p
+tran 10p 150n 0 10p
 let imbalance = v(vctrl) - v(xota.out1)
 meas tran high_imbalance avg imbalance from=100n to=150n
 let amp_vpk = 0.78 + 0.04 * tran1.low_imbalance / (tran1.low_imbalance - high_imbalance)

@@ -11,14 +11,16 @@ vkickn kickn 0 pulse(0 -1 15n 50p 50p 1 2)
 rkn kickn kn 1k
 ckn kn x1.tn 11f
 
-.options method=gear reltol=1e-4
+* trapezoidal steps of at most 10 ps: the figures of gear at 5 ps within 0.1%, in about half the
+* time (Design failures, "Sign-off run over its 30-minute budget")
+.options method=trap reltol=3e-4
 .save v(x1.tp) v(x1.tn) v(x1.cs) v(outp) v(outn)
 
 .control
 set noaskquit
 
 * code 0
-tran 5p 300n 0 5p
+tran 10p 300n 0 10p
 let tank = v(x1.tp) - v(x1.tn)
 let out = v(outp) - v(outn)
 let vgs = v(x1.tn) - v(x1.cs)
@@ -47,7 +49,7 @@ alterparam code0=1
 alterparam code1=1
 alterparam code2=1
 reset
-tran 5p 300n 0 5p
+tran 10p 300n 0 10p
 let tank = v(x1.tp) - v(x1.tn)
 let out = v(outp) - v(outn)
 let vgs = v(x1.tn) - v(x1.cs)

@@ -86,3 +86,14 @@ Drift figure of a saturated loop
   Drift now takes the hold-node error at the end of the run, against the hold voltage that keeps the
   filter still on the .dc transfer, through the small-signal loop gain. The same start reads 8.3% at
   tt.
+
+Sign-off run over its 30-minute budget
+  The CI check of the commit that moved the divider load into one include took 37.6 minutes, 37.4
+  of them in sign-off. Every whole-circuit transient ran gear steps pinned at a 5 ps ceiling, and
+  the device evaluations of some 130 MOS at each of those steps took nine tenths of the time. The
+  forced runs, settled runs, the start-up deck and the mismatch deck now take trapezoidal steps of
+  at most 10 ps at reltol 3e-4. On the same forced runs at ss_cold they need half the time points
+  and move the amplitude by at most 0.2%, the frequency by 0.05% and the fitted time constants by
+  1.3%. Run again, the ss_cold start-up and settle benches gave amplitudes, frequencies, start-up
+  time and pair voltages within 0.1%, supply power within 0.7% and drift figures within 0.07
+  points, and the twelve tt mismatch samples moved by at most 30 uV.
