@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who worked cases through it by hand. A
-second review of the plan and the specification followed the first cut. Each finding is kept here
+The plan was reviewed before design work, by hand calculation and with no simulation. A second
+review of the plan and the specification, also made by reading alone, followed the first cut. Each finding is kept here
 with the case that failed, its severity, what was done, and the row, bench or run that covers it.
 Rows are named as in the sign-off configuration. Where a finding is still open it is also listed in
 ``signoff/pending``.

@@ -28,31 +28,31 @@ resistively loaded pair buffers the tank into the divider.
 ## Results
 
 Every figure below is from the schematic netlists (no layout is drawn yet), from the CI check
-of commit 896017b on 2026-12-25 (`.ci/run` in a clean clone with an empty HOME), whose sign-off
+of commit 19db44a on 2026-12-25 (`.ci/run` in a clean clone with an empty HOME), whose sign-off
 ended in SIGNOFF OPEN with every transistor row met and only the three model rows open, as not
 built. Each figure is the worst of
 code 0 (VTUNE 0.1 V) and code 7 (VTUNE 1.1 V) at that corner where the bench runs both.
 
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
-| function_typical | ≥ 0.3 | V | 0.5612 |  |  |  |
-| function | ≥ 0.3 | V | 0.5612 | 0.4723 | 0.5186 | 0.5683 |
+| function_typical | ≥ 0.3 | V | 0.5615 |  |  |  |
+| function | ≥ 0.3 | V | 0.5615 | 0.4725 | 0.5189 | 0.5683 |
 | tuning_low | ≤ 2.25 | GHz | 1.992 | 1.934 | 1.941 | 2.051 |
-| tuning_high | ≥ 2.55 | GHz | 2.703 | 2.704 | 2.67 | 2.673 |
-| tuning_continuous | ≥ 0 | MHz | 51.95 | 54.72 | 39.61 | 37.2 |
-| amplitude | ≥ 0.72 and ≤ 0.88 | V | 0.8384 | 0.8386 | 0.815 | 0.7722 |
+| tuning_high | ≥ 2.55 | GHz | 2.703 | 2.704 | 2.669 | 2.673 |
+| tuning_continuous | ≥ 0 | MHz | 51.88 | 54.76 | 39.62 | 37.12 |
+| amplitude | ≥ 0.72 and ≤ 0.88 | V | 0.8382 | 0.8384 | 0.8148 | 0.7718 |
 | amplitude_mismatch, mean ± 3 sigma of 12 samples | ≥ 0.72 and ≤ 0.88 | V | 0.766 to 0.827 | 0.756 to 0.816 | 0.763 to 0.825 | 0.774 to 0.835 |
-| settled_drift | ≤ 2 | % | 0.3143 | 0.4355 | 0.7564 | 0.2335 |
-| startup_time | ≤ 150 | ns | 45.97 | 78.35 | 54.4 | 31.93 |
-| tail_noise | ≤ 25 | pA/rtHz | 18.87 | 16.67 | 20.07 | 21.78 |
-| supply_pushing | ≤ 50 | MHz/V | 24.32 | 15.1 | 23.88 | 25.4 |
-| power, at 1.2 V and 27 C | ≤ 10 | mW | 6.802 | 6.753 |  | 6.769 |
-| loop_phase_margin | ≥ 45 | deg | 54.07 | 59.39 | 54.87 | 50.11 |
-| loop_crossover | ≤ 100 | kHz | 69.5 | 52.78 | 55.79 | 91.68 |
-| pair_peak_vgs | ≤ 1.5 | V | 0.9695 | 0.7886 | 0.8566 | 1.098 |
-| pair_peak_vds | ≤ 1.5 | V | 0.9694 | 0.7886 | 0.8564 | 1.098 |
-| pair_peak_vgd | ≤ 1.5 | V | 0.9533 | 0.7258 | 0.8241 | 1.088 |
-| drift_guard | ≥ 8 and ≤ 12 | % | 9.626 | 9.741 | 9.592 | 9.254 |
+| settled_drift | ≤ 2 | % | 0.3059 | 0.4619 | 0.7596 | 0.2427 |
+| startup_time | ≤ 150 | ns | 45.96 | 78.35 | 54.4 | 31.93 |
+| tail_noise | ≤ 25 | pA/rtHz | 18.86 | 16.66 | 20.07 | 21.78 |
+| supply_pushing | ≤ 50 | MHz/V | 24.02 | 15.12 | 24.02 | 25.31 |
+| power, at 1.2 V and 27 C | ≤ 10 | mW | 6.802 | 6.751 |  | 6.775 |
+| loop_phase_margin | ≥ 45 | deg | 53.53 | 59.42 | 53.65 | 50.29 |
+| loop_crossover | ≤ 100 | kHz | 69.49 | 52.33 | 56.16 | 91.94 |
+| pair_peak_vgs | ≤ 1.5 | V | 0.9695 | 0.789 | 0.8567 | 1.099 |
+| pair_peak_vds | ≤ 1.5 | V | 0.97 | 0.789 | 0.8569 | 1.099 |
+| pair_peak_vgd | ≤ 1.5 | V | 0.9535 | 0.7263 | 0.8245 | 1.088 |
+| drift_guard | ≥ 8 and ≤ 12 | % | 9.562 | 9.675 | 9.549 | 9.262 |
 | tuning_sign | ≤ 0 | steps | 0 | 0 | 0 | 0 |
 
 The stretch row (-114 dBc/Hz) and the rows of the model (phase noise, loop settling, agreement
@@ -103,18 +103,21 @@ which `.ci/run` prints.
 
 | Bench | Form | What it runs | Rows | Time of one run, s |
 |---|---|---|---|---|
-| startup | deck | EN at 5 ns, FS for 100 ns, an 11 fC kick a side at 15 ns, 300 ns at code 0 and at code 7 | function_typical, function, startup_time, pair_peak_* | 204 to 253 |
-| settle | command | loop equilibrium, then 300 ns of the whole circuit at code 0 and code 7, and a start 10% off at code 0 | amplitude, settled_drift, power, drift_guard | 480 to 562 |
-| tuning | command | equilibria at codes 0 and 7, then 40 ns forced runs at every code and both ends of VTUNE, with three inner points at codes 0 and 7 | tuning_low, tuning_high, tuning_continuous, tuning_sign | 541 to 559 |
-| pushing | command | settled frequency at two supplies 120 mV apart, codes 0 and 7 | supply_pushing | 338 to 356 |
-| tailnoise | command | .noise of the tail with the replica, OTA, bias and VAREF source at the settled point | tail_noise | 177 to 187 |
-| loop | command | .ac of OTA, V-to-I, filter and mirror, closed with the core and detector gain and pole from transients | loop_crossover, loop_phase_margin | 167 to 174 |
-| mismatch | deck | detectors, replica, OTA and bias at two fixed sines, one sample a run | amplitude_mismatch | 27 to 35 |
+| startup | deck | EN at 5 ns, FS for 100 ns, an 11 fC kick a side at 15 ns, 300 ns at code 0 and at code 7 | function_typical, function, startup_time, pair_peak_* | 158 to 194 |
+| settle | command | loop equilibrium, then 300 ns of the whole circuit at code 0 and code 7, and a start 10% off at code 0 | amplitude, settled_drift, power, drift_guard | 368 to 395 |
+| tuning | command | equilibria at codes 0 and 7, then 40 ns forced runs at every code and both ends of VTUNE, with three inner points at codes 0 and 7 | tuning_low, tuning_high, tuning_continuous, tuning_sign | 375 to 392 |
+| pushing | command | settled frequency at two supplies 120 mV apart, codes 0 and 7 | supply_pushing | 267 to 284 |
+| tailnoise | command | .noise of the tail with the replica, OTA, bias and VAREF source at the settled point | tail_noise | 137 to 149 |
+| loop | command | .ac of OTA, V-to-I, filter and mirror, closed with the core and detector gain and pole from transients | loop_crossover, loop_phase_margin | 127 to 141 |
+| mismatch | deck | detectors, replica, OTA and bias at two fixed sines, one sample a run | amplitude_mismatch | 18 to 29 |
 
 The times are the spans of the file times of each run folder in the CI check named above, where
 eight runs went at once on eight cores, and the range is over the corners (the samples, for the
 mismatch deck). The settle bench runs seven times, since the power row adds three points at
-1.2 V and 27 C. The sign-off step took 1530 s of wall time.
+1.2 V and 27 C. The sign-off step took 1134 s of wall time, and the whole `.ci/run` 1141 s.
+Every transient of the whole circuit, and of the mismatch deck, takes trapezoidal steps of at
+most 10 ps; against gear steps of 5 ps they give the same amplitude and frequency within 0.2% in
+about half the time.
 
 The loop equilibrium comes from three runs of the whole circuit with the filter node held by a
 bench source, placed by secant steps, and the .dc transfer of the OTA, V-to-I and input branch. The
