@@ -111,3 +111,12 @@ def smallest(values):
     if not values:
         raise MeasureError("nothing to pick from")
     return min(values.items(), key=lambda item: item[1])
+
+
+def three_sigma(values):
+    """(mean - 3 sigma, mean + 3 sigma), with the sample's sigma (n - 1)."""
+    values = np.asarray(values, float)
+    if len(values) < 2:
+        raise MeasureError("a spread needs at least two values")
+    mean, sigma = float(values.mean()), float(values.std(ddof=1))
+    return mean - 3 * sigma, mean + 3 * sigma

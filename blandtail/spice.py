@@ -16,6 +16,9 @@ _ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted du
                     r"no such command|unable to open|undefined parameter|too (few|many) parameters|"
                     r"could not find a valid modelname|singular matrix", re.I | re.M)
 _FAILED_MEASURE = re.compile(r"^\s*(?:error: measure\s+(\S+)|\.?meas\w*\s+\w+\s+(\S+).*failed!)", re.I | re.M)
+# the kit's corner sections that have a mismatch twin: lv and hv MOS, resistors, capacitors, HBT
+_CORNER_SECTION = re.compile(r"^(\.lib\s+\S*corner(?:MOSlv|MOShv|RES|CAP|HBT)\.lib\s+)(\w+)[ \t]*$", re.I | re.M)
+_SEED = re.compile(r"\bseed=\d+", re.I)
 
 
 class SimulationError(RuntimeError):
@@ -40,9 +43,9 @@ class Corner:
             if not path.is_file():
                 raise SimulationError(f"{path} is missing")
 
-    def deck(self, name, body, top=True, vdd=None):
-        """Write a deck; vdd, where given, overrides the corner's supply parameter."""
-        lines = [f"{name} at {self.name}", f".include {self.header}", f".include {self.netlist}"]
+    def deck(self, name, body, top=True, vdd=None, header=None):
+        """Write a deck; vdd, where given, overrides the corner's supply parameter, and header the corner's."""
+        lines = [f"{name} at {self.name}", f".include {header or self.header}", f".include {self.netlist}"]
         if vdd is not None:
             lines.append(f".param vdd={vdd}")
         if top:
@@ -51,9 +54,9 @@ class Corner:
         path.write_text("\n".join(lines) + "\n" + body.strip() + "\n.end\n")
         return path
 
-    def run(self, name, body, top=True, vdd=None):
+    def run(self, name, body, top=True, vdd=None, header=None):
         """Run the deck; returns the log text. Any error or failed measure raises."""
-        deck = self.deck(name, body, top, vdd)
+        deck = self.deck(name, body, top, vdd, header)
         log = self.folder / f"{name}.log"
         with open(log, "w") as out:
             done = subprocess.run(["ngspice", "-b", str(deck)], cwd=self.folder, stdout=out, stderr=subprocess.STDOUT)
@@ -66,6 +69,21 @@ class Corner:
         if failed:
             raise SimulationError(f"measure {failed[0]} found no event in {name}; see {log}")
         return text
+
+    def mismatch_header(self, seed):
+        """The corner's header with the kit's mismatch sections and a fixed seed, written in the run folder."""
+        text = self.header.read_text()
+        if "_mismatch" in text.lower():
+            raise SimulationError(f"{self.header} already draws mismatch; run this bench without samples")
+        text, sections = _CORNER_SECTION.subn(lambda match: f"{match.group(1)}{match.group(2)}_mismatch", text)
+        if sections != 5:
+            raise SimulationError(f"{self.header}: found {sections} of the 5 corner sections that have a mismatch twin")
+        text, seeds = _SEED.subn(f"seed={int(seed)}", text)
+        if seeds != 1:
+            raise SimulationError(f"{self.header}: found {seeds} seed options where one was expected")
+        path = self.folder / f"header_seed{int(seed)}.spice"
+        path.write_text(text)
+        return path
 
     def raw(self, name):
         path = self.folder / f"{name}.raw"

@@ -166,9 +166,12 @@ Second review
    * - 2
      - The settle and mismatch rows each take the whole 10%, so their sum is never judged.
      - serious
-     - Still open. The mismatch bench reports the amplitude at which the detectors, replica and
-       OTA balance, from two fixed sines, and it is not yet added to the settled amplitudes.
-     - ``amplitude_mismatch``
+     - Fixed. The ampsum bench settles code 0 (VTUNE 0.1 V) and code 7 (VTUNE 1.1 V) from the loop
+       equilibrium, runs the mismatch deck with the nominal models and with twelve fixed seeds of
+       the kit's mismatch models, adds each seed's shift of the balance amplitude to both settled
+       amplitudes, and reports the bound of mean plus or minus 3 sigma farthest from 0.80 V. The
+       shift is added in full, without the loop's T/(1 + T).
+     - ``amplitude_sum``, beside ``amplitude`` and ``amplitude_mismatch``
    * - 3
      - Start-up at code 4 alone hides code 7, and no row gates the pair voltages.
      - serious

@@ -115,3 +115,23 @@ def test_pickers_refuse_nothing():
             pick({})
     with pytest.raises(measure.MeasureError):
         measure.farthest({}, 0.8)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_three_sigma_of_known_values(order):
+    # mean 0.80, sample sigma 0.02: the bounds are 0.74 and 0.86, in either order of the values
+    values = [0.78, 0.80, 0.82][::order]
+    low, high = measure.three_sigma(values)
+    assert low == pytest.approx(0.74)
+    assert high == pytest.approx(0.86)
+
+
+def test_three_sigma_uses_the_sample_sigma():
+    # two values 0.1 apart: n - 1 gives a sigma of 0.0707, n would give 0.05
+    low, high = measure.three_sigma([0.75, 0.85])
+    assert high - low == pytest.approx(6 * 0.1 / np.sqrt(2))
+
+
+def test_three_sigma_refuses_one_value():
+    with pytest.raises(measure.MeasureError):
+        measure.three_sigma([0.8])

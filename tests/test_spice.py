@@ -56,3 +56,43 @@ r1 a 0 1k
 def test_missing_raw_fails(tmp_path):
     with pytest.raises(spice.SimulationError):
         corner(tmp_path).raw("none")
+
+
+KIT_HEADER = """* ss_cold
+.lib /kit/models/cornerMOSlv.lib mos_ss
+.lib /kit/models/cornerMOShv.lib mos_ss
+.lib /kit/models/cornerRES.lib res_wcs
+.lib /kit/models/cornerCAP.lib cap_wcs
+.lib /kit/models/cornerHBT.lib hbt_wcs
+.lib /kit/models/cornerDIO.lib dio_ss
+.option seed=1 method=gear reltol=1e-4
+.temp -40
+"""
+
+
+def test_mismatch_header_names_the_mismatch_sections_and_the_seed(tmp_path):
+    here = corner(tmp_path)
+    here.header.write_text(KIT_HEADER)
+    text = here.mismatch_header(7).read_text()
+    for section in ("mos_ss_mismatch", "res_wcs_mismatch", "cap_wcs_mismatch", "hbt_wcs_mismatch"):
+        assert section in text
+    assert text.count("mos_ss_mismatch") == 2
+    assert "dio_ss\n" in text and "dio_ss_mismatch" not in text
+    assert "seed=7 " in text and "seed=1 " not in text
+
+
+def test_mismatch_header_of_a_sample_fails(tmp_path):
+    here = corner(tmp_path)
+    here.header.write_text(KIT_HEADER.replace("mos_ss\n", "mos_ss_mismatch\n"))
+    with pytest.raises(spice.SimulationError):
+        here.mismatch_header(2)
+
+
+def test_mismatch_header_without_a_seed_or_a_section_fails(tmp_path):
+    here = corner(tmp_path)
+    here.header.write_text(KIT_HEADER.replace("seed=1 ", ""))
+    with pytest.raises(spice.SimulationError):
+        here.mismatch_header(2)
+    here.header.write_text(KIT_HEADER.replace(".lib /kit/models/cornerCAP.lib cap_wcs\n", ""))
+    with pytest.raises(spice.SimulationError):
+        here.mismatch_header(2)

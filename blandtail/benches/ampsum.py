@@ -1,0 +1,52 @@
+"""Settled amplitude with the mismatch of the detectors, replica and OTA added to it, at code 0 with
+VTUNE at 0.1 V and code 7 with VTUNE at 1.1 V.
+
+The settled amplitude of each end case carries the loop's static error at this corner. The mismatch
+deck gives the amplitude at which the detectors, replica and OTA balance, once with the nominal
+models and once for each of twelve fixed seeds of the kit's mismatch models. Each seed's shift from
+the nominal balance is added in full to both settled amplitudes, which overstates it by (1 + T)/T
+for a loop gain T. The figure is the bound of mean plus or minus 3 sigma farthest from 0.80 V.
+"""
+
+from .. import loop, measure
+from ..spice import ROOT, Corner, SimulationError, bench, figure, measures
+
+DECK = ROOT / "benches" / "mismatch.sp"
+SEEDS = range(1, 13)
+TARGET = 0.80
+
+
+def balance(corner, name, header=None):
+    """Amplitude at which the detectors, replica and OTA of the mismatch deck balance."""
+    body = DECK.read_text().split("\n", 1)[1]  # the deck without its title line
+    found = measures(corner.run(name, body, top=False, header=header))
+    if "amp_vpk" not in found:
+        raise SimulationError(f"{name}: the mismatch deck printed no amp_vpk")
+    return found["amp_vpk"]
+
+
+def main():
+    corner = Corner()
+    settled = {}
+    for tag, (code, vtune) in loop.END_CASES.items():
+        point = loop.equilibrium(corner, tag, code, vtune)
+        settled[tag] = loop.settled_run(corner, f"{tag}_run", point, code, vtune).end_amplitude
+        figure(f"settled_{tag}_vpk", settled[tag])
+
+    nominal = balance(corner, "balance_nominal")
+    shifts = [balance(corner, f"balance_seed{seed}", corner.mismatch_header(seed)) - nominal for seed in SEEDS]
+    figure("balance_nominal_vpk", nominal)
+    low, high = measure.three_sigma(shifts)
+    figure("shift_low_mv", 1e3 * low)
+    figure("shift_high_mv", 1e3 * high)
+
+    bounds = {}
+    for tag, amplitude in settled.items():
+        bounds[f"{tag}_low"], bounds[f"{tag}_high"] = measure.three_sigma([amplitude + shift for shift in shifts])
+        figure(f"sum_{tag}_low_vpk", bounds[f"{tag}_low"])
+        figure(f"sum_{tag}_high_vpk", bounds[f"{tag}_high"])
+    figure("amp_vpk", measure.farthest(bounds, TARGET)[1])
+
+
+if __name__ == "__main__":
+    bench("ampsum", main)
