@@ -28,7 +28,7 @@ resistively loaded pair buffers the tank into the divider.
 ## Results
 
 Every figure below is from the schematic netlists (no layout is drawn yet), from the CI check
-of commit 19db44a on 2026-12-25 (`.ci/run` in a clean clone with an empty HOME), whose sign-off
+of commit 8060cc2 on 2026-12-25 (`.ci/run` in a clean clone with an empty HOME), whose sign-off
 ended in SIGNOFF OPEN with every transistor row met and only the three model rows open, as not
 built. Each figure is the worst of
 code 0 (VTUNE 0.1 V) and code 7 (VTUNE 1.1 V) at that corner where the bench runs both.
@@ -54,12 +54,14 @@ code 0 (VTUNE 0.1 V) and code 7 (VTUNE 1.1 V) at that corner where the bench run
 | pair_peak_vgd | ≤ 1.5 | V | 0.9535 | 0.7263 | 0.8245 | 1.088 |
 | drift_guard | ≥ 8 and ≤ 12 | % | 9.562 | 9.675 | 9.549 | 9.262 |
 | tuning_sign | ≤ 0 | steps | 0 | 0 | 0 | 0 |
+| amplitude_sum, mean ± 3 sigma bound farthest from 0.80 V | ≥ 0.72 and ≤ 0.88 | V | 0.8676 | 0.8672 | 0.8452 | 0.7404 |
 
 The stretch row (-114 dBc/Hz) and the rows of the model (phase noise, loop settling, agreement
 of model and transistors) are not measured yet: the model is not built. `signoff/pending` lists
 them with every other part not built yet. The rows after `loop_crossover` are the project's own:
 the pair's peak voltages through start-up, the drift figure of a start placed 10% off the
-equilibrium, and the count of tuning steps where frequency rises with VTUNE.
+equilibrium, the count of tuning steps where frequency rises with VTUNE, and the settled amplitude
+of codes 0 and 7 with the mismatch samples' shift of the balance amplitude added to it.
 
 ## Quick start
 
@@ -103,18 +105,19 @@ which `.ci/run` prints.
 
 | Bench | Form | What it runs | Rows | Time of one run, s |
 |---|---|---|---|---|
-| startup | deck | EN at 5 ns, FS for 100 ns, an 11 fC kick a side at 15 ns, 300 ns at code 0 and at code 7 | function_typical, function, startup_time, pair_peak_* | 158 to 194 |
-| settle | command | loop equilibrium, then 300 ns of the whole circuit at code 0 and code 7, and a start 10% off at code 0 | amplitude, settled_drift, power, drift_guard | 368 to 395 |
-| tuning | command | equilibria at codes 0 and 7, then 40 ns forced runs at every code and both ends of VTUNE, with three inner points at codes 0 and 7 | tuning_low, tuning_high, tuning_continuous, tuning_sign | 375 to 392 |
-| pushing | command | settled frequency at two supplies 120 mV apart, codes 0 and 7 | supply_pushing | 267 to 284 |
-| tailnoise | command | .noise of the tail with the replica, OTA, bias and VAREF source at the settled point | tail_noise | 137 to 149 |
-| loop | command | .ac of OTA, V-to-I, filter and mirror, closed with the core and detector gain and pole from transients | loop_crossover, loop_phase_margin | 127 to 141 |
-| mismatch | deck | detectors, replica, OTA and bias at two fixed sines, one sample a run | amplitude_mismatch | 18 to 29 |
+| startup | deck | EN at 5 ns, FS for 100 ns, an 11 fC kick a side at 15 ns, 300 ns at code 0 and at code 7 | function_typical, function, startup_time, pair_peak_* | 142 to 161 |
+| settle | command | loop equilibrium, then 300 ns of the whole circuit at code 0 and code 7, and a start 10% off at code 0 | amplitude, settled_drift, power, drift_guard | 366 to 417 |
+| tuning | command | equilibria at codes 0 and 7, then 40 ns forced runs at every code and both ends of VTUNE, with three inner points at codes 0 and 7 | tuning_low, tuning_high, tuning_continuous, tuning_sign | 360 to 377 |
+| pushing | command | settled frequency at two supplies 120 mV apart, codes 0 and 7 | supply_pushing | 266 to 284 |
+| tailnoise | command | .noise of the tail with the replica, OTA, bias and VAREF source at the settled point | tail_noise | 128 to 138 |
+| loop | command | .ac of OTA, V-to-I, filter and mirror, closed with the core and detector gain and pole from transients | loop_crossover, loop_phase_margin | 138 to 149 |
+| mismatch | deck | detectors, replica, OTA and bias at two fixed sines, one sample a run | amplitude_mismatch | 19 to 29 |
+| ampsum | command | settled runs at code 0 and code 7 from the loop equilibrium, then the mismatch deck with the nominal models and with mismatch seeds 1 to 12 | amplitude_sum | 613 to 646 |
 
 The times are the spans of the file times of each run folder in the CI check named above, where
 eight runs went at once on eight cores, and the range is over the corners (the samples, for the
 mismatch deck). The settle bench runs seven times, since the power row adds three points at
-1.2 V and 27 C. The sign-off step took 1134 s of wall time, and the whole `.ci/run` 1141 s.
+1.2 V and 27 C. The sign-off step took 1622 s of wall time, and the whole `.ci/run` 1629 s.
 Every transient of the whole circuit, and of the mismatch deck, takes trapezoidal steps of at
 most 10 ps; against gear steps of 5 ps they give the same amplitude and frequency within 0.2% in
 about half the time.
