@@ -16,9 +16,8 @@ SEEDS = range(1, 13)
 TARGET = 0.80
 
 
-def balance(corner, name, header=None):
+def balance(corner, name, body, header=None):
     """Amplitude at which the detectors, replica and OTA of the mismatch deck balance."""
-    body = DECK.read_text().split("\n", 1)[1]  # the deck without its title line
     found = measures(corner.run(name, body, top=False, header=header))
     if "amp_vpk" not in found:
         raise SimulationError(f"{name}: the mismatch deck printed no amp_vpk")
@@ -33,8 +32,9 @@ def main():
         settled[tag] = loop.settled_run(corner, f"{tag}_run", point, code, vtune).end_amplitude
         figure(f"settled_{tag}_vpk", settled[tag])
 
-    nominal = balance(corner, "balance_nominal")
-    shifts = [balance(corner, f"balance_seed{seed}", corner.mismatch_header(seed)) - nominal for seed in SEEDS]
+    body = DECK.read_text().split("\n", 1)[1]  # the mismatch deck without its title line
+    nominal = balance(corner, "balance_nominal", body)
+    shifts = [balance(corner, f"balance_seed{seed}", body, corner.mismatch_header(seed)) - nominal for seed in SEEDS]
     figure("balance_nominal_vpk", nominal)
     low, high = measure.three_sigma(shifts)
     figure("shift_low_mv", 1e3 * low)
