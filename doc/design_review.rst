@@ -166,7 +166,7 @@ Second review
    * - 2
      - The settle and mismatch rows each take the whole 10%, so their sum is never judged.
      - serious
-     - Fixed. The ampsum bench settles code 0 (VTUNE 0.1 V) and code 7 (VTUNE 1.1 V) from the loop
+     - Fixed. The tuning bench settles code 0 (VTUNE 0.1 V) and code 7 (VTUNE 1.1 V) from the loop
        equilibrium, runs the mismatch deck with the nominal models and with twelve fixed seeds of
        the kit's mismatch models, adds each seed's shift of the balance amplitude to both settled
        amplitudes, and reports the bound of mean plus or minus 3 sigma farthest from 0.80 V. The

@@ -97,3 +97,10 @@ Sign-off run over its 30-minute budget
   1.3%. Run again, the ss_cold start-up and settle benches gave amplitudes, frequencies, start-up
   time and pair voltages within 0.1%, supply power within 0.7% and drift figures within 0.07
   points, and the twelve tt mismatch samples moved by at most 30 uV.
+
+Amplitude sum at the end of the sign-off queue
+  The amplitude sum first ran as a bench of its own. Sign-off starts benches in the order of their
+  rows, so this bench of a project row started last, ran 740 s a corner on four cores while the
+  other four stood idle, and the CI check of 5eb4def took 32.4 minutes. The sum now runs in the
+  tuning bench, which already holds the loop equilibrium of both end cases and starts among the
+  first, so its extra settled runs and mismatch decks overlap the other benches.

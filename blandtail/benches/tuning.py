@@ -1,8 +1,13 @@
-"""Frequency over every coarse code at both ends of VTUNE, with inner points at codes 0 and 7 for the sign of Kvco."""
+"""Frequency over every coarse code at both ends of VTUNE, with inner points at codes 0 and 7 for the
+sign of Kvco; then the settled amplitude of codes 0 and 7 with the mismatch samples' shift added.
+
+The amplitude sum runs here because this bench already holds the loop equilibrium of both end cases,
+and sign-off starts it among the first benches, so its long run overlaps the others.
+"""
 
 import numpy as np
 
-from .. import loop, measure
+from .. import amplitude_sum, loop, measure
 from ..spice import Corner, bench, figure
 
 ENDS = (0.1, 1.1)
@@ -11,8 +16,8 @@ INNER = (0.35, 0.6, 0.85)
 
 def main():
     corner = Corner()
-    low = loop.equilibrium(corner, "eq_c0", 0, ENDS[0]).gate
-    high = loop.equilibrium(corner, "eq_c7", 7, ENDS[1]).gate
+    points = {tag: loop.equilibrium(corner, f"eq_{tag}", code, vtune) for tag, (code, vtune) in loop.END_CASES.items()}
+    low, high = points["c0"].gate, points["c7"].gate
 
     # one equilibrium per end code, the gate in between taken in proportion to the code
     found = {}
@@ -35,6 +40,10 @@ def main():
     figure("overlap_mhz", measure.smallest(overlaps)[1])
     figure("kvco_rising_steps", sum(slope >= 0 for slope in slopes))
     figure("kvco_least_mhz_per_v", min(abs(slope) for slope in slopes))
+
+    settled = {tag: loop.settled_run(corner, f"{tag}_run", points[tag], code, vtune).end_amplitude
+               for tag, (code, vtune) in loop.END_CASES.items()}
+    amplitude_sum.report(corner, settled)
 
 
 if __name__ == "__main__":

@@ -1,15 +1,14 @@
-"""Settled amplitude with the mismatch of the detectors, replica and OTA added to it, at code 0 with
-VTUNE at 0.1 V and code 7 with VTUNE at 1.1 V.
+"""Settled amplitude with the mismatch of the detectors, replica and OTA added to it.
 
-The settled amplitude of each end case carries the loop's static error at this corner. The mismatch
+The settled amplitude of each end case carries the loop's static error at its corner. The mismatch
 deck gives the amplitude at which the detectors, replica and OTA balance, once with the nominal
 models and once for each of twelve fixed seeds of the kit's mismatch models. Each seed's shift from
-the nominal balance is added in full to both settled amplitudes, which overstates it by (1 + T)/T
+the nominal balance is added in full to every settled amplitude, which overstates it by (1 + T)/T
 for a loop gain T. The figure is the bound of mean plus or minus 3 sigma farthest from 0.80 V.
 """
 
-from .. import loop, measure
-from ..spice import ROOT, Corner, SimulationError, bench, figure, measures
+from . import measure
+from .spice import ROOT, SimulationError, figure, measures
 
 DECK = ROOT / "benches" / "mismatch.sp"
 SEEDS = range(1, 13)
@@ -24,14 +23,8 @@ def balance(corner, name, body, header=None):
     return found["amp_vpk"]
 
 
-def main():
-    corner = Corner()
-    settled = {}
-    for tag, (code, vtune) in loop.END_CASES.items():
-        point = loop.equilibrium(corner, tag, code, vtune)
-        settled[tag] = loop.settled_run(corner, f"{tag}_run", point, code, vtune).end_amplitude
-        figure(f"settled_{tag}_vpk", settled[tag])
-
+def report(corner, settled):
+    """Print the sum's figures for {case: settled amplitude}, ending with amp_sum_vpk."""
     body = DECK.read_text().split("\n", 1)[1]  # the mismatch deck without its title line
     nominal = balance(corner, "balance_nominal", body)
     shifts = [balance(corner, f"balance_seed{seed}", body, corner.mismatch_header(seed)) - nominal for seed in SEEDS]
@@ -42,11 +35,8 @@ def main():
 
     bounds = {}
     for tag, amplitude in settled.items():
+        figure(f"settled_{tag}_vpk", amplitude)
         bounds[f"{tag}_low"], bounds[f"{tag}_high"] = measure.three_sigma([amplitude + shift for shift in shifts])
         figure(f"sum_{tag}_low_vpk", bounds[f"{tag}_low"])
         figure(f"sum_{tag}_high_vpk", bounds[f"{tag}_high"])
-    figure("amp_vpk", measure.farthest(bounds, TARGET)[1])
-
-
-if __name__ == "__main__":
-    bench("ampsum", main)
+    figure("amp_sum_vpk", measure.farthest(bounds, TARGET)[1])
