@@ -170,9 +170,9 @@ Second review
        equilibrium, runs the mismatch deck with the nominal models and with twelve fixed seeds of
        the kit's mismatch models, adds each seed's shift of the balance amplitude to both settled
        amplitudes, and reports the bound of mean plus or minus 3 sigma farthest from 0.80 V. The
-       shift is added in full, without the loop's T/(1 + T). Its seeds draw the same samples as
-       the mismatch deck's: at ff_hot its balance amplitudes for seeds 1, 2, 3 and 12 equal those
-       of the ``amplitude_mismatch`` samples 1, 2, 3 and 12 of the CI check of 19db44a.
+       shift is added in full, without the loop's T/(1 + T). In the CI check of d6b412e its
+       balance amplitudes for all twelve seeds at all four corners equal those of the
+       ``amplitude_mismatch`` samples of the same seeds.
      - ``amplitude_sum``, beside ``amplitude`` and ``amplitude_mismatch``
    * - 3
      - Start-up at code 4 alone hides code 7, and no row gates the pair voltages.

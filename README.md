@@ -28,7 +28,7 @@ resistively loaded pair buffers the tank into the divider.
 ## Results
 
 Every figure below is from the schematic netlists (no layout is drawn yet), from the CI check
-of commit 8060cc2 on 2026-12-25 (`.ci/run` in a clean clone with an empty HOME), whose sign-off
+of commit d6b412e on 2026-12-25 (`.ci/run` in a clean clone with an empty HOME), whose sign-off
 ended in SIGNOFF OPEN with every transistor row met and only the three model rows open, as not
 built. Each figure is the worst of
 code 0 (VTUNE 0.1 V) and code 7 (VTUNE 1.1 V) at that corner where the bench runs both.
@@ -105,19 +105,18 @@ which `.ci/run` prints.
 
 | Bench | Form | What it runs | Rows | Time of one run, s |
 |---|---|---|---|---|
-| startup | deck | EN at 5 ns, FS for 100 ns, an 11 fC kick a side at 15 ns, 300 ns at code 0 and at code 7 | function_typical, function, startup_time, pair_peak_* | 142 to 161 |
-| settle | command | loop equilibrium, then 300 ns of the whole circuit at code 0 and code 7, and a start 10% off at code 0 | amplitude, settled_drift, power, drift_guard | 366 to 417 |
-| tuning | command | equilibria at codes 0 and 7, then 40 ns forced runs at every code and both ends of VTUNE, with three inner points at codes 0 and 7 | tuning_low, tuning_high, tuning_continuous, tuning_sign | 360 to 377 |
-| pushing | command | settled frequency at two supplies 120 mV apart, codes 0 and 7 | supply_pushing | 266 to 284 |
-| tailnoise | command | .noise of the tail with the replica, OTA, bias and VAREF source at the settled point | tail_noise | 128 to 138 |
-| loop | command | .ac of OTA, V-to-I, filter and mirror, closed with the core and detector gain and pole from transients | loop_crossover, loop_phase_margin | 138 to 149 |
-| mismatch | deck | detectors, replica, OTA and bias at two fixed sines, one sample a run | amplitude_mismatch | 19 to 29 |
-| ampsum | command | settled runs at code 0 and code 7 from the loop equilibrium, then the mismatch deck with the nominal models and with mismatch seeds 1 to 12 | amplitude_sum | 613 to 646 |
+| startup | deck | EN at 5 ns, FS for 100 ns, an 11 fC kick a side at 15 ns, 300 ns at code 0 and at code 7 | function_typical, function, startup_time, pair_peak_* | 155 to 181 |
+| settle | command | loop equilibrium, then 300 ns of the whole circuit at code 0 and code 7, and a start 10% off at code 0 | amplitude, settled_drift, power, drift_guard | 387 to 431 |
+| tuning | command | equilibria at codes 0 and 7, then 40 ns forced runs at every code and both ends of VTUNE, with three inner points at codes 0 and 7; then 300 ns settled runs at codes 0 and 7 and the mismatch deck with the nominal models and with mismatch seeds 1 to 12 | tuning_low, tuning_high, tuning_continuous, tuning_sign, amplitude_sum | 872 to 936 |
+| pushing | command | settled frequency at two supplies 120 mV apart, codes 0 and 7 | supply_pushing | 276 to 300 |
+| tailnoise | command | .noise of the tail with the replica, OTA, bias and VAREF source at the settled point | tail_noise | 158 to 161 |
+| loop | command | .ac of OTA, V-to-I, filter and mirror, closed with the core and detector gain and pole from transients | loop_crossover, loop_phase_margin | 133 to 159 |
+| mismatch | deck | detectors, replica, OTA and bias at two fixed sines, one sample a run | amplitude_mismatch | 20 to 35 |
 
 The times are the spans of the file times of each run folder in the CI check named above, where
 eight runs went at once on eight cores, and the range is over the corners (the samples, for the
 mismatch deck). The settle bench runs seven times, since the power row adds three points at
-1.2 V and 27 C. The sign-off step took 1622 s of wall time, and the whole `.ci/run` 1629 s.
+1.2 V and 27 C. The sign-off step took 1446 s of wall time, and the whole `.ci/run` 1455 s.
 Every transient of the whole circuit, and of the mismatch deck, takes trapezoidal steps of at
 most 10 ps; against gear steps of 5 ps they give the same amplitude and frequency within 0.2% in
 about half the time.
