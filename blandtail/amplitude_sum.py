@@ -36,7 +36,8 @@ def report(corner, settled):
     bounds = {}
     for tag, amplitude in settled.items():
         figure(f"settled_{tag}_vpk", amplitude)
-        bounds[f"{tag}_low"], bounds[f"{tag}_high"] = measure.three_sigma([amplitude + shift for shift in shifts])
+        # a constant added to every shift moves the mean and leaves sigma as it is
+        bounds[f"{tag}_low"], bounds[f"{tag}_high"] = amplitude + low, amplitude + high
         figure(f"sum_{tag}_low_vpk", bounds[f"{tag}_low"])
         figure(f"sum_{tag}_high_vpk", bounds[f"{tag}_high"])
     figure("amp_sum_vpk", measure.farthest(bounds, TARGET)[1])
