@@ -1,77 +1,118 @@
-start-up from enable with a 10 mV differential kick, codes 0 and 7
+start-up from enable with a 10 mV differential imbalance, code 0 at VTUNE 0.1 V and code 7 at 1.1 V
 .include cells/blandtail.sp
 .include benches/bench_sources.inc
-.param vtune=0.6 code0=0 code1=0 code2=0
+.param vtune=0.1 code0=0 code1=0 code2=0
 
-* 11 fC a side, 10 ns after enable, once the tail carries its preset current
-vkick kick 0 pulse(0 1 15n 50p 50p 1 2)
-rkp kick kp 1k
-ckp kp x1.tp 11f
-vkickn kickn 0 pulse(0 -1 15n 50p 50p 1 2)
-rkn kickn kn 1k
-ckn kn x1.tn 11f
+* 10 mV imbalance at the start of growth
+* Growth begins once the pair's gain beats the tank loss, well under the preset at code 0, so
+* the kick is timed by the tank itself. A 1 uA seed at 2.4 GHz stands for the noise: its response
+* rises as the net loss falls, and passes 2 mV near the point where growth begins. There the seed
+* stops and armed starts to ramp at 1 V/ns, so the kick lasts 100 ps and carries 11 fC a side at
+* every corner. Only current sources touch the tank, and both are off after the kick.
+barm 0 armed i = (v(armed) > 1m || abs(v(x1.tp) - v(x1.tn)) > 2m) && v(armed) < 1 ? 1m : 0
+carm armed 0 1p
+rarm armed 0 1g
+bseed x1.tn x1.tp i = v(armed) < 1m ? 1u * sin(2 * 3.14159265 * 2.4e9 * time) : 0
+bkick x1.tn x1.tp i = v(armed) > 1m && v(armed) < 0.1 ? 0.11m : 0
 
 * trapezoidal steps of at most 10 ps: the figures of gear at 5 ps within 0.1%, in about half the
 * time (Design failures, "Sign-off run over its 30-minute budget")
 .options method=trap reltol=3e-4
-.save v(x1.tp) v(x1.tn) v(x1.cs) v(outp) v(outn)
+.save v(x1.tp) v(x1.tn) v(x1.cs) v(outp) v(outn) v(armed) v(x1.xtail.so0) v(x1.xtail.si)
 
 .control
 set noaskquit
 
-* code 0
-tran 10p 300n 0 10p
+* code 0 at the top of its band
+tran 10p 200n 0 10p
 let tank = v(x1.tp) - v(x1.tn)
 let out = v(outp) - v(outn)
 let vgs = v(x1.tn) - v(x1.cs)
 let vds = v(x1.tp) - v(x1.cs)
 let vgd = abs(tank)
+meas tran t_kick when v(armed)=0.5m rise=1
+meas tran residue max vgd from=0 to=t_kick
+let kick_end = t_kick + 0.1n
+let period_end = t_kick + 0.6n
+meas tran imbalance max vgd from=kick_end to=period_end
 meas tran t_cross when tank=0.4 cross=1
-meas tran out_max max out from=280n to=300n
-meas tran out_min min out from=280n to=300n
+meas tran out_max max out from=180n to=200n
+meas tran out_min min out from=180n to=200n
+meas tran early_max max tank from=140n to=160n
+meas tran late_max max tank from=180n to=200n
 meas tran vgs_max max vgs
 meas tran vds_max max vds
 meas tran vgd_max max vgd
-meas tran per_start when tank=0 rise=1 from=280n
-meas tran per_stop when tank=0 rise=11 from=280n
+meas tran per_start when tank=0 rise=1 from=180n
+meas tran per_stop when tank=0 rise=11 from=180n
+let t_kick_c0_ns = (t_kick - 5n) * 1e9
+let residue_c0_mv = residue * 1e3
+let imbalance_c0_mv = imbalance * 1e3
 let t_half_c0_ns = (t_cross - 5n) * 1e9
 let out_vpk_c0 = (out_max - out_min) / 2
 let f_c0_ghz = 10 / (per_stop - per_start) / 1e9
+let envelope_c0_pct = 100 * (late_max - early_max) / late_max
 let vgs_c0 = vgs_max
 let vds_c0 = vds_max
 let vgd_c0 = vgd_max
+echo t_kick_c0_ns = $&t_kick_c0_ns
+echo residue_c0_mv = $&residue_c0_mv
+echo imbalance_c0_mv = $&imbalance_c0_mv
 echo t_half_c0_ns = $&t_half_c0_ns
 echo out_vpk_c0 = $&out_vpk_c0
 echo f_c0_ghz = $&f_c0_ghz
+echo envelope_c0_pct = $&envelope_c0_pct
+echo pair_vgs_c0_v = $&vgs_c0
+echo pair_vds_c0_v = $&vds_c0
+echo pair_vgd_c0_v = $&vgd_c0
 
-* code 7
+* code 7 at the bottom of its band
 alterparam code0=1
 alterparam code1=1
 alterparam code2=1
+alterparam vtune=1.1
 reset
-tran 10p 300n 0 10p
+tran 10p 200n 0 10p
 let tank = v(x1.tp) - v(x1.tn)
 let out = v(outp) - v(outn)
 let vgs = v(x1.tn) - v(x1.cs)
 let vds = v(x1.tp) - v(x1.cs)
 let vgd = abs(tank)
+meas tran t_kick when v(armed)=0.5m rise=1
+meas tran residue max vgd from=0 to=t_kick
+let kick_end = t_kick + 0.1n
+let period_end = t_kick + 0.6n
+meas tran imbalance max vgd from=kick_end to=period_end
 meas tran t_cross when tank=0.4 cross=1
-meas tran out_max max out from=280n to=300n
-meas tran out_min min out from=280n to=300n
+meas tran out_max max out from=180n to=200n
+meas tran out_min min out from=180n to=200n
+meas tran early_max max tank from=140n to=160n
+meas tran late_max max tank from=180n to=200n
 meas tran vgs_max max vgs
 meas tran vds_max max vds
 meas tran vgd_max max vgd
-meas tran per_start when tank=0 rise=1 from=280n
-meas tran per_stop when tank=0 rise=11 from=280n
+meas tran per_start when tank=0 rise=1 from=180n
+meas tran per_stop when tank=0 rise=11 from=180n
+let t_kick_c7_ns = (t_kick - 5n) * 1e9
+let residue_c7_mv = residue * 1e3
+let imbalance_c7_mv = imbalance * 1e3
 let t_half_c7_ns = (t_cross - 5n) * 1e9
 let out_vpk_c7 = (out_max - out_min) / 2
 let f_c7_ghz = 10 / (per_stop - per_start) / 1e9
+let envelope_c7_pct = 100 * (late_max - early_max) / late_max
 let vgs_c7 = vgs_max
 let vds_c7 = vds_max
 let vgd_c7 = vgd_max
+echo t_kick_c7_ns = $&t_kick_c7_ns
+echo residue_c7_mv = $&residue_c7_mv
+echo imbalance_c7_mv = $&imbalance_c7_mv
 echo t_half_c7_ns = $&t_half_c7_ns
 echo out_vpk_c7 = $&out_vpk_c7
 echo f_c7_ghz = $&f_c7_ghz
+echo envelope_c7_pct = $&envelope_c7_pct
+echo pair_vgs_c7_v = $&vgs_c7
+echo pair_vds_c7_v = $&vds_c7
+echo pair_vgd_c7_v = $&vgd_c7
 
 * worst of the two codes
 let t_half_ns = tran1.t_half_c0_ns

@@ -1,7 +1,7 @@
 from dataclasses import dataclass, field
 
 import numpy as np
-from scipy.optimize import brentq
+from scipy.optimize import brentq, least_squares
 
 from . import measure
 from .spice import ROOT, SimulationError
@@ -9,8 +9,10 @@ from .spice import ROOT, SimulationError
 GATE = "x1.xtail.ng"
 INPUT_GATE = "x1.xtail.gin"
 TAIL_SOURCE = "x1.xtail.so0"
-KICK_TIME = 0.2e-9
 DIVIDER = ROOT / "benches" / "divider.inc"
+
+# nodes that settle in microseconds, read from the forced runs and set at the start of a settled run
+SLOW_NODES = ("x1.vdet", "x1.vrep", "x1.vb", "x1.xrep.vg")
 
 # Whole-circuit transients: trapezoidal steps of at most 10 ps (37 a period at 2.7 GHz). Against
 # gear at 5 ps on the same forced runs at ss_cold, codes 0 and 7, they gave the amplitude within
@@ -22,6 +24,10 @@ tran 10p {stop:.4g} 0 10p"""
 
 # code 0 at the top of its band and code 7 at the bottom of its own
 END_CASES = {"c0": (0, 0.1), "c7": (7, 1.1)}
+
+# differential tank capacitance near 2.4 GHz, for sizing the start charge
+TANK_FARADS = 1.1e-12
+KICK_WIDTH = 100e-12
 
 
 def sources(code, vtune):
@@ -51,14 +57,17 @@ x1 vdd 0 en fs b0 b1 b2 vtune ibias varef outp outn blandtail
 """
 
 
-def kick(size=0.1):
-    """A differential charge kick into the tank, so that a run starts oscillating at once."""
-    return f"""
-vkick kick 0 pulse(0 {size} {KICK_TIME} 50p 50p 1 2)
-ckp kick x1.tp 100f
-vkickn kickn 0 pulse(0 {-size} {KICK_TIME} 50p 50p 1 2)
-ckn kickn x1.tn 100f
-"""
+def kick(volts=0.8):
+    """A 100 ps differential current pulse that starts the tank near the given peak swing.
+
+    A current source carries no capacitance, so nothing stays on the tank once the pulse is over.
+    """
+    amps = volts * TANK_FARADS / KICK_WIDTH
+    return f"ikick x1.tn x1.tp pulse(0 {amps:.4g} 0.1n 10p 10p {KICK_WIDTH - 10e-12:.4g} 1)\n"
+
+
+def _ic(nodes):
+    return ".ic " + " ".join(f"v({node})={value:.5f}" for node, value in nodes.items()) if nodes else ""
 
 
 @dataclass
@@ -69,8 +78,105 @@ class Point:
     vdet: float
     vrep: float
     cs: float
-    envelope_tau: float
-    hold_tau: float
+    slow: dict
+    core_tau: float = float("nan")
+    hold_tau: float = float("nan")
+
+
+def forced_run(corner, name, gate, code, vtune, vdd=None, stop=50e-9, slow=None, step=None):
+    """Tank and hold nodes with the filter node held at the gate voltage.
+
+    With step = (time, volts) the gate moves by that much at that time, and the core and hold-node
+    time constants are fitted to the response; the point's figures come from the 10 ns before it.
+    """
+    if step:
+        at, volts = step
+        gate_source = f"pwl(0 {gate:.5f} {at:.4g} {gate:.5f} {at + 20e-12:.4g} {gate + volts:.5f})"
+        end = at
+    else:
+        gate_source = f"{gate:.5f}"
+        end = stop
+    saved = " ".join(f"v({node})" for node in ("x1.tp", "x1.tn", "x1.cs") + SLOW_NODES)
+    body = sources(code, vtune) + kick() + f"""
+vforce {GATE} 0 {gate_source}
+{_ic(slow)}
+.save {saved}
+{TRANSIENT.format(stop=stop)}
+write {name}.raw {saved}
+.endc
+"""
+    corner.run(name, body, vdd=vdd)
+    plot = corner.raw(name)[-1]
+    time = plot["time"]
+    tank = plot["v(x1.tp)"] - plot["v(x1.tn)"]
+    last = (time >= end - 10e-9) & (time <= end)
+    point = Point(gate=gate,
+                  amplitude=measure.amplitude(time, tank, end - 10e-9, end),
+                  frequency=measure.frequency(time, tank, end - 10e-9, end),
+                  vdet=float(np.mean(plot["v(x1.vdet)"][last])),
+                  vrep=float(np.mean(plot["v(x1.vrep)"][last])),
+                  cs=float(np.mean(plot["v(x1.cs)"][last])),
+                  slow={node: float(np.mean(plot[f"v({node})"][last])) for node in SLOW_NODES})
+    if step:
+        middles, peaks = measure.envelope(time, tank, at - 10e-9, stop)
+        after = middles > at
+        point.core_tau = measure.step_tau(middles[after] - at, peaks[after])
+        held = measure.period_means(time, tank, plot["v(x1.vdet)"], at - 10e-9, stop)
+        point.hold_tau = measure.second_tau(middles[after] - at, held[after], point.core_tau)
+    return point
+
+
+def _code(code):
+    return "".join(f"vb{bit} b{bit} 0 {{vdd*{(code >> bit) & 1}}}\n" for bit in range(3))
+
+
+def _held_loop(code, vtune, vrep, vdet, cs_volts):
+    """The top level at its operating point, the loop opened at the hold node and at CS.
+
+    The tank nodes are held at the CS voltage so that the pair is off and every current at CS is
+    the tail's. The hold node and the replica output are held at the given voltages.
+    """
+    return sources(code, vtune) + f"""
+vholdp x1.tp 0 {cs_volts:.4f}
+vholdn x1.tn 0 {cs_volts:.4f}
+vcs x1.cs 0 {cs_volts:.4f}
+vrep x1.vrep 0 {vrep:.5f}
+vdet x1.vdet 0 dc {vdet:.5f} ac 1
+.options method=gear reltol=1e-4
+"""
+
+
+def transfer(corner, name, code, vtune, vrep, cs_volts, vdd=None, span=0.1):
+    """.dc of the loop path against the hold node, around the replica's voltage."""
+    body = _held_loop(code, vtune, vrep, vrep, cs_volts) + f"""
+.control
+dc vdet {vrep - span:.5f} {vrep + span:.5f} 0.001
+write {name}.raw v(x1.vdet) v({GATE}) v(x1.vctrl) i(vcs)
+.endc
+"""
+    corner.run(name, body, vdd=vdd)
+    plot = corner.raw(name)[-1]
+    return Sweep(plot["v(x1.vdet)"], plot[f"v({GATE})"], plot["v(x1.vctrl)"], -plot["i(vcs)"])
+
+
+class Sweep:
+    """The .dc transfer, ordered by the hold-node voltage; current is the tail's, into CS."""
+
+    def __init__(self, vdet, gate, vctrl, current):
+        order = np.argsort(vdet)
+        self.vdet, self.gate = np.asarray(vdet)[order], np.asarray(gate)[order]
+        self.vctrl, self.current = np.asarray(vctrl)[order], np.asarray(current)[order]
+
+    def at(self, vdet, values):
+        return float(np.interp(vdet, self.vdet, values))
+
+    def gate_at(self, vdet):
+        return self.at(vdet, self.gate)
+
+    def vdet_at(self, gate):
+        """The hold-node voltage that keeps the filter node at this gate voltage."""
+        order = np.argsort(self.gate)
+        return float(np.interp(gate, self.gate[order], self.vdet[order]))
 
 
 @dataclass
@@ -85,113 +191,54 @@ class Equilibrium:
     cs: float
     current_per_gate: float
     amplitude_per_gate: float
+    frequency_per_gate: float
     vdet_per_amplitude: float
     code: int
+    vtune: float
+    slow: dict
     sweep: object = None
     points: list = field(default_factory=list)
+    settled: object = None
 
 
-def forced_run(corner, name, gate, code, vtune, vdd=None, stop=80e-9, hold=None):
-    """Tank and hold nodes with the filter node held at the gate voltage."""
-    hold = hold or {}
-    ic = " ".join(f"v({node})={value:.5f}" for node, value in hold.items())
-    body = sources(code, vtune) + kick() + f"""
-vforce {GATE} 0 {gate:.5f}
-{".ic " + ic if ic else ""}
-.save v(x1.tp) v(x1.tn) v(x1.cs) v(x1.vdet) v(x1.vrep)
-{TRANSIENT.format(stop=stop)}
-write {name}.raw v(x1.tp) v(x1.tn) v(x1.cs) v(x1.vdet) v(x1.vrep)
-.endc
-"""
-    corner.run(name, body, vdd=vdd)
-    plot = corner.raw(name)[-1]
-    time = plot["time"]
-    tank = plot["v(x1.tp)"] - plot["v(x1.tn)"]
-    end = time[-1]
-    last = time >= end - 10e-9
-    middles, peaks = measure.envelope(time, tank, 5e-9, end)
-    return Point(gate=gate,
-                 amplitude=measure.amplitude(time, tank, end - 10e-9, end),
-                 frequency=measure.frequency(time, tank, end - 10e-9, end),
-                 vdet=float(np.mean(plot["v(x1.vdet)"][last])),
-                 vrep=float(np.mean(plot["v(x1.vrep)"][last])),
-                 cs=float(np.mean(plot["v(x1.cs)"][last])),
-                 envelope_tau=_settling_tau(middles, peaks),
-                 hold_tau=_settling_tau(time[time >= 5e-9], plot["v(x1.vdet)"][time >= 5e-9]))
+def _expected(points, gate, sweep, vrep_guess):
+    """Slow nodes expected at the next forced run, so that the hold node starts near its end value.
 
-
-def _settling_tau(time, value):
-    """Time constant of the last approach to the final value, from a fit of the log of the distance.
-
-    nan where the approach is too short to fit.
+    The hold node settles with 15 to 20 ns once the tank has. Its start is taken from the
+    amplitude that the new gate should give, in proportion to the tail current, and the hold
+    node's slope against amplitude (0.5 until two runs have measured it).
     """
-    time, value = np.asarray(time, float), np.asarray(value, float)
-    final = float(np.mean(value[time >= time[-1] - 0.1 * (time[-1] - time[0])]))
-    distance = np.abs(value - final)
-    start = int(np.argmax(distance))
-    kept = np.arange(len(value)) >= start
-    kept &= (distance <= 0.5 * distance[start]) & (distance >= 0.01 * distance[start])
-    kept &= time <= time[-1] - 0.1 * (time[-1] - time[0])
-    if kept.sum() < 5:
-        return float("nan")
-    slope = np.polyfit(time[kept], np.log(distance[kept]), 1)[0]
-    return -1 / slope if slope < 0 else float("nan")
+    if not points:
+        return {"x1.vdet": vrep_guess}
+    last = points[-1]
+    order = np.argsort(sweep.gate)
+    current = lambda volts: float(np.interp(volts, sweep.gate[order], sweep.current[order]))
+    amplitude = last.amplitude * current(gate) / current(last.gate)
+    slope = 0.5
+    if len(points) > 1 and points[-1].amplitude != points[-2].amplitude:
+        slope = (points[-1].vdet - points[-2].vdet) / (points[-1].amplitude - points[-2].amplitude)
+    slow = dict(last.slow)
+    slow["x1.vdet"] = last.vdet + slope * (amplitude - last.amplitude)
+    return slow
 
 
-def _code(code):
-    return "".join(f"vb{bit} b{bit} 0 {{vdd*{(code >> bit) & 1}}}\n" for bit in range(3))
-
-
-def _loop_path(vrep, vdet, cs_volts, code):
-    """Bias, ota, v-to-i and input branch with the hold nodes and the tail output held by bench sources."""
-    return _code(code) + f"""
-vdd vdd 0 {{vdd}}
-ven en 0 {{vdd}}
-vfs fs 0 0
-ibias vdd ibias 50u
-rib vdd ibias 1meg
-xbias vdd 0 ibias en vbp itail idet irep ibuf vbk bias
-xmld idet idet 0 0 sg13_lv_nmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
-xmlr irep irep 0 0 sg13_lv_nmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
-xmlb ibuf ibuf 0 0 sg13_lv_nmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
-vrep vrep 0 {vrep:.5f}
-vdet vdet 0 dc {vdet:.5f} ac 1
-xota vdd 0 vrep vdet vctrl vbp ota
-xtail vdd 0 cs vctrl fs en itail b0 b1 b2 tail
-vcs cs 0 {cs_volts:.4f}
-.options method=gear reltol=1e-4
-"""
-
-
-def transfer(corner, name, vrep, cs_volts, code, vdd=None, span=0.1):
-    """.dc of the loop path against the hold node, around the replica's voltage."""
-    body = _loop_path(vrep, vrep, cs_volts, code) + f"""
-.control
-dc vdet {vrep - span:.5f} {vrep + span:.5f} 0.001
-write {name}.raw v(vdet) v(xtail.ng) v(vctrl) i(vcs)
-.endc
-"""
-    corner.run(name, body, top=False, vdd=vdd)
-    plot = corner.raw(name)[-1]
-    return plot["v(vdet)"], plot["v(xtail.ng)"], plot["v(vctrl)"], plot["i(vcs)"]
-
-
-def equilibrium(corner, tag, code, vtune, vdd=None, vrep_guess=0.2, cs_guess=0.6):
+def equilibrium(corner, tag, code, vtune, vdd=None, vrep_guess=0.2, cs_guess=0.6, step=False):
     """Loop equilibrium from three forced core runs, placed by secant steps, and the .dc transfer.
 
     Holding the filter node with a bench source opens the loop at the filter resistor, so each
     forced run gives the amplitude and hold-node voltages at one tail current. The .dc transfer of
     the ota, v-to-i and input branch, offset included, gives the gate that those hold nodes
-    command. The loop stands where the two agree.
+    command. The loop stands where the two agree. With step, a fourth run at the solved gate
+    checks it and takes a small gate step for the core and hold-node time constants.
     """
-    sweep = _Sweep(*transfer(corner, f"{tag}_dc0", vrep_guess, cs_guess, code, vdd=vdd))
+    sweep = transfer(corner, f"{tag}_dc0", code, vtune, vrep_guess, cs_guess, vdd=vdd)
     gate = sweep.gate_at(vrep_guess)
     points, errors = [], []
     for index in range(3):
         point = forced_run(corner, f"{tag}_core{index}", gate, code, vtune, vdd=vdd,
-                           hold={"x1.vdet": points[-1].vdet, "x1.vrep": points[-1].vrep} if points else None)
+                           slow=_expected(points, gate, sweep, vrep_guess))
         if index == 0:
-            sweep = _Sweep(*transfer(corner, f"{tag}_dc", point.vrep, point.cs, code, vdd=vdd))
+            sweep = transfer(corner, f"{tag}_dc", code, vtune, point.vrep, point.cs, vdd=vdd)
         points.append(point)
         errors.append(sweep.gate_at(point.vdet) - gate)
         if index == 0:
@@ -226,7 +273,7 @@ def equilibrium(corner, tag, code, vtune, vdd=None, vrep_guess=0.2, cs_guess=0.6
     def at_gate(values):
         return float(np.polyval(np.polyfit(gates, values, 2), solved))
 
-    return Equilibrium(
+    found = Equilibrium(
         gate=float(solved), amplitude=solved_amplitude,
         frequency=at_gate([point.frequency for point in points]),
         vdet=solved_vdet, vrep=float(np.mean([point.vrep for point in points])),
@@ -234,27 +281,33 @@ def equilibrium(corner, tag, code, vtune, vdd=None, vrep_guess=0.2, cs_guess=0.6
         cs=at_gate([point.cs for point in points]),
         current_per_gate=sweep.at(solved_vdet, np.gradient(sweep.current) / np.gradient(sweep.gate)),
         amplitude_per_gate=float(np.polyval(np.polyder(amplitude_fit), solved)),
-        vdet_per_amplitude=float(vdet_fit[0]), code=code, sweep=sweep, points=points)
+        frequency_per_gate=float(np.polyfit(gates, [point.frequency for point in points], 1)[0]),
+        vdet_per_amplitude=float(vdet_fit[0]), code=code, vtune=vtune,
+        slow={node: at_gate([point.slow[node] for point in points]) for node in SLOW_NODES},
+        sweep=sweep, points=points)
+    found.slow["x1.vdet"] = solved_vdet
+    if step:
+        # a step worth about 1% of amplitude, small enough to stay linear
+        volts = 0.01 * found.amplitude / found.amplitude_per_gate
+        found.settled = forced_run(corner, f"{tag}_step", found.gate, code, vtune, vdd=vdd, stop=80e-9,
+                                   slow=found.slow, step=(40e-9, volts))
+    return found
 
 
-class _Sweep:
-    """The .dc transfer, ordered by the hold-node voltage."""
+def near(corner, tag, point, vtune=None, vdd=None):
+    """Settled frequency of the same code at another VTUNE or supply, from one forced run.
 
-    def __init__(self, vdet, gate, vctrl, cs_current):
-        order = np.argsort(vdet)
-        self.vdet, self.gate, self.vctrl = vdet[order], gate[order], vctrl[order]
-        self.current = -cs_current[order]
+    The run holds the gate of the known equilibrium. The hold-node error that it leaves is
+    closed through the loop's own slopes, and the frequency moved along its slope with the gate.
+    """
+    vtune = point.vtune if vtune is None else vtune
+    sweep = point.sweep if vdd is None else transfer(corner, f"{tag}_dc", point.code, vtune, point.vrep,
+                                                     point.cs, vdd=vdd)
+    run = forced_run(corner, f"{tag}_core", point.gate, point.code, vtune, vdd=vdd, slow=point.slow)
+    gate = measure.linear_equilibrium(point.gate, run.vdet, sweep.gate_at,
+                                      point.amplitude_per_gate * point.vdet_per_amplitude)
+    return run.frequency + point.frequency_per_gate * (gate - point.gate), run
 
-    def at(self, vdet, values):
-        return float(np.interp(vdet, self.vdet, values))
-
-    def gate_at(self, vdet):
-        return self.at(vdet, self.gate)
-
-    def vdet_at(self, gate):
-        """The hold-node voltage that keeps the filter node at this gate voltage."""
-        order = np.argsort(self.gate)
-        return float(np.interp(gate, self.gate[order], self.vdet[order]))
 
 @dataclass
 class LoopGain:
@@ -266,39 +319,29 @@ class LoopGain:
     hold_pole: float
 
 
-def loop_gain(corner, name, point, vdd=None):
-    """.ac of the loop path at the equilibrium, closed with the core and detector gain and pole from transients."""
-    body = _loop_path(point.vrep, point.vdet, point.cs, point.code) + f"""
+def loop_gain(corner, name, point):
+    """.ac of the loop path at the equilibrium, closed with the core and detector gain and pole from the gate step."""
+    if point.settled is None:
+        raise SimulationError(f"{name}: the equilibrium has no gate-step run")
+    body = _held_loop(point.code, point.vtune, point.vrep, point.vdet, point.cs) + f"""
 .control
 ac dec 40 100 1g
-write {name}.raw v(vctrl) i(vcs)
+write {name}.raw v(x1.vctrl) i(vcs)
 .endc
 """
-    corner.run(name, body, top=False, vdd=vdd)
+    corner.run(name, body)
     plot = corner.raw(name)[-1]
     frequency = np.real(plot["frequency"])
     path = -plot["i(vcs)"]
-    core_tau = np.nanmedian([one.envelope_tau for one in point.points])
-    hold_tau = np.nanmedian([one.hold_tau for one in point.points])
+    core_tau, hold_tau = point.settled.core_tau, point.settled.hold_tau
     if not (np.isfinite(core_tau) and np.isfinite(hold_tau)):
-        raise SimulationError(f"{name}: the core or hold-node settling gave no time constant")
+        raise SimulationError(f"{name}: the gate step gave no core or hold-node time constant")
     amplitude_per_current = point.amplitude_per_gate / point.current_per_gate
     plant = amplitude_per_current / (1 + 2j * np.pi * frequency * core_tau)
     detector = point.vdet_per_amplitude / (1 + 2j * np.pi * frequency * hold_tau)
-    loop = -path * plant * detector
-    magnitude = np.abs(loop)
-    if magnitude[0] <= 1:
-        raise SimulationError(f"{name}: loop gain {magnitude[0]:.3g} at {frequency[0]:.3g} Hz is under one")
-    below = np.nonzero(magnitude < 1)[0]
-    if len(below) == 0:
-        raise SimulationError(f"{name}: the loop gain never falls under one below {frequency[-1]:.3g} Hz")
-    index = below[0]
-    share = np.log(magnitude[index - 1]) / (np.log(magnitude[index - 1]) - np.log(magnitude[index]))
-    crossover = float(np.exp(np.log(frequency[index - 1]) + share * np.log(frequency[index] / frequency[index - 1])))
-    phase = np.unwrap(np.angle(loop))
-    margin = 180 + np.degrees(np.interp(crossover, frequency, phase))
-    return LoopGain(crossover=crossover, phase_margin=float(margin), dc_gain=float(magnitude[0]),
-                    ota_gain=float(np.abs(plot["v(vctrl)"][0])),
+    crossover, margin, dc_gain = measure.loop_margins(frequency, -path * plant * detector)
+    return LoopGain(crossover=crossover, phase_margin=margin, dc_gain=dc_gain,
+                    ota_gain=float(np.abs(plot["v(x1.vctrl)"][0])),
                     core_pole=1 / (2 * np.pi * core_tau), hold_pole=1 / (2 * np.pi * hold_tau))
 
 
@@ -313,31 +356,32 @@ class Settled:
     end_vdet: float
 
 
-def settled_run(corner, name, point, code, vtune, vdd=None, stop=300e-9, gate_offset=0.0):
+def settled_run(corner, name, point, vdd=None, stop=150e-9, gate_offset=0.0):
     """The whole circuit started with every slow node at its equilibrium value, or the gate moved off it."""
     gate = point.gate + gate_offset
-    hold = {GATE: gate, INPUT_GATE: gate, "x1.vctrl": point.vctrl,
-            "x1.vdet": point.vdet, "x1.vrep": point.vrep}
-    ic = " ".join(f"v({node})={value:.5f}" for node, value in hold.items())
-    body = sources(code, vtune) + kick() + f"""
-.ic {ic}
-.save v(x1.tp) v(x1.tn) v(x1.cs) v({GATE}) v({TAIL_SOURCE}) v(x1.vdet) i(vdd)
+    nodes = dict(point.slow)
+    nodes.update({GATE: gate, INPUT_GATE: gate, "x1.vctrl": point.vctrl})
+    saved = f"v(x1.tp) v(x1.tn) v(x1.cs) v({GATE}) v({TAIL_SOURCE}) v(x1.vdet) i(vdd)"
+    body = sources(point.code, point.vtune) + kick(point.amplitude) + f"""
+{_ic(nodes)}
+.save {saved}
 {TRANSIENT.format(stop=stop)}
-write {name}.raw v(x1.tp) v(x1.tn) v(x1.cs) v({GATE}) v({TAIL_SOURCE}) v(x1.vdet) i(vdd)
+write {name}.raw {saved}
 .endc
 """
     corner.run(name, body, vdd=vdd)
     plot = corner.raw(name)[-1]
     time = plot["time"]
     tank = plot["v(x1.tp)"] - plot["v(x1.tn)"]
-    tail_start = 40e-9
-    settled = time >= tail_start
-    return Settled(start_amplitude=measure.amplitude(time, tank, tail_start, tail_start + 20e-9),
+    # the envelope follows a moved gate within a few core time constants
+    begin = 15e-9
+    settled = time >= begin
+    return Settled(start_amplitude=measure.amplitude(time, tank, begin, begin + 10e-9),
                    end_amplitude=measure.amplitude(time, tank, stop - 20e-9, stop),
                    supply_current=-float(np.mean(plot["i(vdd)"][settled])),
                    frequency=measure.frequency(time, tank, stop - 20e-9, stop),
                    least_tail_vds=float(np.min((plot["v(x1.cs)"] - plot[f"v({TAIL_SOURCE})"])[settled])),
-                   end_gate=float(np.mean(plot[f"v({GATE.lower()})"][time >= stop - 20e-9])),
+                   end_gate=float(np.mean(plot[f"v({GATE})"][time >= stop - 20e-9])),
                    end_vdet=float(np.mean(plot["v(x1.vdet)"][time >= stop - 20e-9])))
 
 
@@ -352,40 +396,47 @@ HOLD_RESISTANCE = 20e3
 def tail_noise(corner, name, point, offset=1e6):
     """Output noise current of the tail at the settled point, in A/rtHz at the offset.
 
-    The replica, its divider and the VAREF source are real; the hold node is driven at its settled
-    voltage through a bench resistor standing for the detector followers' output resistance.
+    The replica, its divider, the bias and the VAREF source are the top level's own. The hold node
+    sits at its settled voltage behind a bench resistor that stands for the detector followers'
+    output resistance. The followers are off at the operating point, so the detector's sink current
+    flows in that resistor, and one step of the source behind it puts the node on that voltage.
     """
-    body = _code(point.code) + f"""
-vdd vdd 0 {{vdd}}
-ven en 0 {{vdd}}
-vfs fs 0 0
-ibias vdd ibias 50u
-rib vdd ibias 1meg
-cib vdd ibias 0.2p
-vref vrefs 0 dc 0.8 ac 1
-rref vrefs varef 10k
-xbias vdd 0 ibias en vbp itail idet irep ibuf vbk bias
-xmld idet idet 0 0 sg13_lv_nmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
-xmlb ibuf ibuf 0 0 sg13_lv_nmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
-xrep vdd 0 varef vrep vb en irep replica
-vhold held 0 {point.vdet:.5f}
-rhold held vdet {HOLD_RESISTANCE:g}
-xota vdd 0 vrep vdet vctrl vbp ota
-xtail vdd 0 cs vctrl fs en itail b0 b1 b2 tail
-vcs cs csx {point.cs:.4f}
+    body = sources(point.code, point.vtune).replace("vref vrefs 0 0.8", "vref vrefs 0 dc 0.8 ac 1") + f"""
+vholdp x1.tp 0 {point.cs:.4f}
+vholdn x1.tn 0 {point.cs:.4f}
+vcs x1.cs csx {point.cs:.4f}
 vsense csx 0 0
 hsense sense 0 vsense 1
+vhold held 0 {point.vdet:.5f}
+rhold held x1.vdet {HOLD_RESISTANCE:g}
 .options method=gear reltol=1e-4
 .control
 op
-let need = v(vdet) - v(vrep)
+let held_volts = {2 * point.vdet:.6f} - v(x1.vdet)
+alter vhold dc = $&held_volts
 noise v(sense) vref dec 20 1e5 1e7
 setplot noise1
 write {name}.raw onoise_spectrum
 .endc
 """
-    corner.run(name, body, top=False)
+    corner.run(name, body)
     plot = corner.raw(name)[-1]
-    frequency = np.real(plot["frequency"])
-    density = np.real(plot["onoise_spectrum"])
-    return float(np.exp(np.interp(np.log(offset), np.log(frequency), np.log(density))))
+    return measure.density_at(np.real(plot["frequency"]), np.real(plot["onoise_spectrum"]), offset)
+
+
+# every varactor section's gate node on one side; the other side is its mirror image
+VARACTOR_GATES = ("x1.xcore.gp",)
+
+
+def gate_noise(corner, name, code, vtune, nodes, offset=1e6):
+    """{node: noise density in V^2/Hz at the offset} at the operating point."""
+    body = sources(code, vtune).replace(f"vtune vtunes 0 {vtune}", f"vtune vtunes 0 dc {vtune} ac 1")
+    body += ".options method=gear reltol=1e-4\n.control\nop\n"
+    for index, node in enumerate(nodes):
+        body += f"noise v({node}) vtune dec 10 1e5 1e7\nsetplot noise{2 * index + 1}\nwrite {name}_{index}.raw onoise_spectrum\n"
+    corner.run(name, body + ".endc\n")
+    found = {}
+    for index, node in enumerate(nodes):
+        plot = corner.raw(f"{name}_{index}")[-1]
+        found[node] = measure.density_at(np.real(plot["frequency"]), np.real(plot["onoise_spectrum"]) ** 2, offset)
+    return found

@@ -1,6 +1,7 @@
 """Waveform measures shared by the benches."""
 
 import numpy as np
+from scipy.optimize import brentq, least_squares
 
 
 class MeasureError(ValueError):
@@ -120,3 +121,171 @@ def three_sigma(values):
         raise MeasureError("a spread needs at least two values")
     mean, sigma = float(values.mean()), float(values.std(ddof=1))
     return mean - 3 * sigma, mean + 3 * sigma
+
+
+def period_means(time, reference, signal, start, stop):
+    """Mean of the signal over each whole period of the reference, the periods of envelope()."""
+    time, reference, signal = (np.asarray(values, float) for values in (time, reference, signal))
+    inside = (time >= start) & (time <= stop)
+    edges = crossings(time[inside], reference[inside])
+    if len(edges) < 3:
+        raise MeasureError(f"only {len(edges)} rising crossings between {start:g} and {stop:g} s")
+    means = []
+    for first, second in zip(edges[:-1], edges[1:]):
+        period = (time >= first) & (time < second)
+        means.append(float(np.mean(signal[period])))
+    return np.array(means)
+
+
+def step_tau(time, value):
+    """Time constant of a first-order response to a step at time zero, by least squares."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if len(time) < 8:
+        raise MeasureError("fewer than 8 samples after the step")
+    span = time[-1]
+    scaled = time / span
+
+    def error(parameters):
+        final, start, tau = parameters
+        return final + (start - final) * np.exp(-scaled / tau) - value
+
+    fit = least_squares(error, [value[-1], value[0], 0.2], bounds=([-np.inf, -np.inf, 1e-3], [np.inf, np.inf, 10]))
+    final, start, tau = fit.x
+    if not fit.success or abs(final - start) < 1e-9:
+        raise MeasureError("the step response has no fitted time constant")
+    return float(tau * span)
+
+
+def second_tau(time, value, first_tau):
+    """Time constant of a pole behind a known first-order one, from the step response of the two.
+
+    The response is final + (start - final) * (t1 exp(-t/t1) - t2 exp(-t/t2)) / (t1 - t2).
+    """
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if len(time) < 8:
+        raise MeasureError("fewer than 8 samples after the step")
+    span = time[-1]
+    scaled, first = time / span, first_tau / span
+
+    def error(parameters):
+        final, start, tau = parameters
+        if abs(tau - first) < 1e-3 * first:
+            tau = first * 1.001
+        shape = (first * np.exp(-scaled / first) - tau * np.exp(-scaled / tau)) / (first - tau)
+        return final + (start - final) * shape - value
+
+    fit = least_squares(error, [value[-1], value[0], 0.2], bounds=([-np.inf, -np.inf, 1e-3], [np.inf, np.inf, 10]))
+    final, start, tau = fit.x
+    if not fit.success or abs(final - start) < 1e-9:
+        raise MeasureError("the step response has no fitted second time constant")
+    return float(tau * span)
+
+
+def loop_margins(frequency, loop):
+    """(crossover in Hz, phase margin in degrees, gain at the lowest frequency) of a return ratio.
+
+    The return ratio is that of a negative-feedback loop, 1 + loop in the denominator, so its
+    phase at low frequency is near zero. A phase near 180 degrees there is positive feedback and fails.
+    """
+    frequency, loop = np.asarray(frequency, float), np.asarray(loop, complex)
+    if len(frequency) < 2 or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("the frequencies must rise")
+    magnitude = np.abs(loop)
+    if abs(np.degrees(np.angle(loop[0]))) > 90:
+        raise MeasureError(f"the loop's phase at {frequency[0]:.3g} Hz is {np.degrees(np.angle(loop[0])):.0f} "
+                           "degrees: positive feedback")
+    if magnitude[0] <= 1:
+        raise MeasureError(f"loop gain {magnitude[0]:.3g} at {frequency[0]:.3g} Hz is under one")
+    below = np.nonzero(magnitude < 1)[0]
+    if len(below) == 0:
+        raise MeasureError(f"the loop gain never falls under one below {frequency[-1]:.3g} Hz")
+    index = below[0]
+    share = np.log(magnitude[index - 1]) / (np.log(magnitude[index - 1]) - np.log(magnitude[index]))
+    crossover = float(np.exp(np.log(frequency[index - 1]) + share * np.log(frequency[index] / frequency[index - 1])))
+    phase = np.unwrap(np.angle(loop))
+    margin = 180 + np.degrees(np.interp(np.log(crossover), np.log(frequency), phase))
+    return crossover, float(margin), float(magnitude[0])
+
+
+def density_at(frequency, density, offset):
+    """A noise density read at the offset, interpolated on log scales."""
+    frequency, density = np.asarray(frequency, float), np.asarray(density, float)
+    if len(frequency) < 2 or not frequency[0] <= offset <= frequency[-1]:
+        raise MeasureError(f"{offset:g} Hz lies outside the spectrum")
+    if np.any(density <= 0):
+        raise MeasureError("a noise density must be positive")
+    return float(np.exp(np.interp(np.log(offset), np.log(frequency), np.log(density))))
+
+
+def linear_equilibrium(gate, vdet, gate_at, vdet_per_gate):
+    """Gate at which the loop stands, from one forced run near it.
+
+    The run held the gate and left the hold node at vdet. Around the run the hold node moves with
+    the gate at vdet_per_gate, and gate_at is the loop path's transfer from hold node to gate.
+    """
+    if vdet_per_gate <= 0:
+        raise MeasureError("the hold node must rise with the tail gate")
+
+    def error(candidate):
+        return gate_at(vdet + vdet_per_gate * (candidate - gate)) - candidate
+
+    low, high = gate - 0.2, gate + 0.2
+    if error(low) * error(high) > 0:
+        raise MeasureError(f"no loop equilibrium within 0.2 V of the gate {gate:.3f} V")
+    return float(brentq(error, low, high, xtol=1e-6))
+
+
+def pushing_mhz_per_v(low_hz, high_hz, step_volts):
+    """Magnitude of the frequency change with supply, in MHz/V."""
+    if step_volts <= 0:
+        raise MeasureError("the supply step must be positive")
+    return abs(high_hz - low_hz) / step_volts / 1e6
+
+
+def overlaps_mhz(table, low_volts, high_volts):
+    """{code: MHz} by which each band reaches into the next, from {(code, vtune): Hz}.
+
+    Frequency falls as the code rises, so code + 1 at its top (low VTUNE) must lie above code at
+    its bottom (high VTUNE).
+    """
+    codes = sorted({code for code, _ in table})
+    if len(codes) < 2:
+        raise MeasureError("overlap needs at least two codes")
+    try:
+        return {code: (table[code + 1, low_volts] - table[code, high_volts]) / 1e6 for code in codes[:-1]}
+    except KeyError as missing:
+        raise MeasureError(f"no frequency at code and VTUNE {missing}") from None
+
+
+def kvco_steps(volts, frequencies):
+    """(middle VTUNE, slope in Hz/V) of each step between neighbouring points, in rising VTUNE."""
+    volts, frequencies = np.asarray(volts, float), np.asarray(frequencies, float)
+    if len(volts) < 2 or len(volts) != len(frequencies):
+        raise MeasureError("Kvco needs two or more points, a frequency each")
+    order = np.argsort(volts)
+    volts, frequencies = volts[order], frequencies[order]
+    if np.any(np.diff(volts) <= 0):
+        raise MeasureError("two points at the same VTUNE")
+    return 0.5 * (volts[1:] + volts[:-1]), np.diff(frequencies) / np.diff(volts)
+
+
+def kvco_spread(middles, slopes, low_volts, high_volts):
+    """Steepest over shallowest |Kvco| of the steps that lie between the two voltages."""
+    middles, slopes = np.asarray(middles, float), np.abs(np.asarray(slopes, float))
+    inside = (middles > low_volts) & (middles < high_volts)
+    if inside.sum() < 2:
+        raise MeasureError(f"fewer than two Kvco steps between {low_volts} and {high_volts} V")
+    if np.min(slopes[inside]) == 0:
+        raise MeasureError("a flat step makes the spread unbounded")
+    return float(np.max(slopes[inside]) / np.min(slopes[inside]))
+
+
+def varactor_pn_dbc(kvco_hz_per_v, density, offset):
+    """Phase noise that a gate-node noise density makes through Kvco, Kvco^2 S / (4 fm^2), in dBc/Hz.
+
+    Each side's gate node moves half of the varactor, so the two sides' independent noise gives a
+    frequency noise of Kvco^2 S / 2, and L(fm) is half of that over fm^2.
+    """
+    if offset <= 0 or density <= 0:
+        raise MeasureError("the offset and the density must be positive")
+    return float(10 * np.log10(kvco_hz_per_v ** 2 * density / (4 * offset ** 2)))

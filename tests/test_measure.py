@@ -79,7 +79,7 @@ def test_drift_of_a_start_ten_percent_off_reads_ten_percent():
     for loop_gain in (5.0, 15.0, 30.0):
         for error in (0.10, -0.10):
             found = relaxation(error, loop_gain) * (1 + error)
-            assert 8 < found < 12
+            assert found == pytest.approx(10.0, abs=0.3)
 
 
 def test_drift_sign_does_not_hide_an_error():

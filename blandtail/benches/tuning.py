@@ -1,49 +1,62 @@
-"""Frequency over every coarse code at both ends of VTUNE, with inner points at codes 0 and 7 for the
-sign of Kvco; then the settled amplitude of codes 0 and 7 with the mismatch samples' shift added.
-
-The amplitude sum runs here because this bench already holds the loop equilibrium of both end cases,
-and sign-off starts it among the first benches, so its long run overlaps the others.
-"""
+"""Frequency over every coarse code at both ends of VTUNE, and codes 0 and 7 on 0.1 V steps for the
+sign, spread and varactor noise of Kvco."""
 
 import numpy as np
 
-from .. import amplitude_sum, loop, measure
+from .. import loop, measure
 from ..spice import Corner, bench, figure
 
 ENDS = (0.1, 1.1)
-INNER = (0.35, 0.6, 0.85)
+STEPS = tuple(np.round(np.arange(0.1, 1.11, 0.1), 2))
+SPREAD_RANGE = (0.2, 1.0)
+OFFSET = 1e6
+
+
+def label(code, vtune):
+    return f"c{code}_v{int(round(vtune * 100)):03d}"
 
 
 def main():
     corner = Corner()
+    # Each code runs at a fixed gate, taken in proportion to the code between the equilibria of
+    # the two end cases. Kvco is then the one that a PLL sees above the amplitude loop's crossover.
     points = {tag: loop.equilibrium(corner, f"eq_{tag}", code, vtune) for tag, (code, vtune) in loop.END_CASES.items()}
-    low, high = points["c0"].gate, points["c7"].gate
-
-    # one equilibrium per end code, the gate in between taken in proportion to the code
-    found = {}
+    table = {}
     for code in range(8):
-        gate = low + (high - low) * code / 7
-        volts = ENDS + INNER if code in (0, 7) else ENDS
-        for vtune in volts:
-            point = loop.forced_run(corner, f"f_c{code}_v{int(round(vtune * 100)):03d}", gate, code, vtune, stop=40e-9)
-            found[code, vtune] = point.frequency / 1e9
-            figure(f"f_c{code}_v{int(round(vtune * 100)):03d}_ghz", found[code, vtune])
+        gate = points["c0"].gate + (points["c7"].gate - points["c0"].gate) * code / 7
+        slow = points["c0" if code < 4 else "c7"].slow
+        for vtune in STEPS if code in (0, 7) else ENDS:
+            table[code, vtune] = loop.forced_run(corner, label(code, vtune), gate, code, vtune,
+                                                 stop=30e-9, slow=slow).frequency
+            figure(f"f_{label(code, vtune)}_ghz", table[code, vtune] / 1e9)
 
-    overlaps = {code: 1e3 * (found[code + 1, ENDS[0]] - found[code, ENDS[1]]) for code in range(7)}
-    slopes = []
+    # varactor gate nodes at the top, the middle and the bottom of VTUNE
+    densities = {}
+    for vtune in (0.1, 0.6, 1.1):
+        for node, density in loop.gate_noise(corner, f"gates_v{int(round(vtune * 100)):03d}", 0, vtune,
+                                             loop.VARACTOR_GATES, OFFSET).items():
+            densities[node, vtune] = density
+    worst_density = measure.largest(densities)[1]
+    figure("gate_noise_nv", 1e9 * np.sqrt(worst_density))
+
+    rising, spreads, noise = 0, {}, {}
     for code in (0, 7):
-        volts = sorted(ENDS + INNER)
-        values = [found[code, vtune] for vtune in volts]
-        slopes += list(1e3 * np.diff(values) / np.diff(volts))
-    figure("f_low_ghz", min(found.values()))
-    figure("f_high_ghz", max(found.values()))
-    figure("overlap_mhz", measure.smallest(overlaps)[1])
-    figure("kvco_rising_steps", sum(slope >= 0 for slope in slopes))
-    figure("kvco_least_mhz_per_v", min(abs(slope) for slope in slopes))
+        middles, slopes = measure.kvco_steps(STEPS, [table[code, vtune] for vtune in STEPS])
+        rising += int(np.sum(slopes >= 0))
+        spreads[code] = measure.kvco_spread(middles, slopes, *SPREAD_RANGE)
+        noise[code] = measure.varactor_pn_dbc(np.max(np.abs(slopes)), worst_density, OFFSET)
+        figure(f"kvco_max_c{code}_mhz_per_v", np.max(np.abs(slopes)) / 1e6)
+        figure(f"kvco_min_c{code}_mhz_per_v", np.min(np.abs(slopes)) / 1e6)
+        figure(f"kvco_spread_c{code}", spreads[code])
+        figure(f"varactor_pn_c{code}_dbc", noise[code])
 
-    settled = {tag: loop.settled_run(corner, f"{tag}_run", points[tag], code, vtune).end_amplitude
-               for tag, (code, vtune) in loop.END_CASES.items()}
-    amplitude_sum.report(corner, settled)
+    overlaps = measure.overlaps_mhz(table, *ENDS)
+    figure("f_low_ghz", min(table.values()) / 1e9)
+    figure("f_high_ghz", max(table.values()) / 1e9)
+    figure("overlap_mhz", measure.smallest(overlaps)[1])
+    figure("kvco_rising_steps", rising)
+    figure("kvco_spread", measure.largest(spreads)[1])
+    figure("varactor_pn_dbc", measure.largest(noise)[1])
 
 
 if __name__ == "__main__":
