@@ -1,6 +1,6 @@
 CONFIG := signoff/blandtail.toml
 CORNER ?= tt
-BENCHES := startup settle tuning pushing tailnoise loop mismatch
+BENCHES := startup loopsign settle power tuning mismatch
 BLOCKS := core_tb tail_tb detector_tb ota_tb buffer_tb
 
 .PHONY: test ci signoff $(BENCHES) $(BLOCKS)

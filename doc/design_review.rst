@@ -166,12 +166,12 @@ Second review
    * - 2
      - The settle and mismatch rows each take the whole 10%, so their sum is never judged.
      - serious
-     - Fixed. The tuning bench settles code 0 (VTUNE 0.1 V) and code 7 (VTUNE 1.1 V) from the loop
+     - Fixed. The settle bench settles code 0 (VTUNE 0.1 V) and code 7 (VTUNE 1.1 V) from the loop
        equilibrium, runs the mismatch deck with the nominal models and with twelve fixed seeds of
        the kit's mismatch models, adds each seed's shift of the balance amplitude to both settled
        amplitudes, and reports the bound of mean plus or minus 3 sigma farthest from 0.80 V. The
-       shift is added in full, without the loop's T/(1 + T). In the CI check of d6b412e its
-       balance amplitudes for all twelve seeds at all four corners equal those of the
+       shift is added in full, without the loop's T/(1 + T). In the CI check of d6b412e, when the
+       sum ran in the tuning bench, its balance amplitudes for all twelve seeds at all four corners equal those of the
        ``amplitude_mismatch`` samples of the same seeds.
      - ``amplitude_sum``, beside ``amplitude`` and ``amplitude_mismatch``
    * - 3
@@ -194,3 +194,145 @@ Second review
        1.1 V and report the worst. The phase noise model, not built yet, must add the steepest
        Kvco point of the top band.
      - ``supply_pushing``, ``loop_crossover``, ``loop_phase_margin``, ``tail_noise``
+
+Review of the first cut
+-----------------------
+
+The first cut, every block on transistors with every transistor row met on the schematic, was
+reviewed from its netlists, benches and the waveforms of a CI run, with small single-corner decks
+run on copies. The plan was revised to match. Each finding is kept here with what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R23
+     - The command benches' 100 fF kick capacitors stayed on the tank in every forced and settled
+       run, which lowered every frequency by 2 to 2.6%.
+     - serious
+     - Fixed. Forced and settled runs start from a 100 ps differential current pulse sized for
+       the expected swing, and the start-up deck kicks with a current pulse too. A current source
+       leaves no load once it is off. Every frequency, Kvco and equilibrium was measured again.
+     - ``tuning_low``, ``tuning_high``, ``tuning_continuous``, the settle bench
+   * - R24
+     - Start-up grew from solver residue, since the imbalance set at 15 ns had decayed before the
+       tail reached its preset.
+     - serious
+     - Fixed. Growth begins below the preset, so a kick timed by the tail current still came after
+       the tank had grown from residue to 30 mV at tt, code 0. The deck now keeps a 1 uA seed at
+       2.4 GHz on the tank, fires the 11 fC kick when the tank first passes 2 mV, and prints the
+       kick time, the tank swing before it and the swing in the period after it.
+     - ``startup_time``. The halved and reversed kicks are recorded runs of the next delivery.
+   * - R25
+     - The start-up deck ran at VTUNE 0.6 V.
+     - serious
+     - Fixed. Code 0 runs at VTUNE 0.1 V and code 7 at 1.1 V.
+     - ``startup_time``, ``function``, the pair peak rows
+   * - R26
+     - VBK was one NMOS VGS (0.343 V at ff_hot), the off switch nodes swung below ground and
+       settled with about 0.4 us, so the tank was still climbing at the end of a forced run.
+     - serious
+     - Fixed. VBK is a diode VGS plus an rppd drop at 10 uA, near 0.6 V and free of VDD. Off bits
+       reach it through a pass gate and on bits are grounded and draw nothing from it. A ten-unit
+       copy of the VBK branch pre-charges the off nodes with 100 uA while FS is high. The start-up
+       deck prints the envelope's change over its last 40 ns, which shows where the peaks are read.
+     - the pair peak rows, ``function``; the 25 us run is a recorded run of the next delivery
+   * - R27
+     - With every varactor gate at 0 V, Kvco ran from 4 to 536 MHz/V and the varactor bias noise
+       alone gave -111.5 to -114.5 dBc/Hz at the steepest point.
+     - serious
+     - Fixed. Each side's varactor is split into sections whose gates sit at staggered levels, an
+       rhigh ratio of VAREF, and the coarse range is narrowed. Two project rows bound the result.
+     - ``kvco_spread``, ``varactor_pn``; ``phase_noise`` waits for the model
+   * - R28
+     - A reversed amplitude loop passed every row, and the margin arithmetic read 259 degrees.
+     - serious
+     - Fixed. ``loop_sign`` reads the travel of VCTRL against the amplitude error after enable.
+       The loop gain refuses a return ratio whose phase at low frequency is that of positive
+       feedback. The loop-path decks are built from the top level, with the tank held so that the
+       pair is off. The swapped OTA inputs are a planted fault.
+     - ``loop_sign`` and its fault
+   * - R29
+     - Code that makes row figures had no tests.
+     - serious
+     - Fixed. Each such function is pure and has a known-answer test in both orders or signs, and
+       a missing or garbled input fails. The drift test holds 10.0 plus or minus 0.3%.
+     - the measurement tests
+   * - R30
+     - CI would not fit a 2-core machine once the layout, model and faults land.
+     - serious
+     - One settle bench solves each end case once and gives amplitude, drift, tail noise,
+       pushing, loop margin and crossover. A light power bench gives power. Runs were shortened
+       where the figures hold, each shortening checked once against the long run (see Design
+       failures).
+     - the README's CPU table
+   * - R31
+     - The V-to-I pole left 5.3 degrees at ff_hot, and the core and hold poles came from start-up
+       fits.
+     - minor
+     - The tail and OTA were resized for the margins. The core and hold-node time constants now
+       come from a step of 1% of amplitude on the gate at the settled point.
+     - ``loop_phase_margin``, ``loop_crossover``; the IBIAS runs are recorded runs of the next
+       delivery
+   * - R32
+     - The loop gain fell to 2.5 at ff_hot, code 7, and the clamp never engaged.
+     - minor
+     - See the tail's netlist and the loop gains that the settle bench prints.
+     - the settle bench at ff_hot
+   * - R33
+     - VB and the replica tap started off their settled values, the 10%-off guard ran at code 0
+       alone, and the amplitude sum sat 12 mV under its top limit.
+     - minor
+     - Every slow node is read from the forced runs and set at the start of a settled run. The
+       guard also runs at the end case of least loop gain.
+     - ``settled_drift``, ``drift_guard``, ``amplitude_sum``
+   * - R34
+     - Texts that the runs contradicted.
+     - minor
+     - Corrected in the tail's netlist. EN without FS is stated in the ports table of the README.
+     - the datasheet, a later delivery
+   * - R35
+     - Pushing at the steepest Kvco point was unmeasured, and wire loads were missing on the
+       varactor gates and bank nodes.
+     - minor
+     - Pushing is taken at the steepest 0.1 V step of code 0 as well as at the ends, from one forced
+       run and the loop's own slopes, so no bracket is needed. Wire loads are on every varactor
+       gate and bank node. The buffer's gate bias no longer passes DC through rhigh.
+     - ``supply_pushing``
+   * - R36
+     - A -122 dBc/Hz varactor budget costs too much tank Q.
+     - serious
+     - The budget is -119 dBc/Hz with the coarse range narrowed.
+     - ``varactor_pn``
+   * - R37
+     - Stagger levels must follow neither VDD nor the sheet resistance.
+     - serious
+     - The levels are an rhigh ratio of VAREF, each decoupled.
+     - ``supply_pushing``, ``kvco_spread``
+   * - R38
+     - Pushing was read only where Kvco is least.
+     - serious
+     - Pushing is also read at the steepest step of code 0.
+     - ``supply_pushing``
+   * - R39
+     - The CPU budget needed the tuning bench cut.
+     - serious
+     - Forced runs of 30 ns for frequency, fewer saved nodes, one equilibrium per end case in each
+       bench, and the planted fault on a 80 ns deck.
+     - the README's CPU table
+   * - R40
+     - The bank pre-charge must be strong and never reach an on bit.
+     - serious
+     - At least 100 uA through the pass gates, which only off bits open.
+     - ``startup_time`` at code 7 and ss_cold
+   * - R41
+     - The power bench must run code 7 at VTUNE 1.1 V, the tap and off nodes must join the
+       initial conditions, and the mirror's input unit needs its own VSS return.
+     - minor
+     - Power runs code 7 at VTUNE 1.1 V. The return is a layout matter for the drawn mirror.
+     - ``power``; the mirror's layout, a later delivery

@@ -104,3 +104,29 @@ Amplitude sum at the end of the sign-off queue
   other four stood idle, and the CI check of 5eb4def took 32.4 minutes. The sum now runs in the
   tuning bench, which already holds the loop equilibrium of both end cases and starts among the
   first, so its extra settled runs and mismatch decks overlap the other benches.
+
+Start-up kick timed by the tail
+  The first start-up kick of this delivery fired when the tail's first output unit carried 90% of
+  the input branch's current. Growth begins once the pair's gain beats the tank loss, well under
+  the preset at code 0, so at tt the tank had already grown from solver residue to 30 mV when the
+  kick came. The deck now keeps a 1 uA seed at 2.4 GHz on the tank, whose response rises as the
+  net loss falls, and fires the 11 fC kick the first time the tank passes 2 mV. At tt the swing
+  before the kick is under 2 mV at both codes.
+
+Loop gain sign lost in the rewrite
+  When the loop-gain arithmetic moved into a tested function, the minus sign of the return ratio
+  was dropped. The new check on the low-frequency phase refused it at once (179 degrees at
+  100 Hz, positive feedback), and the sign was restored.
+
+Tuning gates taken at the replica level
+  To save the two equilibria of the tuning bench, its gates were once taken where the hold node
+  equals the replica output. The loop's static error is not small in gate terms: at tt, code 0 that
+  gate gave 0.892 V of amplitude against 0.804 V settled, and the varactor's AM-to-FM, about
+  250 MHz per volt of amplitude there, moved the frequency by 22 MHz. The tuning bench solves the
+  two end-case equilibria again.
+
+Mismatch deck hold node from its operating point
+  The hold node of the mismatch deck starts at its operating point, with no swing, and the peak
+  detector then took more than 100 ns to settle. A bench current pulls it to the replica output
+  for the first 5 ns and is zero after that. Runs of 80 ns then read 0.79914 V at tt against
+  0.79891 V for 150 ns, where 150 ns without the pull read 0.7979 V.

@@ -25,6 +25,19 @@ resistively loaded pair buffers the tank into the divider.
    TP,TN --> [buffer] --> OUTP, OUTN --> divider
 ```
 
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V, ground |
+| EN | input | enable, CMOS level, active high. Low turns every current off and empties the detector and replica hold nodes. |
+| FS | input | fast-start, active high. It must be high for 100 ns from the rise of EN, every time EN rises. While it is high the tail runs at a preset current, its filter capacitor and the bank's off nodes are pre-charged, and the amplitude loop is open. EN without an FS pulse leaves the filter capacitor to charge through its 200 kOhm resistor, and the tail stays near off for tens of microseconds. |
+| B0, B1, B2 | input | coarse code, B2 the MSB. Frequency falls as the code rises. |
+| VTUNE | input | 0.1 to 1.1 V. Frequency falls as VTUNE rises. |
+| IBIAS | input | 50 uA sunk by the IP, from a current source with 1 MOhm and 0.2 pF. |
+| VAREF | input | 0.80 V amplitude reference through 10 kOhm. It sets the 0.80 V differential peak tank amplitude and the varactor bias levels. |
+| OUTP, OUTN | output | buffered differential clock into the divider |
+
 ## Results
 
 Every figure below is from the schematic netlists (no layout is drawn yet), from the CI check
