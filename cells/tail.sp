@@ -32,11 +32,12 @@ xpre_tgp IB fsenb npre VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2
 xpre_off npre fsenb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * v-to-i, run only
-* the code adds 0.2, 0.4 and 0.8 of the base group, as the loop gain of the core falls with the code
-* each group has its clamp, 90 ua for the base group, which bounds the tail near 2.7 ma at code 0 and
-* 5.5 ma at code 7, about 1.6 times the settled need
-xcv VCTRL VSS cap_cmim w=77.5u l=77.5u  ; 9 pf, pole with the ota output at twice the crossover or more
-xmv pa VCTRL sv VSS sg13_lv_nmos w=16u l=1u ng=10 as=3.52p ad=3.04p ps=23.6u pd=19.8u  ; moderate inversion, vctrl from 0.3 v at ff_hot to 0.7 v at ss_cold
+* the code switches in 0.2, 0.4 and 0.8 of the base group: the core gives less amplitude per ma in the
+* lower bands, and the larger gm holds the loop gain there
+* the group clamps bound the tail at 1.9 to 3.3 ma at code 0 and 3.5 to 5.2 ma at code 7 over the
+* corners, 1.2 to 1.7 times the settled need
+xcv VCTRL VSS cap_cmim w=77.5u l=77.5u  ; 9 pf, with the ota output a pole at 85 to 140 khz, twice the crossover
+xmv pa VCTRL sv VSS sg13_lv_nmos w=16u l=1u ng=10 as=3.52p ad=3.04p ps=23.6u pd=19.8u  ; moderate inversion, vctrl settles from 0.33 v at ff_hot to 0.68 v at ss_cold
 xrv sv sw VSS rppd w=4u l=38u  ; 2.5 kohm sets the v-to-i gm
 xsv sw EN nv VSS sg13_lv_nmos w=16u l=0.13u ng=10 as=3.52p ad=3.04p ps=23.6u pd=19.8u  ; always on, matches the code switches
 xmlim nv nrun VSS VSS sg13_lv_nmos w=18u l=1u ng=10 as=3.96p ad=3.42p ps=26u pd=21.8u  ; clamp, 90 ua
@@ -74,7 +75,7 @@ xpc gin pa VDD VDD sg13_lv_pmos w=128u l=0.2u ng=32 as=25.52p ad=24.32p ps=148.7
 xpd_tgn pa fsen pd VSS sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; charges the xpd gate in ns
 xpd_tgp pa fsenb pd VDD sg13_lv_pmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 xpd_off pd fsen VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xpd pcopy pd VDD VDD sg13_lv_pmos w=1280u l=0.2u ng=320 as=244.4p ad=243.2p ps=1410.2u pd=1401.6u  ; 2.8 mA preset copy
+xpd pcopy pd VDD VDD sg13_lv_pmos w=1280u l=0.2u ng=320 as=244.4p ad=243.2p ps=1410.2u pd=1401.6u  ; preset copy, 1.6 ma at code 0 and 3 ma at code 7
 
 * input branch
 xmi gin gin si VSS sg13_lv_nmos w=180u l=0.5u ng=18 as=37.2p ad=34.2p ps=207.44u pd=186.84u  ; one output unit
@@ -84,7 +85,8 @@ xgin_off gin enb VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.3
 * gate filter
 xrf gin ng VSS rppd w=0.5u l=385u  ; about 200 kohm, rppd so rfcf and the crossover hold at 125 c
 xcf VSS ng VSS VSS sg13_lv_nmos w=6600u l=2u ng=660 as=1257p ad=1254p ps=6871.4u pd=6850.8u  ; about 150 pf for rfcf near 30 us, short l for low channel noise
-* rf is shorted while run is low. when open it only sees its own small drop, so it adds no leakage at ng
+* rf is shorted while run is low. when open, the junctions of the switch on ng still leak into it, and
+* their shot noise reaches the output: about 1.2 pa/rthz at ff_hot, code 7, so the switch is kept small
 xsh_n gin runb ng VSS sg13_lv_nmos w=100u l=0.13u ng=10 as=22p ad=19p ps=124.4u pd=103.8u  ; passes mid-rail at 1.08 v
 xsh_p gin run ng VDD sg13_lv_pmos w=200u l=0.13u ng=20 as=41p ad=38p ps=228.2u pd=207.6u
 
@@ -95,7 +97,9 @@ xcp_n pcopy fsen gin VSS sg13_lv_nmos w=300u l=0.13u ng=30 as=60p ad=57p ps=332u
 xcp_p pcopy fsenb gin VDD sg13_lv_pmos w=600u l=0.13u ng=60 as=117p ad=114p ps=643.4u pd=622.8u
 
 * output device, ten units for the common-centroid layout
-xmo0 CS ng so0 VSS sg13_lv_nmos w=180u l=0.5u ng=18 as=37.2p ad=34.2p ps=207.44u pd=186.84u  ; gm/id near 18 at 3 mA, l for 1/f
+* at gm*r near 2.5 the output carries the device noise over (1 + gm*r)^2 and about half of the
+* resistor's 4kT/R, not all of it. at 1 mhz the device's 1/f noise is still about its thermal noise
+xmo0 CS ng so0 VSS sg13_lv_nmos w=180u l=0.5u ng=18 as=37.2p ad=34.2p ps=207.44u pd=186.84u  ; gm/id near 18 at 3 ma
 xmo1 CS ng so1 VSS sg13_lv_nmos w=180u l=0.5u ng=18 as=37.2p ad=34.2p ps=207.44u pd=186.84u
 xmo2 CS ng so2 VSS sg13_lv_nmos w=180u l=0.5u ng=18 as=37.2p ad=34.2p ps=207.44u pd=186.84u
 xmo3 CS ng so3 VSS sg13_lv_nmos w=180u l=0.5u ng=18 as=37.2p ad=34.2p ps=207.44u pd=186.84u
