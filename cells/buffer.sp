@@ -5,8 +5,9 @@
 xcp TP gp cap_cmim w=8u l=8u
 xcn TN gn cap_cmim w=8u l=8u
 
-* gate bias, 0.4 V of rhigh drop above the tail reference diode
-xrb IB nref VSS rhigh w=1u l=14u
+* gate bias, 0.4 V above the tail reference diode
+* rppd, since this resistor carries the 20 uA and its flicker noise reaches the tank through the gates
+xrb IB nref VSS rppd w=1u l=81u
 xmbr nref nref VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xrgp gp IB VSS rhigh w=0.5u l=20u
 xrgn gn IB VSS rhigh w=0.5u l=20u
