@@ -3,7 +3,7 @@
 
 * tank
 xl TP TN VDD inductor
-xcore VDD VSS TP TN CS VTUNE B0 B1 B2 VBK core
+xcore VDD VSS TP TN CS VTUNE B0 B1 B2 VBK VAREF core
 xtail VDD VSS CS VCTRL FS EN ITAIL B0 B1 B2 tail
 
 * amplitude loop, vdet on the inverting input so a large swing lowers vctrl
@@ -12,7 +12,7 @@ xrep VDD VSS VAREF VREP VB EN IREP replica
 xota VDD VSS VREP VDET VCTRL VBP ota
 
 * bias and output
-xbias VDD VSS IBIAS EN VBP ITAIL IDET IREP IBUF VBK bias
+xbias VDD VSS IBIAS EN FS VBP ITAIL IDET IREP IBUF VBK bias
 xbuf VDD VSS TP TN OUTP OUTN IBUF buffer
 
 * wires between blocks

@@ -1,64 +1,94 @@
-.subckt core VDD VSS TP TN CS VTUNE B0 B1 B2 VBK
+.subckt core VDD VSS TP TN CS VTUNE B0 B1 B2 VBK VAREF
 
 * cross-coupled pair
 * wide for moderate inversion, vgs at 2.5 mA is 0.62 V at ss_cold
 xm1 TP TN CS VSS sg13_lv_nmos w=240u l=0.13u ng=48 as=47.1p ad=45.6p ps=268.8u pd=258.2u
 xm2 TN TP CS VSS sg13_lv_nmos w=240u l=0.13u ng=48 as=47.1p ad=45.6p ps=268.8u pd=258.2u
 
-* varactors
-xcp TP GP cap_cmim w=31.6u l=31.6u $ 1.5 pF, gate swing near 0.85 of tank
-xcn TN GN cap_cmim w=31.6u l=31.6u
-xvp VTUNE GP VTUNE VTUNE sg13_lv_pmos w=136u l=0.5u ng=68 as=26.44p ad=25.84p ps=166.4u pd=161.8u $ 68 um2 for 0.3 pF span per side
-xvn VTUNE GN VTUNE VTUNE sg13_lv_pmos w=136u l=0.5u ng=68 as=26.44p ad=25.84p ps=166.4u pd=161.8u
-xrgp GP VSS VSS rhigh w=1u l=3.5u $ 5.3 kohm gate bias to ground
-xrgn GN VSS VSS rhigh w=1u l=3.5u
+* varactor gate levels
+* The upper level is a ratio of VAREF, so it follows neither the supply nor the rhigh sheet.
+xrlt VAREF T1 VSS rhigh w=0.5u l=1015u $ 8 Mohm in all, 0.13% of load on varef
+xrlb T1 VSS VSS rhigh w=0.5u l=1691u $ 0.5 V from 0.8 V
+xclt T1 VSS cap_cmim w=63.2u l=63.2u $ 6 pF, tap noise at 1 MHz near 4kT*0.4 kohm
+
+* varactor section at 0 V
+xc0p TP G0P cap_cmim w=18.6u l=18.6u $ 0.52 pF, gate swing near 0.85 of tank
+xc0n TN G0N cap_cmim w=18.6u l=18.6u
+xv0p VTUNE G0P VTUNE VTUNE sg13_lv_pmos w=46u l=0.5u ng=23 as=9.04p ad=9.04p ps=57.04u pd=57.04u $ larger, its slow onset sets the low end of the range
+xv0n VTUNE G0N VTUNE VTUNE sg13_lv_pmos w=46u l=0.5u ng=23 as=9.04p ad=9.04p ps=57.04u pd=57.04u
+xr0p G0P VSS VSS rhigh w=1u l=3.9u $ 5.9 kohm, sets the gate noise against tank loss
+xr0n G0N VSS VSS rhigh w=1u l=3.9u
+
+* varactor section at 0.5 V
+xc1p TP G1P cap_cmim w=17.7u l=17.7u
+xc1n TN G1N cap_cmim w=17.7u l=17.7u
+xv1p VTUNE G1P VTUNE VTUNE sg13_lv_pmos w=42u l=0.5u ng=21 as=8.28p ad=8.28p ps=52.28u pd=52.28u
+xv1n VTUNE G1N VTUNE VTUNE sg13_lv_pmos w=42u l=0.5u ng=21 as=8.28p ad=8.28p ps=52.28u pd=52.28u
+xr1p G1P T1 VSS rhigh w=1u l=3.9u
+xr1n G1N T1 VSS rhigh w=1u l=3.9u
 
 * bank bit 0
 xd0a N0 B0 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ static drive, minimum size
 xd0b N0 B0 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xd0c S0 N0 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xd0d S0 N0 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xc0p TP P0 cap_cmim w=11.31u l=11.31u $ 192 fF per side, 158 fF step after off-state loss
-xc0n TN Q0 cap_cmim w=11.31u l=11.31u
-xs0 P0 S0 Q0 VSS sg13_lv_nmos w=78u l=0.13u ng=12 as=16.77p ad=14.82p ps=96.16u pd=82.56u $ scaled with its cmim
-xr0p P0 M0 VSS rhigh w=0.5u l=10u $ 33 kohm, light load on the tank
-xr0n Q0 M0 VSS rhigh w=0.5u l=10u
+xc0p0 TP P0 cap_cmim w=9.45u l=9.45u $ 134 fF per side
+xc0n0 TN Q0 cap_cmim w=9.45u l=9.45u
+xs0 P0 S0 Q0 VSS sg13_lv_nmos w=52u l=0.13u ng=8 as=11.83p ad=9.88p ps=68.64u pd=55.04u $ scaled with its cmim
+xr0p0 P0 M0 VSS rhigh w=0.5u l=10.8u $ 35 kohm, pre-charge time constant near 6 ns
+xr0n0 Q0 M0 VSS rhigh w=0.5u l=10.8u
 
-* off-state switch nodes sit at vbk, one nmos vgs from the bias block, so their junctions do not follow vdd
-xr0t VBK M0 VSS rhigh w=0.5u l=100u $ 330 kohm, light on vbk
-xr0b M0 S0 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ pulls the nodes of an on switch to ground
+* off bits sit at vbk through a pass gate, on bits go to ground and take no current from vbk
+* The nmos carries the pre-charge while M is low, the pmos near VBK. The pmos well sits on VBK,
+* since at ss_cold its body effect from vdd would leave it off at 0.6 V.
+xp0 M0 S0 VBK VBK sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ scaled with its bit
+xn0 VBK N0 M0 VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xg0 M0 S0 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * bank bit 1
 xd1a N1 B1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xd1b N1 B1 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xd1c S1 N1 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xd1d S1 N1 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-xc1p TP P1 cap_cmim w=16u l=16u
-xc1n TN Q1 cap_cmim w=16u l=16u
-xs1 P1 S1 Q1 VSS sg13_lv_nmos w=156u l=0.13u ng=24 as=31.59p ad=29.64p ps=178.7u pd=165.1u
-xr1p P1 M1 VSS rhigh w=0.5u l=10u
-xr1n Q1 M1 VSS rhigh w=0.5u l=10u
-xr1t VBK M1 VSS rhigh w=0.5u l=100u
-xr1b M1 S1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xc1p0 TP P1 cap_cmim w=13.37u l=13.37u
+xc1n0 TN Q1 cap_cmim w=13.37u l=13.37u
+xs1 P1 S1 Q1 VSS sg13_lv_nmos w=104u l=0.13u ng=16 as=21.71p ad=19.76p ps=123.7u pd=110.1u
+xr1p0 P1 M1 VSS rhigh w=0.5u l=5.4u
+xr1n0 Q1 M1 VSS rhigh w=0.5u l=5.4u
+xp1 M1 S1 VBK VBK sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xn1 VBK N1 M1 VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xg1 M1 S1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * bank bit 2
 xd2a N2 B2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xd2b N2 B2 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xd2c S2 N2 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ larger switch gate
 xd2d S2 N2 VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xc2p TP P2 cap_cmim w=22.63u l=22.63u
-xc2n TN Q2 cap_cmim w=22.63u l=22.63u
-xs2 P2 S2 Q2 VSS sg13_lv_nmos w=312u l=0.13u ng=48 as=61.23p ad=59.28p ps=343.8u pd=330.2u $ 2 ohm, branch q 45 at ss_hot
-xr2p P2 M2 VSS rhigh w=0.5u l=10u
-xr2n Q2 M2 VSS rhigh w=0.5u l=10u
-xr2t VBK M2 VSS rhigh w=0.5u l=100u
-xr2b M2 S2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xc2p0 TP P2 cap_cmim w=18.9u l=18.9u
+xc2n0 TN Q2 cap_cmim w=18.9u l=18.9u
+xs2 P2 S2 Q2 VSS sg13_lv_nmos w=208u l=0.13u ng=32 as=41.47p ad=39.52p ps=233.8u pd=220.2u $ 3 ohm, branch q as the first cut's
+xr2p0 P2 M2 VSS rhigh w=1u l=5.4u
+xr2n0 Q2 M2 VSS rhigh w=1u l=5.4u
+xp2 M2 S2 VBK VBK sg13_lv_pmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+xn2 VBK N2 M2 VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xg2 M2 S2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * fixed trim
-xcf TP TN cap_cmim w=11.1u l=11.1u $ 0.185 pF, sets the top of band 0
+xcf TP TN cap_cmim w=15.6u l=15.6u $ 0.365 pF, sets the top of band 0
 
 * wiring
 xwp TP VSS cparasitic c=40f
 xwn TN VSS cparasitic c=40f
 xws CS VSS cparasitic c=20f
+xwg0p G0P VSS cparasitic c=3f
+xwg0n G0N VSS cparasitic c=3f
+xwg1p G1P VSS cparasitic c=3f
+xwg1n G1N VSS cparasitic c=3f
+xwt1 T1 VSS cparasitic c=2f
+xwp0 P0 VSS cparasitic c=3f
+xwq0 Q0 VSS cparasitic c=3f
+xwp1 P1 VSS cparasitic c=3f
+xwq1 Q1 VSS cparasitic c=3f
+xwp2 P2 VSS cparasitic c=3f
+xwq2 Q2 VSS cparasitic c=3f
 .ends core
