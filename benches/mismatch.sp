@@ -8,7 +8,8 @@ vref vrefs 0 0.8
 rref vrefs varef 10k
 .param amp=0.78
 
-xbias vdd 0 ibias en vbp itail idet irep ibuf vbk bias
+vfs fs 0 0
+xbias vdd 0 ibias en fs vbp itail idet irep ibuf vbk bias
 xdet vdd 0 tp tn vdet vb en idet detector
 xrep vdd 0 varef vrep vb en irep replica
 xota vdd 0 vrep vdet vctrl vbp ota

@@ -11,8 +11,10 @@ INPUT_GATE = "x1.xtail.gin"
 TAIL_SOURCE = "x1.xtail.so0"
 DIVIDER = ROOT / "benches" / "divider.inc"
 
-# nodes that settle in microseconds, read from the forced runs and set at the start of a settled run
-SLOW_NODES = ("x1.vdet", "x1.vrep", "x1.vb", "x1.xrep.vg")
+# nodes that settle in microseconds, read from the forced runs and set at the start of a settled run:
+# the hold nodes, the detector bias and replica tap, the varactor level, and the bank's off nodes
+BANK_NODES = tuple(f"x1.xcore.{kind}{bit}" for bit in range(3) for kind in "pqm")
+SLOW_NODES = ("x1.vdet", "x1.vrep", "x1.vb", "x1.xrep.vg", "x1.xcore.t1", "x1.vbk") + BANK_NODES
 
 # Whole-circuit transients: trapezoidal steps of at most 10 ps (37 a period at 2.7 GHz). Against
 # gear at 5 ps on the same forced runs at ss_cold, codes 0 and 7, they gave the amplitude within
@@ -425,7 +427,7 @@ write {name}.raw onoise_spectrum
 
 
 # every varactor section's gate node on one side; the other side is its mirror image
-VARACTOR_GATES = ("x1.xcore.gp",)
+VARACTOR_GATES = ("x1.xcore.g0p", "x1.xcore.g1p")
 
 
 def gate_noise(corner, name, code, vtune, nodes, offset=1e6):

@@ -2,7 +2,8 @@ ota with its bias block, dc transfer and open-loop gain at the hold-node level
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 ibias vdd ibias 50u
-xb vdd 0 ibias en vbp itail idet irep ibuf vbk bias
+vfs fs 0 0
+xb vdd 0 ibias en fs vbp itail idet irep ibuf vbk bias
 vlt itail 0 0.6
 vld idet 0 0.6
 vlr irep 0 0.6

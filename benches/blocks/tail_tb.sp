@@ -1,4 +1,4 @@
-tail block bench at code 7, transfer, clamp, preset, noise and fast-start
+tail block bench, transfer, clamp, preset, noise and fast-start
 vdd vdd 0 {vdd}
 vcs cs 0 0.46
 hcs ncs 0 vcs 1
@@ -10,10 +10,9 @@ ven_src en_in 0 pulse(0 {vdd} 5n 50p 50p 1u 2u)
 ren en_in en 200
 vfs_src fs_in 0 pulse(0 {vdd} 1n 50p 50p 104n 2u)
 rfs fs_in fs 200
-* code 7, whose clamp lies above 3.5 mA at every corner
-vb0 b0 0 {vdd}
-vb1 b1 0 {vdd}
-vb2 b2 0 {vdd}
+vb0 b0 0 0
+vb1 b1 0 0
+vb2 b2 0 0
 xdut vdd 0 cs vctrl fs en ib b0 b1 b2 tail
 .csparam vsup = {vdd}
 
@@ -34,10 +33,10 @@ meas dc i_cs_v08 find ics at=0.8
 meas dc i_cs_vmax find ics at=$&vmax
 meas dc i_clamp find ics at=$&vrail
 meas dc vctrl_3ma find v(vctrl_in) when ics=3
-meas dc vctrl_3p3ma find v(vctrl_in) when ics=3.3
+meas dc vctrl_4ma find v(vctrl_in) when ics=4
 meas dc vctrl_2ma find v(vctrl_in) when ics=2
 let gm_vtoi_ms = 1/(10*(vctrl_3ma - vctrl_2ma))
-let gm_vtoi_hi_ms = 0.3/(10*(vctrl_3p3ma - vctrl_3ma))
+let gm_vtoi_hi_ms = 1/(10*(vctrl_4ma - vctrl_3ma))
 echo "gm_vtoi_ms = $&gm_vtoi_ms"
 echo "gm_vtoi_hi_ms = $&gm_vtoi_hi_ms"
 
