@@ -130,3 +130,33 @@ Mismatch deck hold node from its operating point
   detector then took more than 100 ns to settle. A bench current pulls it to the replica output
   for the first 5 ns and is zero after that. Runs of 80 ns then read 0.79914 V at tt against
   0.79891 V for 150 ns, where 150 ns without the pull read 0.7979 V.
+
+Bank bias copy on the PMOS bias line
+  The first fast-start copy of the VBK branch hung ten PMOS units on VBP, which doubled that
+  line's gate area, so VBP settled about 50 ns after enable instead of 25 ns and the pre-charge
+  began late. The copy now has its own mirror from the 50 uA reference.
+
+Bank pass gates at mid-rail
+  At 1.08 V and -40 C an NMOS cannot pass 0.6 V, and a PMOS with its well at VDD has about 0.6 V of
+  threshold there, so the off nodes were 177 mV short of VBK at 105 ns. The copy now drives VBK
+  directly, an NMOS pass gate carries the pre-charge while the node is low, and a PMOS with its
+  well on VBK finishes it.
+
+VBK dip at the end of fast-start
+  Opening the copy's diode when FS fell pulled a 27 mV dip out of VBK. A 1 pF capacitor on VBK
+  holds it to a few mV.
+
+Tuning range of the core bench against the whole circuit
+  The core bench stood 30 fF on each tank node for the buffer and detector. The whole circuit runs
+  1.8 to 2% lower in frequency, so the top of band 0 at ss_hot came about 11 MHz over 2.55 GHz. The
+  fixed trim was cut from 0.365 to 0.344 pF.
+
+Mirrored-output loop amplifier
+  A mirrored-output OTA and a code-scaled V-to-I were tried for wider loop margins, and they gave
+  68 to 84 degrees, 27 to 60 kHz and a DC loop gain of at least 5.3 over the corners. The
+  amplifier's balance point rises with VDD, from about 0.46 V at ss_cold to 0.77 V at ff_hot, while
+  the VCTRL that the tail needs falls, from 0.66 to 0.32 V. The static error then moved the settled
+  amplitude from 0.775 V (ss_hot, code 0) to 0.849 V (ff_hot, code 7), its offset widened the
+  mismatch spread to plus or minus 40 mV, and the mismatch deck's nominal balance at ff_hot
+  read 0.886 V. The tail and amplifier went back to the first cut, whose balance point is its
+  mirror's diode level and tracks the V-to-I.
