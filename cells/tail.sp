@@ -39,11 +39,12 @@ xrref vref VSS VSS rppd w=0.5u l=32u  ; about 17 kohm, vref near 0.35 v so the o
 xpref_off pref EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * v-to-i
-* the ota output resistance and this cap put a pole near 150 khz, so loop-path noise is cut again at 1 mhz
+* the ota output resistance and this cap put a pole at 66 to 97 khz over the corners, which cuts loop-path noise
+* at 1 mhz and costs up to 44 degrees at the crossover
 xcv VCTRL VSS cap_cmim w=82u l=82u  ; 10 pf
 xmv pa VCTRL sv VSS sg13_lv_nmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u  ; wide, low vgs for range at ss
 xrv sv nv VSS rppd w=1u l=4.8u  ; sets the v-to-i gm, and with it the crossover
-xmlim nv nrun VSS VSS sg13_lv_nmos w=56u l=1u ng=28 as=11.24p ad=10.64p ps=71.24u pd=66.64u  ; clamp, 280 ua
+xmlim nv nrun VSS VSS sg13_lv_nmos w=56u l=1u ng=28 as=11.24p ad=10.64p ps=71.24u pd=66.64u  ; clamp, 280 ua, above the 3.1 to 4.9 ma that the ota ceiling allows
 xmped pa nrun VSS VSS sg13_lv_nmos w=16u l=1u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u  ; pedestal, 80 ua, the need of code 0
 xmpre pa npre VSS VSS sg13_lv_nmos w=16u l=1u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u  ; preset, 80 ua, the need of code 0
 
@@ -81,7 +82,7 @@ xgin_off gin enb VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.3
 * gate filter
 xrf gin ng VSS rppd w=0.5u l=385u  ; about 200 kohm, rppd so rfcf and the crossover hold at 125 c
 xcf VSS ng VSS VSS sg13_lv_nmos w=6600u l=2u ng=660 as=1257p ad=1254p ps=6871.4u pd=6850.8u  ; about 150 pf for rfcf near 30 us, short l for low channel noise
-* rf is shorted while run is low. when open it only sees its own small drop, so it adds no leakage at ng
+* rf is shorted while run is low. when open it leaks about 45 na, which adds about 2.6 pa/rthz at 1 mhz
 xsh_n gin runb ng VSS sg13_lv_nmos w=300u l=0.13u ng=30 as=60p ad=57p ps=332u pd=311.4u  ; wide, passes mid-rail at 1.08 v
 xsh_p gin run ng VDD sg13_lv_pmos w=600u l=0.13u ng=60 as=117p ad=114p ps=643.4u pd=622.8u
 
@@ -92,7 +93,7 @@ xcp_n pcopy fsen gin VSS sg13_lv_nmos w=300u l=0.13u ng=30 as=60p ad=57p ps=332u
 xcp_p pcopy fsenb gin VDD sg13_lv_pmos w=600u l=0.13u ng=60 as=117p ad=114p ps=643.4u pd=622.8u
 
 * output device, ten units for the common-centroid layout
-xmo0 CS ng so0 VSS sg13_lv_nmos w=180u l=0.5u ng=18 as=37.2p ad=34.2p ps=207.44u pd=186.84u  ; gm/id near 18 at 3 mA, l for 1/f
+xmo0 CS ng so0 VSS sg13_lv_nmos w=180u l=0.5u ng=18 as=37.2p ad=34.2p ps=207.44u pd=186.84u  ; gm/id near 18 at 3 mA, its 1/f noise near its thermal noise at 1 mhz
 xmo1 CS ng so1 VSS sg13_lv_nmos w=180u l=0.5u ng=18 as=37.2p ad=34.2p ps=207.44u pd=186.84u
 xmo2 CS ng so2 VSS sg13_lv_nmos w=180u l=0.5u ng=18 as=37.2p ad=34.2p ps=207.44u pd=186.84u
 xmo3 CS ng so3 VSS sg13_lv_nmos w=180u l=0.5u ng=18 as=37.2p ad=34.2p ps=207.44u pd=186.84u

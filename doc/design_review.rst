@@ -275,14 +275,17 @@ run on copies. The plan was revised to match. Each finding is kept here with wha
      - The V-to-I pole left 5.3 degrees at ff_hot, and the core and hold poles came from start-up
        fits.
      - minor
-     - The tail and OTA were resized for the margins. The core and hold-node time constants now
-       come from a step of 1% of amplitude on the gate at the settled point.
+     - The core and hold-node time constants now come from a gate step of 1% of amplitude at the
+       settled point. A wider-margin tail and amplifier were tried and withdrawn, because they
+       moved the settled amplitude over the corners (see Design failures). The margins remain
+       those of the first cut's loop and are still open.
      - ``loop_phase_margin``, ``loop_crossover``; the IBIAS runs are recorded runs of the next
        delivery
    * - R32
      - The loop gain fell to 2.5 at ff_hot, code 7, and the clamp never engaged.
      - minor
-     - See the tail's netlist and the loop gains that the settle bench prints.
+     - Open, with R31. The settle bench prints the loop gain and VCTRL of both end cases at every
+       corner.
      - the settle bench at ff_hot
    * - R33
      - VB and the replica tap started off their settled values, the 10%-off guard ran at code 0
@@ -294,7 +297,9 @@ run on copies. The plan was revised to match. Each finding is kept here with wha
    * - R34
      - Texts that the runs contradicted.
      - minor
-     - Corrected in the tail's netlist. EN without FS is stated in the ports table of the README.
+     - Corrected with the review's figures: the resistor term in the README, and the tail's
+       comments on the V-to-I pole, the clamp, the switch across Rf and the output devices' 1/f
+       noise. EN without FS is stated in the ports table of the README.
      - the datasheet, a later delivery
    * - R35
      - Pushing at the steepest Kvco point was unmeasured, and wire loads were missing on the

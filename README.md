@@ -4,7 +4,8 @@ BLANDTAIL is a 2.4 GHz LC VCO for the clock PLL of a processor, delivered as har
 1.2 V devices of IHP SG13G2. An NMOS cross-coupled pair drives a centre-tapped 4 nH inductor. A
 3-bit binary bank of cap_cmim sets the band, and AC-coupled sg13_lv_pmos varactors tune within it.
 The tail current comes from a source-degenerated NMOS mirror run at a raised gate voltage, so its
-output noise is the device noise divided by (1 + gm·R)^2 plus the resistor's 4kT/R. A 200 kOhm,
+output noise is the device noise divided by (1 + gm·R)^2 plus the resistor's 4kT/R times
+(gm·R/(1 + gm·R))^2, about 0.44 of it at gm·R near 2. A 200 kOhm,
 150 pF gate filter removes the noise of the mirror's input side, and fast-start bypasses it.
 Source-follower peak detectors are compared with a matched replica driven by the amplitude
 reference, and a five-transistor OTA closes the amplitude loop onto the mirror's input branch. A
