@@ -31,6 +31,12 @@ END_CASES = {"c0": (0, 0.1), "c7": (7, 1.1)}
 TANK_FARADS = 1.1e-12
 KICK_WIDTH = 100e-12
 
+# least amplitude span of the forced runs behind an equilibrium's slopes
+SPREAD = 0.06
+
+# how far under its expected value a forced run starts the hold node
+HOLD_BELOW = 0.02
+
 
 def sources(code, vtune):
     """Bench sources and the divider load around the top level, enabled and out of fast-start."""
@@ -204,14 +210,16 @@ class Equilibrium:
 
 
 def _expected(points, gate, sweep, vrep_guess):
-    """Slow nodes expected at the next forced run, so that the hold node starts near its end value.
+    """Slow nodes expected at the next forced run, the hold node started under its end value.
 
-    The hold node settles with 15 to 20 ns once the tank has. Its start is taken from the
-    amplitude that the new gate should give, in proportion to the tail current, and the hold
-    node's slope against amplitude (0.5 until two runs have measured it).
+    The followers charge the hold node quickly but only the sink discharges it, so from above it
+    was still moving 4 mV in 10 ns after 50 ns, and from below it settles within 20 ns. Its start
+    is taken 20 mV under the value expected from the amplitude that the new gate should give, in
+    proportion to the tail current, and the hold node's slope against amplitude (0.5 until two
+    runs have measured it).
     """
     if not points:
-        return {"x1.vdet": vrep_guess}
+        return {"x1.vdet": vrep_guess - HOLD_BELOW}
     last = points[-1]
     order = np.argsort(sweep.gate)
     current = lambda volts: float(np.interp(volts, sweep.gate[order], sweep.current[order]))
@@ -220,7 +228,7 @@ def _expected(points, gate, sweep, vrep_guess):
     if len(points) > 1 and points[-1].amplitude != points[-2].amplitude:
         slope = (points[-1].vdet - points[-2].vdet) / (points[-1].amplitude - points[-2].amplitude)
     slow = dict(last.slow)
-    slow["x1.vdet"] = last.vdet + slope * (amplitude - last.amplitude)
+    slow["x1.vdet"] = last.vdet + slope * (amplitude - last.amplitude) - HOLD_BELOW
     return slow
 
 
@@ -250,6 +258,18 @@ def equilibrium(corner, tag, code, vtune, vdd=None, vrep_guess=0.2, cs_guess=0.6
             gate = float(np.clip(gate, points[-1].gate - 0.08, points[-1].gate + 0.08))
         if abs(gate - points[-1].gate) < 2e-4:
             gate += 0.005
+
+    # The slopes of the loop come from these points, so they must spread. Secant steps that
+    # start near the answer can leave all three within 1.5% of amplitude, where the fitted
+    # detector gain was off by 45% at ff_hot, code 7.
+    amplitudes = [point.amplitude for point in points]
+    if max(amplitudes) - min(amplitudes) < SPREAD * np.mean(amplitudes):
+        order = np.argsort(sweep.gate)
+        top = max(points, key=lambda point: point.amplitude)
+        current = float(np.interp(top.gate, sweep.gate[order], sweep.current[order]))
+        wider = float(np.interp(current * (1 + SPREAD), sweep.current[order], sweep.gate[order]))
+        points.append(forced_run(corner, f"{tag}_core3", max(wider, top.gate + 0.002), code, vtune, vdd=vdd,
+                                 slow=_expected(points, wider, sweep, vrep_guess)))
 
     order = np.argsort([point.gate for point in points])
     points = [points[index] for index in order]
@@ -289,10 +309,12 @@ def equilibrium(corner, tag, code, vtune, vdd=None, vrep_guess=0.2, cs_guess=0.6
         sweep=sweep, points=points)
     found.slow["x1.vdet"] = solved_vdet
     if step:
+        slow = dict(found.slow)
+        slow["x1.vdet"] -= HOLD_BELOW
         # a step worth about 1% of amplitude, small enough to stay linear
         volts = 0.01 * found.amplitude / found.amplitude_per_gate
         found.settled = forced_run(corner, f"{tag}_step", found.gate, code, vtune, vdd=vdd, stop=80e-9,
-                                   slow=found.slow, step=(40e-9, volts))
+                                   slow=slow, step=(40e-9, volts))
     return found
 
 
@@ -305,7 +327,9 @@ def near(corner, tag, point, vtune=None, vdd=None):
     vtune = point.vtune if vtune is None else vtune
     sweep = point.sweep if vdd is None else transfer(corner, f"{tag}_dc", point.code, vtune, point.vrep,
                                                      point.cs, vdd=vdd)
-    run = forced_run(corner, f"{tag}_core", point.gate, point.code, vtune, vdd=vdd, slow=point.slow)
+    slow = dict(point.slow)
+    slow["x1.vdet"] -= HOLD_BELOW
+    run = forced_run(corner, f"{tag}_core", point.gate, point.code, vtune, vdd=vdd, slow=slow)
     gate = measure.linear_equilibrium(point.gate, run.vdet, sweep.gate_at,
                                       point.amplitude_per_gate * point.vdet_per_amplitude)
     return run.frequency + point.frequency_per_gate * (gate - point.gate), run

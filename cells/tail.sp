@@ -48,14 +48,14 @@ xmlim nv nrun VSS VSS sg13_lv_nmos w=56u l=1u ng=28 as=11.24p ad=10.64p ps=71.24
 xmped pa nrun VSS VSS sg13_lv_nmos w=16u l=1u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u  ; pedestal, 80 ua, the need of code 0
 xmpre pa npre VSS VSS sg13_lv_nmos w=16u l=1u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u  ; preset, 80 ua, the need of code 0
 
-* band step, 10 ua an lsb at pa, in run and in fast-start alike
+* band step, 6 ua an lsb at pa, in run and in fast-start alike
 * the tank loss grows as the code lowers the frequency, so the zero-error current follows the code
 xsw0 pa B0 cd0 VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmcd0 cd0 IB VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 10 ua
+xmcd0 cd0 IB VSS VSS sg13_lv_nmos w=1.2u l=1u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u  ; 6 ua, 0.12 ma of tail: the need rises 0.8 to 1 ma from code 0 to 7
 xsw1 pa B1 cd1 VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmcd1 cd1 IB VSS VSS sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u  ; 20 ua
+xmcd1 cd1 IB VSS VSS sg13_lv_nmos w=2.4u l=1u ng=2 as=0.816p ad=0.456p ps=6.16u pd=3.16u  ; 12 ua
 xsw2 pa B2 cd2 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmcd2 cd2 IB VSS VSS sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u  ; 40 ua
+xmcd2 cd2 IB VSS VSS sg13_lv_nmos w=4.8u l=1u ng=4 as=1.272p ad=0.912p ps=9.32u pd=6.32u  ; 24 ua
 
 * replica at vref
 * its current is subtracted at pa, so the threshold of xmv drops out of the transfer

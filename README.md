@@ -3,6 +3,10 @@
 BLANDTAIL is a 2.4 GHz LC VCO for the clock PLL of a processor, delivered as hard IP on the
 1.2 V devices of IHP SG13G2. An NMOS cross-coupled pair drives a centre-tapped 4 nH inductor. A
 3-bit binary bank of cap_cmim sets the band, and AC-coupled sg13_lv_pmos varactors tune within it.
+Each side's varactor is split into two sections whose gates sit at 0 V and at 0.5 V, a ratio of
+VAREF, so that their C-V transitions spread over the tuning range and Kvco stays bounded. The
+bank's off switches sit at VBK, near 0.6 V, which a copy of its generator pre-charges during
+fast-start.
 The tail current comes from a source-degenerated NMOS mirror run at a raised gate voltage, so its
 output noise is the device noise divided by (1 + gm·R)^2 plus the resistor's 4kT/R times
 (gm·R/(1 + gm·R))^2, about 0.44 of it at gm·R near 2. A 200 kOhm,
@@ -16,13 +20,13 @@ resistively loaded pair buffers the tank into the divider.
                   |
              [inductor]  2 x 2 nH, Q = 10 at 2.4 GHz, outside the drawn core
               TP     TN
-   VTUNE --> [core: pair, varactors, bank] <-- B0 B1 B2, VBK
+   VTUNE --> [core: pair, varactors, bank] <-- B0 B1 B2, VBK, VAREF
                   | CS
    FS, EN -> [tail: V-to-I, degenerated mirror, gate filter, pre-charge] <-- VCTRL, B0 B1 B2
                                                                    |
    TP,TN --> [detector] -- VDET --> [ota] -- VCTRL ----------------+
    VAREF --> [replica]  -- VREP --> [ota]
-   IBIAS --> [bias] --> bias currents to tail, detector, replica, ota, buffer; VBK to the bank
+   IBIAS --> [bias] --> bias currents to tail, detector, replica, ota, buffer; VBK to the bank <-- FS
    TP,TN --> [buffer] --> OUTP, OUTN --> divider
 ```
 
@@ -80,7 +84,7 @@ of codes 0 and 7 with the mismatch samples' shift of the balance amplitude added
 ## Quick start
 
 On a fresh machine with the tools below, this runs the start-up bench at tt and prints the
-oscillation frequency, the output amplitude and the start-up time at codes 0 and 7:
+oscillation frequency, the output amplitude, the start-up time and the kick at codes 0 and 7:
 
     make startup
 
@@ -109,34 +113,33 @@ which `.ci/run` prints.
 |---|---|
 | `cells/` | one SPICE subcircuit a block, and the top level `blandtail` that connects them |
 | `tools/tail_netlist.py` | types out `cells/tail.sp` with its junction geometry |
-| `benches/` | the start-up and mismatch decks, the shared bench sources, and block benches under `blocks/` |
+| `benches/` | the start-up, loop-sign and mismatch decks, the shared bench sources, and block benches under `blocks/` |
 | `blandtail/` | raw-file reader, measurements, the loop equilibrium, and the command benches |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `tests/` | tests of the measurement code; inputs written here are in `tests/cases/` |
+| `tests/` | tests of the measurement code; inputs written here are in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | the design review table and the record of design failures |
 
 ## Benches
 
-| Bench | Form | What it runs | Rows | Time of one run, s |
-|---|---|---|---|---|
-| startup | deck | EN at 5 ns, FS for 100 ns, an 11 fC kick a side at 15 ns, 300 ns at code 0 and at code 7 | function_typical, function, startup_time, pair_peak_* | 155 to 181 |
-| settle | command | loop equilibrium, then 300 ns of the whole circuit at code 0 and code 7, and a start 10% off at code 0 | amplitude, settled_drift, power, drift_guard | 387 to 431 |
-| tuning | command | equilibria at codes 0 and 7, then 40 ns forced runs at every code and both ends of VTUNE, with three inner points at codes 0 and 7; then 300 ns settled runs at codes 0 and 7 and the mismatch deck with the nominal models and with mismatch seeds 1 to 12 | tuning_low, tuning_high, tuning_continuous, tuning_sign, amplitude_sum | 872 to 936 |
-| pushing | command | settled frequency at two supplies 120 mV apart, codes 0 and 7 | supply_pushing | 276 to 300 |
-| tailnoise | command | .noise of the tail with the replica, OTA, bias and VAREF source at the settled point | tail_noise | 158 to 161 |
-| loop | command | .ac of OTA, V-to-I, filter and mirror, closed with the core and detector gain and pole from transients | loop_crossover, loop_phase_margin | 133 to 159 |
-| mismatch | deck | detectors, replica, OTA and bias at two fixed sines, one sample a run | amplitude_mismatch | 20 to 35 |
+| Bench | Form | What it runs | Rows |
+|---|---|---|---|
+| startup | deck | EN at 5 ns, FS for 100 ns, a 10 mV kick at the start of growth, 200 ns at code 0 (VTUNE 0.1 V) and at code 7 (VTUNE 1.1 V) | function_typical, function, startup_time, pair_peak_* |
+| loopsign | deck | the first 80 ns after enable at code 0 | loop_sign |
+| settle | command | the loop equilibrium of code 0 at VTUNE 0.1 V and code 7 at 1.1 V, each with a gate step, .ac of the loop path, .noise of the tail, 150 ns settled runs, 120 ns runs started 10% off, pushing from one forced run at a supply 120 mV away and at the steepest 0.1 V step of code 0, and the mismatch deck with the nominal models and seeds 1 to 12 | amplitude, settled_drift, tail_noise, supply_pushing, loop_phase_margin, loop_crossover, drift_guard, amplitude_sum |
+| power | command | the equilibrium of code 7 at VTUNE 1.1 V and a 60 ns settled run, at 1.2 V and 27 C | power |
+| tuning | command | the two end-case equilibria, 30 ns forced runs at every code and both ends of VTUNE and at codes 0 and 7 on 0.1 V steps, and .noise of the varactor gate nodes | tuning_low, tuning_high, tuning_continuous, tuning_sign, kvco_spread, varactor_pn |
+| mismatch | deck | detectors, replica, OTA and bias at two fixed sines, one sample a run | amplitude_mismatch |
 
-The times are the spans of the file times of each run folder in the CI check named above, where
-eight runs went at once on eight cores, and the range is over the corners (the samples, for the
-mismatch deck). The settle bench runs seven times, since the power row adds three points at
-1.2 V and 27 C. The sign-off step took 1446 s of wall time, and the whole `.ci/run` 1455 s.
-Every transient of the whole circuit, and of the mismatch deck, takes trapezoidal steps of at
-most 10 ps; against gear steps of 5 ps they give the same amplitude and frequency within 0.2% in
-about half the time.
-
-The loop equilibrium comes from three runs of the whole circuit with the filter node held by a
-bench source, placed by secant steps, and the .dc transfer of the OTA, V-to-I and input branch. The
-settled run starts every slow node there. Drift is the change over the run plus the change that
-the end state still commands, taken from the hold-node error through the .dc transfer and the
-small-signal loop gain.
+Forced runs hold the filter node with a bench source and start from a 100 ps differential
+current pulse sized for the expected swing, so nothing stays on the tank. The loop equilibrium
+comes from three or four such runs placed by secant steps and the .dc transfer of the loop path,
+taken from the top level with the tank held at the CS voltage so that the pair is off. Every slow
+node (the hold nodes, VB, the replica tap, the varactor level, VBK and the bank's off nodes) is
+read from the forced runs and set at the start of a settled run. Drift is the change over the run
+plus the change that the end state still commands, from the hold-node error through the .dc
+transfer and the small-signal loop gain. The core and hold-node poles of the loop gain come from
+a gate step of 1% of amplitude at the settled point. Kvco is taken at a fixed gate for each code,
+which is the Kvco that a PLL sees above the amplitude loop's crossover, and the varactor row
+bounds the varactor bias noise by the steepest step times the largest gate-node density, as if
+one section carried the whole Kvco. Every whole-circuit transient, and the mismatch deck, takes
+trapezoidal steps of at most 10 ps.
