@@ -26,7 +26,7 @@ rob vctrl ob 100k
 * hold node started at the replica level
 * A peak detector charged from its operating point takes over 100 ns to settle. For the first
 * 5 ns a bench current pulls the hold node to the replica output, near where it will settle, and
-* then it is zero. The 80 ns runs then read within 0.3 mV of 150 ns ones.
+* then it is zero. The 60 ns runs then read within 0.5 mV of 150 ns ones.
 bpre 0 vdet i = time < 5n ? (v(vrep) - v(vdet)) * 1m : 0
 
 * tank drive, fixed sines around vdd through 20 ohm
@@ -40,14 +40,14 @@ rtn tns tn 20
 .options method=trap reltol=3e-4
 .control
 set noaskquit
-tran 10p 80n 0 10p
+tran 10p 60n 0 10p
 let imbalance = v(vctrl) - v(xota.out1)
-meas tran low_imbalance avg imbalance from=60n to=80n
+meas tran low_imbalance avg imbalance from=40n to=60n
 alterparam amp=0.82
 reset
-tran 10p 80n 0 10p
+tran 10p 60n 0 10p
 let imbalance = v(vctrl) - v(xota.out1)
-meas tran high_imbalance avg imbalance from=60n to=80n
+meas tran high_imbalance avg imbalance from=40n to=60n
 let amp_vpk = 0.78 + 0.04 * tran1.low_imbalance / (tran1.low_imbalance - high_imbalance)
 echo amp_vpk = $&amp_vpk
 .endc

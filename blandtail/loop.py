@@ -318,6 +318,33 @@ def equilibrium(corner, tag, code, vtune, vdd=None, vrep_guess=0.2, cs_guess=0.6
     return found
 
 
+# hold-node volts for each volt of amplitude, the middle of 0.37 to 0.49 over the corners
+DETECTOR_GAIN = 0.45
+
+
+def quick_gate(corner, tag, code, vtune, vrep_guess=0.2, cs_guess=0.6):
+    """The loop's gate for a case from one forced run, with its slow nodes.
+
+    The run starts where the hold node would equal the replica, which leaves the amplitude up to
+    11% off. One linear step through the .dc transfer closes that, with the amplitude taken in
+    proportion to the tail current and a detector gain of 0.45. A 20% error in either slope moves
+    the gate by under a tenth of the step, so the amplitude lands within about 1% of the
+    equilibrium's.
+    """
+    sweep = transfer(corner, f"{tag}_dc0", code, vtune, vrep_guess, cs_guess)
+    gate = sweep.gate_at(vrep_guess)
+    run = forced_run(corner, f"{tag}_core", gate, code, vtune, slow={"x1.vdet": vrep_guess - HOLD_BELOW})
+    sweep = transfer(corner, f"{tag}_dc", code, vtune, run.vrep, run.cs)
+    order = np.argsort(sweep.gate)
+    current = np.interp(gate, sweep.gate[order], sweep.current[order])
+    current_per_gate = np.interp(gate, sweep.gate[order], np.gradient(sweep.current[order]) / np.gradient(sweep.gate[order]))
+    amplitude_per_gate = run.amplitude * current_per_gate / current
+    solved = measure.linear_equilibrium(gate, run.vdet, sweep.gate_at, DETECTOR_GAIN * amplitude_per_gate)
+    slow = dict(run.slow)
+    slow["x1.vdet"] = run.vdet + DETECTOR_GAIN * amplitude_per_gate * (solved - gate)
+    return solved, slow
+
+
 def near(corner, tag, point, vtune=None, vdd=None):
     """Settled frequency of the same code at another VTUNE or supply, from one forced run.
 

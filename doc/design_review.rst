@@ -327,8 +327,9 @@ run on copies. The plan was revised to match. Each finding is kept here with wha
    * - R39
      - The CPU budget needed the tuning bench cut.
      - serious
-     - Forced runs of 30 ns for frequency, fewer saved nodes, one equilibrium per end case in each
-       bench, and the planted fault on a 80 ns deck.
+     - Forced runs of 30 ns for frequency, fewer saved nodes, one equilibrium per end case in the
+       settle and power benches, the tuning bench's gates from one forced run each, mismatch runs
+       of 60 ns, and the planted fault on an 80 ns deck.
      - the README's CPU table
    * - R40
      - The bank pre-charge must be strong and never reach an on bit.

@@ -128,7 +128,7 @@ Tuning gates taken at the replica level
 Mismatch deck hold node from its operating point
   The hold node of the mismatch deck starts at its operating point, with no swing, and the peak
   detector then took more than 100 ns to settle. A bench current pulls it to the replica output
-  for the first 5 ns and is zero after that. Runs of 80 ns then read 0.79914 V at tt against
+  for the first 5 ns and is zero after that. Runs of 60 ns then read 0.79936 V at tt against
   0.79891 V for 150 ns, where 150 ns without the pull read 0.7979 V.
 
 Bank bias copy on the PMOS bias line

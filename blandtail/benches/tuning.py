@@ -18,13 +18,13 @@ def label(code, vtune):
 
 def main():
     corner = Corner()
-    # Each code runs at a fixed gate, taken in proportion to the code between the equilibria of
+    # Each code runs at a fixed gate, taken in proportion to the code between the loop's gates of
     # the two end cases. Kvco is then the one that a PLL sees above the amplitude loop's crossover.
-    points = {tag: loop.equilibrium(corner, f"eq_{tag}", code, vtune) for tag, (code, vtune) in loop.END_CASES.items()}
+    points = {tag: loop.quick_gate(corner, f"eq_{tag}", code, vtune) for tag, (code, vtune) in loop.END_CASES.items()}
     table = {}
     for code in range(8):
-        gate = points["c0"].gate + (points["c7"].gate - points["c0"].gate) * code / 7
-        slow = points["c0" if code < 4 else "c7"].slow
+        gate = points["c0"][0] + (points["c7"][0] - points["c0"][0]) * code / 7
+        slow = points["c0" if code < 4 else "c7"][1]
         for vtune in STEPS if code in (0, 7) else ENDS:
             table[code, vtune] = loop.forced_run(corner, label(code, vtune), gate, code, vtune,
                                                  stop=30e-9, slow=slow).frequency

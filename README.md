@@ -127,7 +127,7 @@ which `.ci/run` prints.
 | loopsign | deck | the first 80 ns after enable at code 0 | loop_sign |
 | settle | command | the loop equilibrium of code 0 at VTUNE 0.1 V and code 7 at 1.1 V, each with a gate step, .ac of the loop path, .noise of the tail, 150 ns settled runs, 120 ns runs started 10% off, pushing from one forced run at a supply 120 mV away and at the steepest 0.1 V step of code 0, and the mismatch deck with the nominal models and seeds 1 to 12 | amplitude, settled_drift, tail_noise, supply_pushing, loop_phase_margin, loop_crossover, drift_guard, amplitude_sum |
 | power | command | the equilibrium of code 7 at VTUNE 1.1 V and a 60 ns settled run, at 1.2 V and 27 C | power |
-| tuning | command | the two end-case equilibria, 30 ns forced runs at every code and both ends of VTUNE and at codes 0 and 7 on 0.1 V steps, and .noise of the varactor gate nodes | tuning_low, tuning_high, tuning_continuous, tuning_sign, kvco_spread, varactor_pn |
+| tuning | command | the loop's gate of each end case from one forced run and a linear step through the .dc transfer, 30 ns forced runs at every code and both ends of VTUNE and at codes 0 and 7 on 0.1 V steps, and .noise of the varactor gate nodes | tuning_low, tuning_high, tuning_continuous, tuning_sign, kvco_spread, varactor_pn |
 | mismatch | deck | detectors, replica, OTA and bias at two fixed sines, one sample a run | amplitude_mismatch |
 
 Forced runs hold the filter node with a bench source and start from a 100 ps differential
