@@ -45,41 +45,52 @@ resistively loaded pair buffers the tank into the divider.
 
 ## Results
 
-Every figure below is from the schematic netlists (no layout is drawn yet), from the CI check
-of commit d6b412e on 2026-12-25 (`.ci/run` in a clean clone with an empty HOME), whose sign-off
-ended in SIGNOFF OPEN with every transistor row met and only the three model rows open, as not
-built. Each figure is the worst of
-code 0 (VTUNE 0.1 V) and code 7 (VTUNE 1.1 V) at that corner where the bench runs both.
+Every figure below is from the schematic netlists (no layout is drawn yet), from the CI check of
+commit 21903fb on 2026-12-25 (`.ci/run` in a clean clone with an empty HOME), whose sign-off ended
+in SIGNOFF OPEN with every transistor row and every project row met and only the three model rows
+open, as not built. Each figure is the worst of code 0 (VTUNE 0.1 V) and code 7 (VTUNE 1.1 V) at
+that corner where the bench runs both.
 
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
-| function_typical | ≥ 0.3 | V | 0.5615 |  |  |  |
-| function | ≥ 0.3 | V | 0.5615 | 0.4725 | 0.5189 | 0.5683 |
-| tuning_low | ≤ 2.25 | GHz | 1.992 | 1.934 | 1.941 | 2.051 |
-| tuning_high | ≥ 2.55 | GHz | 2.703 | 2.704 | 2.669 | 2.673 |
-| tuning_continuous | ≥ 0 | MHz | 51.88 | 54.76 | 39.62 | 37.12 |
-| amplitude | ≥ 0.72 and ≤ 0.88 | V | 0.8382 | 0.8384 | 0.8148 | 0.7718 |
-| amplitude_mismatch, mean ± 3 sigma of 12 samples | ≥ 0.72 and ≤ 0.88 | V | 0.766 to 0.827 | 0.756 to 0.816 | 0.763 to 0.825 | 0.774 to 0.835 |
-| settled_drift | ≤ 2 | % | 0.3059 | 0.4619 | 0.7596 | 0.2427 |
-| startup_time | ≤ 150 | ns | 45.96 | 78.35 | 54.4 | 31.93 |
-| tail_noise | ≤ 25 | pA/rtHz | 18.86 | 16.66 | 20.07 | 21.78 |
-| supply_pushing | ≤ 50 | MHz/V | 24.02 | 15.12 | 24.02 | 25.31 |
-| power, at 1.2 V and 27 C | ≤ 10 | mW | 6.802 | 6.751 |  | 6.775 |
-| loop_phase_margin | ≥ 45 | deg | 53.53 | 59.42 | 53.65 | 50.29 |
-| loop_crossover | ≤ 100 | kHz | 69.49 | 52.33 | 56.16 | 91.94 |
-| pair_peak_vgs | ≤ 1.5 | V | 0.9695 | 0.789 | 0.8567 | 1.099 |
-| pair_peak_vds | ≤ 1.5 | V | 0.97 | 0.789 | 0.8569 | 1.099 |
-| pair_peak_vgd | ≤ 1.5 | V | 0.9535 | 0.7263 | 0.8245 | 1.088 |
-| drift_guard | ≥ 8 and ≤ 12 | % | 9.562 | 9.675 | 9.549 | 9.262 |
+| function_typical | ≥ 0.3 | V | 0.5512 |  |  |  |
+| function | ≥ 0.3 | V | 0.5512 | 0.4735 | 0.5072 | 0.5740 |
+| tuning_low | ≤ 2.25 | GHz | 2.126 | 2.065 | 2.069 | 2.191 |
+| tuning_high | ≥ 2.55 | GHz | 2.647 | 2.610 | 2.599 | 2.673 |
+| tuning_continuous | ≥ 0 | MHz | 30.82 | 26.12 | 20.27 | 26.87 |
+| amplitude | ≥ 0.72 and ≤ 0.88 | V | 0.8287 | 0.8325 | 0.7888 | 0.7675 |
+| amplitude_mismatch, mean ± 3 sigma of 12 samples | ≥ 0.72 and ≤ 0.88 | V | 0.771 to 0.822 | 0.761 to 0.811 | 0.765 to 0.822 | 0.779 to 0.832 |
+| settled_drift | ≤ 2 | % | 0.528 | 0.497 | 0.597 | 0.671 |
+| startup_time | ≤ 150 | ns | 39.68 | 75.21 | 47.41 | 31.58 |
+| tail_noise | ≤ 25 | pA/rtHz | 18.57 | 16.26 | 19.70 | 21.73 |
+| supply_pushing | ≤ 50 | MHz/V | 19.48 | 21.08 | 16.85 | 20.08 |
+| power, at 1.2 V and 27 C | ≤ 10 | mW | 6.267 | 6.090 |  | 6.352 |
+| loop_phase_margin | ≥ 45 | deg | 48.47 | 49.88 | 57.84 | 49.89 |
+| loop_crossover | ≤ 100 | kHz | 84.27 | 74.25 | 53.90 | 91.86 |
+| pair_peak_vgs | ≤ 1.5 | V | 0.9113 | 0.7425 | 0.8041 | 1.0343 |
+| pair_peak_vds | ≤ 1.5 | V | 0.9094 | 0.7425 | 0.8040 | 1.0345 |
+| pair_peak_vgd | ≤ 1.5 | V | 0.9009 | 0.6445 | 0.7777 | 1.0230 |
+| drift_guard | ≥ 8 and ≤ 12 | % | 9.393 | 9.012 | 8.772 | 8.850 |
 | tuning_sign | ≤ 0 | steps | 0 | 0 | 0 | 0 |
-| amplitude_sum, mean ± 3 sigma bound farthest from 0.80 V | ≥ 0.72 and ≤ 0.88 | V | 0.8676 | 0.8672 | 0.8452 | 0.7404 |
+| amplitude_sum, mean ± 3 sigma bound farthest from 0.80 V | ≥ 0.72 and ≤ 0.88 | V | 0.8573 | 0.8604 | 0.7640 | 0.7437 |
+| kvco_spread | ≤ 3 | | 1.548 | 1.971 | 1.491 | 1.700 |
+| varactor_pn | ≤ -119 | dBc/Hz | -122.5 | -121.3 | -122.3 | -124.5 |
+| loop_sign | ≥ 20 | mV | 41.44 | 39.82 | 42.14 | 38.34 |
 
 The stretch row (-114 dBc/Hz) and the rows of the model (phase noise, loop settling, agreement
 of model and transistors) are not measured yet: the model is not built. `signoff/pending` lists
 them with every other part not built yet. The rows after `loop_crossover` are the project's own:
 the pair's peak voltages through start-up, the drift figure of a start placed 10% off the
-equilibrium, the count of tuning steps where frequency rises with VTUNE, and the settled amplitude
-of codes 0 and 7 with the mismatch samples' shift of the balance amplitude added to it.
+equilibrium, the count of tuning steps where frequency rises with VTUNE, the settled amplitude of
+codes 0 and 7 with the mismatch samples' shift of the balance amplitude added to it, the steepest
+over the shallowest Kvco, a bound on the varactor bias network's phase noise, and the travel of
+VCTRL against the amplitude error after enable. The swapped loop amplifier inputs, planted as a
+fault, fail `loop_sign` at every corner.
+
+Three aims of the design review are not reached. The phase margin is 48 to 50 degrees at code 0
+(aim 55), the crossover reaches 91.9 kHz at ff_hot, code 0 (aim 90), and the amplitude sum keeps
+19.6 mV from its upper limit at ss_cold and 23.7 mV from its lower limit at ff_hot (aim 25). The
+DC loop gain is at least 4.96, at ss_hot, code 7 (aim 5).
 
 ## Quick start
 
@@ -143,3 +154,21 @@ which is the Kvco that a PLL sees above the amplitude loop's crossover, and the 
 bounds the varactor bias noise by the steepest step times the largest gate-node density, as if
 one section carried the whole Kvco. Every whole-circuit transient, and the mismatch deck, takes
 trapezoidal steps of at most 10 ps.
+
+## CPU time
+
+The CI check named above used 4420 s of CPU (user plus system, from `/usr/bin/time -v`), 73.7
+minutes, and 647 s of wall time on eight cores. Each run is one ngspice thread, and sign-off runs at
+most eight at once, so the span of a run folder's file times is its CPU time.
+
+| Bench | CPU time a run, s | Runs | CPU time in all, s |
+|---|---|---|---|
+| settle | 502 to 529 | 4 | 2061 |
+| tuning | 287 to 303 | 4 | 1181 |
+| mismatch | 9 to 10 | 48 | 469 |
+| startup | 86 to 102 | 4 | 374 |
+| power | 55 to 70 | 3 | 193 |
+| loopsign | 15 to 20 | 4 | 69 |
+
+The planted fault reruns the loop-sign deck at the four corners, which took 20 s of wall time, and
+pytest and the tool installs take a few seconds more.
