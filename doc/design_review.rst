@@ -277,22 +277,28 @@ run on copies. The plan was revised to match. Each finding is kept here with wha
      - minor
      - The core and hold-node time constants now come from a gate step of 1% of amplitude at the
        settled point. A wider-margin tail and amplifier were tried and withdrawn, because they
-       moved the settled amplitude over the corners (see Design failures). The margins remain
-       those of the first cut's loop and are still open.
+       moved the settled amplitude over the corners (see Design failures). In the CI check of
+       21903fb the margin is 48.5 to 57.8 degrees and the crossover at most 91.9 kHz, short of the
+       55 degrees and 90 kHz aimed at, at code 0.
      - ``loop_phase_margin``, ``loop_crossover``; the IBIAS runs are recorded runs of the next
        delivery
    * - R32
      - The loop gain fell to 2.5 at ff_hot, code 7, and the clamp never engaged.
      - minor
-     - Open, with R31. The settle bench prints the loop gain and VCTRL of both end cases at every
-       corner.
+     - With the narrowed range code 7 needs less current, and the first cut's band step of 10 uA
+       an LSB pushed VCTRL to the bottom of the V-to-I (loop gain 1.45 at tt, under one at ff_hot).
+       The step is now 6 uA an LSB, and in the CI check of 21903fb the DC loop gain is 4.96 to 19.2
+       over the corners and codes, least at ss_hot, code 7. The clamp still does not engage, and its
+       comment says so.
      - the settle bench at ff_hot
    * - R33
      - VB and the replica tap started off their settled values, the 10%-off guard ran at code 0
        alone, and the amplitude sum sat 12 mV under its top limit.
      - minor
      - Every slow node is read from the forced runs and set at the start of a settled run. The
-       guard also runs at the end case of least loop gain.
+       guard also runs at the end case of least loop gain. The settled amplitudes were centred,
+       but with the mismatch spread the sum keeps 19.6 mV from its top limit (ss_cold) and
+       23.7 mV from its bottom one (ff_hot) in the CI check of 21903fb, short of 25 mV.
      - ``settled_drift``, ``drift_guard``, ``amplitude_sum``
    * - R34
      - Texts that the runs contradicted.

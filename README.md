@@ -159,7 +159,7 @@ trapezoidal steps of at most 10 ps.
 
 The CI check named above used 4420 s of CPU (user plus system, from `/usr/bin/time -v`), 73.7
 minutes, and 647 s of wall time on eight cores. Each run is one ngspice thread, and sign-off runs at
-most eight at once, so the span of a run folder's file times is its CPU time.
+most eight at once, so the span of a run folder's file times is taken as its CPU time.
 
 | Bench | CPU time a run, s | Runs | CPU time in all, s |
 |---|---|---|---|
