@@ -160,3 +160,21 @@ Mirrored-output loop amplifier
   mismatch spread to plus or minus 40 mV, and the mismatch deck's nominal balance at ff_hot
   read 0.886 V. The tail and amplifier went back to the first cut, whose balance point is its
   mirror's diode level and tracks the V-to-I.
+
+Band step after the narrowing
+  With the narrowed range the top of the bank lost less to its switches, and code 7 needed 2.7 mA
+  at tt against a zero-error current of 3.0 mA from the first cut's band step of 10 uA an LSB. The
+  loop pushed VCTRL to the bottom of the V-to-I, the loop gain fell to 1.45 at tt, and at ff_hot it
+  fell under one. The step is now 6 uA an LSB.
+
+Equilibrium from points too close together
+  When the first forced run lands near the answer, secant steps can leave all three runs within
+  1.5% of amplitude. At ff_hot, code 7 they spanned 11 mV, the fitted detector gain read 0.694
+  against about 0.48, and the loop gain and the 10%-off guard (6.8%) were wrong with it. A fourth
+  run now widens the points to at least 6% of amplitude.
+
+Hold node of forced runs started above its end value
+  The followers charge the hold node quickly, but only the sink discharges it. Started above its
+  end value it was still falling 4 mV in 10 ns at the end of a 50 ns forced run, which put the
+  ss_hot, code 0 equilibrium off by about 1% and read the 10%-off guard as 7.9%. Forced runs now
+  start the hold node 20 mV under its expected value, and it settles within 20 ns.
