@@ -78,6 +78,20 @@ def _ic(nodes):
     return ".ic " + " ".join(f"v({node})={value:.5f}" for node, value in nodes.items()) if nodes else ""
 
 
+def _transient(corner, name, code, vtune, stimulus, initial, saved, stop, vdd):
+    """(plot, time, differential tank voltage) of a whole-circuit transient."""
+    body = sources(code, vtune) + stimulus + f"""
+{_ic(initial)}
+.save {saved}
+{TRANSIENT.format(stop=stop)}
+write {name}.raw {saved}
+.endc
+"""
+    corner.run(name, body, vdd=vdd)
+    plot = corner.raw(name)[-1]
+    return plot, plot["time"], plot["v(x1.tp)"] - plot["v(x1.tn)"]
+
+
 @dataclass
 class Point:
     gate: float
@@ -105,18 +119,8 @@ def forced_run(corner, name, gate, code, vtune, vdd=None, stop=50e-9, slow=None,
         gate_source = f"{gate:.5f}"
         end = stop
     saved = " ".join(f"v({node})" for node in ("x1.tp", "x1.tn", "x1.cs") + SLOW_NODES)
-    body = sources(code, vtune) + kick() + f"""
-vforce {GATE} 0 {gate_source}
-{_ic(slow)}
-.save {saved}
-{TRANSIENT.format(stop=stop)}
-write {name}.raw {saved}
-.endc
-"""
-    corner.run(name, body, vdd=vdd)
-    plot = corner.raw(name)[-1]
-    time = plot["time"]
-    tank = plot["v(x1.tp)"] - plot["v(x1.tn)"]
+    plot, time, tank = _transient(corner, name, code, vtune, kick() + f"vforce {GATE} 0 {gate_source}\n",
+                                  slow, saved, stop, vdd)
     last = (time >= end - 10e-9) & (time <= end)
     point = Point(gate=gate,
                   amplitude=measure.amplitude(time, tank, end - 10e-9, end),
@@ -415,17 +419,8 @@ def settled_run(corner, name, point, vdd=None, stop=150e-9, gate_offset=0.0):
     nodes = dict(point.slow)
     nodes.update({GATE: gate, INPUT_GATE: gate, "x1.vctrl": point.vctrl})
     saved = f"v(x1.tp) v(x1.tn) v(x1.cs) v({GATE}) v({TAIL_SOURCE}) v(x1.vdet) i(vdd)"
-    body = sources(point.code, point.vtune) + kick(point.amplitude) + f"""
-{_ic(nodes)}
-.save {saved}
-{TRANSIENT.format(stop=stop)}
-write {name}.raw {saved}
-.endc
-"""
-    corner.run(name, body, vdd=vdd)
-    plot = corner.raw(name)[-1]
-    time = plot["time"]
-    tank = plot["v(x1.tp)"] - plot["v(x1.tn)"]
+    plot, time, tank = _transient(corner, name, point.code, point.vtune, kick(point.amplitude), nodes, saved,
+                                  stop, vdd)
     # the envelope follows a moved gate within a few core time constants
     begin = 15e-9
     settled = time >= begin
