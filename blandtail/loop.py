@@ -237,7 +237,7 @@ def _expected(points, gate, sweep, vrep_guess):
 
 
 def equilibrium(corner, tag, code, vtune, vdd=None, vrep_guess=0.2, cs_guess=0.6, step=False):
-    """Loop equilibrium from three forced core runs, placed by secant steps, and the .dc transfer.
+    """Loop equilibrium from three or four forced core runs, placed by secant steps, and the .dc transfer.
 
     Holding the filter node with a bench source opens the loop at the filter resistor, so each
     forced run gives the amplitude and hold-node voltages at one tail current. The .dc transfer of
