@@ -348,3 +348,30 @@ run on copies. The plan was revised to match. Each finding is kept here with wha
      - minor
      - Power runs code 7 at VTUNE 1.1 V. The return is a layout matter for the drawn mirror.
      - ``power``; the mirror's layout, a later delivery
+
+Phase-noise estimate
+--------------------
+
+This hand estimate at 1 MHz offset stands until the model replaces it. The varactor term is the
+``varactor_pn`` bound of the CI check of 21903fb, worst over the corners. The other two terms are
+the first-cut review's hand figures at 125 C (finding R27), not derived again for the new tank.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 15 35
+
+   * - Term
+     - dBc/Hz
+     - Source
+   * - Tank, pair and tail, by Rael-Abidi (R of 640 Ohm, 0.80 V differential peak, F about 4.5)
+     - -117.6
+     - first-cut review, R27
+   * - Varactor bias network, the steepest Kvco step on one section (ss_cold, code 0)
+     - -121.3
+     - ``varactor_pn``, CI check of 21903fb
+   * - Tail AM-to-FM
+     - -120
+     - first-cut review, R27
+   * - Sum of the three
+     - -114.6
+     - against -108 (limit) and -114 (stretch)
