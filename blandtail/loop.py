@@ -1,7 +1,7 @@
 from dataclasses import dataclass, field
 
 import numpy as np
-from scipy.optimize import brentq, least_squares
+from scipy.optimize import brentq
 
 from . import measure
 from .spice import ROOT, SimulationError
@@ -138,10 +138,6 @@ def forced_run(corner, name, gate, code, vtune, vdd=None, stop=50e-9, slow=None,
     return point
 
 
-def _code(code):
-    return "".join(f"vb{bit} b{bit} 0 {{vdd*{(code >> bit) & 1}}}\n" for bit in range(3))
-
-
 def _held_loop(code, vtune, vrep, vdet, cs_volts):
     """The top level at its operating point, the loop opened at the hold node and at CS.
 
@@ -185,10 +181,27 @@ class Sweep:
     def gate_at(self, vdet):
         return self.at(vdet, self.gate)
 
+    def _by_gate(self, gate, values):
+        """Values read at a gate voltage, the transfer taken in gate order."""
+        order = np.argsort(self.gate)
+        return float(np.interp(gate, self.gate[order], np.asarray(values)[order]))
+
     def vdet_at(self, gate):
         """The hold-node voltage that keeps the filter node at this gate voltage."""
+        return self._by_gate(gate, self.vdet)
+
+    def current_at(self, gate):
+        return self._by_gate(gate, self.current)
+
+    def current_slope_at(self, gate):
         order = np.argsort(self.gate)
-        return float(np.interp(gate, self.gate[order], self.vdet[order]))
+        slope = np.empty_like(self.current)
+        slope[order] = np.gradient(self.current[order]) / np.gradient(self.gate[order])
+        return self._by_gate(gate, slope)
+
+    def gate_for_current(self, current):
+        order = np.argsort(self.gate)
+        return float(np.interp(current, self.current[order], self.gate[order]))
 
 
 @dataclass
@@ -225,9 +238,7 @@ def _expected(points, gate, sweep, vrep_guess):
     if not points:
         return {"x1.vdet": vrep_guess - HOLD_BELOW}
     last = points[-1]
-    order = np.argsort(sweep.gate)
-    current = lambda volts: float(np.interp(volts, sweep.gate[order], sweep.current[order]))
-    amplitude = last.amplitude * current(gate) / current(last.gate)
+    amplitude = last.amplitude * sweep.current_at(gate) / sweep.current_at(last.gate)
     slope = 0.5
     if len(points) > 1 and points[-1].amplitude != points[-2].amplitude:
         slope = (points[-1].vdet - points[-2].vdet) / (points[-1].amplitude - points[-2].amplitude)
@@ -268,10 +279,8 @@ def equilibrium(corner, tag, code, vtune, vdd=None, vrep_guess=0.2, cs_guess=0.6
     # detector gain was off by 45% at ff_hot, code 7.
     amplitudes = [point.amplitude for point in points]
     if max(amplitudes) - min(amplitudes) < SPREAD * np.mean(amplitudes):
-        order = np.argsort(sweep.gate)
         top = max(points, key=lambda point: point.amplitude)
-        current = float(np.interp(top.gate, sweep.gate[order], sweep.current[order]))
-        wider = float(np.interp(current * (1 + SPREAD), sweep.current[order], sweep.gate[order]))
+        wider = sweep.gate_for_current(sweep.current_at(top.gate) * (1 + SPREAD))
         points.append(forced_run(corner, f"{tag}_core3", max(wider, top.gate + 0.002), code, vtune, vdd=vdd,
                                  slow=_expected(points, wider, sweep, vrep_guess)))
 
@@ -339,10 +348,7 @@ def quick_gate(corner, tag, code, vtune, vrep_guess=0.2, cs_guess=0.6):
     gate = sweep.gate_at(vrep_guess)
     run = forced_run(corner, f"{tag}_core", gate, code, vtune, slow={"x1.vdet": vrep_guess - HOLD_BELOW})
     sweep = transfer(corner, f"{tag}_dc", code, vtune, run.vrep, run.cs)
-    order = np.argsort(sweep.gate)
-    current = np.interp(gate, sweep.gate[order], sweep.current[order])
-    current_per_gate = np.interp(gate, sweep.gate[order], np.gradient(sweep.current[order]) / np.gradient(sweep.gate[order]))
-    amplitude_per_gate = run.amplitude * current_per_gate / current
+    amplitude_per_gate = run.amplitude * sweep.current_slope_at(gate) / sweep.current_at(gate)
     solved = measure.linear_equilibrium(gate, run.vdet, sweep.gate_at, DETECTOR_GAIN * amplitude_per_gate)
     slow = dict(run.slow)
     slow["x1.vdet"] = run.vdet + DETECTOR_GAIN * amplitude_per_gate * (solved - gate)

@@ -173,3 +173,13 @@ def test_period_means_remove_the_ripple():
 @pytest.mark.parametrize("vdd, other", [(1.2, 1.32), (1.08, 1.2), (1.32, 1.2)])
 def test_other_supply_stays_in_range(vdd, other):
     assert settle.other_supply(vdd) == pytest.approx(other)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_transfer_read_by_gate(order):
+    # the tail current rises 10 mA for each volt of gate, from 2 mA at 0.3 V, whatever the sweep's order
+    gate = np.linspace(0.3, 0.4, 11)[::order]
+    sweep = loop.Sweep(np.linspace(0.3, 0.1, 11)[::order], gate, np.zeros(11), (2e-3 + 10e-3 * (gate - 0.3)))
+    assert sweep.current_at(0.35) == pytest.approx(2.5e-3)
+    assert sweep.current_slope_at(0.35) == pytest.approx(10e-3)
+    assert sweep.gate_for_current(2.5e-3 * 1.06) == pytest.approx(0.35 + 0.15e-3 / 10e-3)
