@@ -3,7 +3,16 @@ CORNER ?= tt
 BENCHES := startup loopsign settle power tuning mismatch
 BLOCKS := core_tb tail_tb detector_tb ota_tb buffer_tb
 
-.PHONY: test ci signoff $(BENCHES) $(BLOCKS)
+.PHONY: test ci signoff $(BENCHES) $(BLOCKS) crossings closed_loop reference enable no_fs fs_fall kick ibias
+
+# recorded runs and crossings (design review R2, R3, R11, R20, R21, R24, R26, R31, R32, R34):
+# run while designing, never in CI; each prints its figures into build/records/
+RECORDS := benches/records.toml
+CROSSINGS := ss_cold_hv ff_hot_lv ss_cold_pbcs ss_hot_pbcs ff_hot_pwcs
+comma := ,
+LOG = tee build/records/$@_$(subst $(comma),-,$(CORNER)).log
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 
 test:
 	python3 -m pytest -q tests
@@ -16,3 +25,39 @@ signoff:
 
 ci:
 	bash .ci/run
+
+# each block's shortest bench and the start-up deck, at one crossing after the other
+# (a bench that fails at one crossing does not stop the others; the target fails at the end)
+crossings:
+	mkdir -p build/records
+	failed=0; for corner in $(CROSSINGS); do for bench in $(BLOCKS) startup; do \
+	  signoff sim $(RECORDS) $$bench --corner $$corner | tee build/records/crossing_$${bench}_$$corner.log || failed=1; \
+	done; done; exit $$failed
+
+# 25 us from enable at codes 0 and 7 (CORNER=ss_cold, then ff_hot)
+closed_loop:
+	mkdir -p build/records
+	signoff sim $(RECORDS) $@ --corner $(CORNER) --at code=0,7 | $(LOG)
+
+# the closed-loop run with VAREF at 0 V and at 1.0 V for its first 10 us
+reference:
+	mkdir -p build/records
+	signoff sim $(RECORDS) $@ --corner $(CORNER) --at varef_alt=0,1.0 | $(LOG)
+
+# EN low for 50 ns during the overshoot, and EN high with FS never raised
+enable no_fs:
+	mkdir -p build/records
+	signoff sim $(RECORDS) $@ --corner $(CORNER) | $(LOG)
+
+# the start-up deck with FS falling 20 ns early and late, and with the kick halved and reversed
+fs_fall:
+	mkdir -p build/records
+	signoff sim $(RECORDS) startup --corner $(CORNER) --at fs_width=81n,121n | $(LOG)
+kick:
+	mkdir -p build/records
+	signoff sim $(RECORDS) startup --corner $(CORNER) --at kick=0.055m,-0.11m | $(LOG)
+
+# the settle bench with IBIAS at 40 and 60 uA
+ibias:
+	mkdir -p build/records
+	signoff sim $(RECORDS) settle --corner $(CORNER) --at ibias=40u,60u | $(LOG)

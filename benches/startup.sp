@@ -3,17 +3,9 @@ start-up from enable with a 10 mV differential imbalance, code 0 at VTUNE 0.1 V 
 .include benches/bench_sources.inc
 .param vtune=0.1 code0=0 code1=0 code2=0
 
-* 10 mV imbalance at the start of growth
-* Growth begins once the pair's gain beats the tank loss, well under the preset at code 0, so
-* the kick is timed by the tank itself. A 1 uA seed at 2.4 GHz stands for the noise: its response
-* rises as the net loss falls, and passes 2 mV near the point where growth begins. There the seed
-* stops and armed starts to ramp at 1 V/ns, so the kick lasts 100 ps and carries 11 fC a side at
-* every corner. Only current sources touch the tank, and both are off after the kick.
-barm 0 armed i = (v(armed) > 1m || abs(v(x1.tp) - v(x1.tn)) > 2m) && v(armed) < 1 ? 1m : 0
-carm armed 0 1p
-rarm armed 0 1g
-bseed x1.tn x1.tp i = v(armed) < 1m ? 1u * sin(2 * 3.14159265 * 2.4e9 * time) : 0
-bkick x1.tn x1.tp i = v(armed) > 1m && v(armed) < 0.1 ? 0.11m : 0
+* 10 mV imbalance at the start of growth: 11 fC a side when the tank first passes 2 mV
+.param kick=0.11m
+.include benches/kick.inc
 
 * trapezoidal steps of at most 10 ps: the figures of gear at 5 ps within 0.1%, in about half the
 * time (Design failures, "Sign-off run over its 30-minute budget")

@@ -43,7 +43,7 @@ def sources(code, vtune):
     bits = [(code >> bit) & 1 for bit in range(3)]
     return f"""
 vdd vdd 0 {{vdd}}
-ibias vdd ibias 50u
+ibias vdd ibias {{ibias}}
 rib vdd ibias 1meg
 cib vdd ibias 0.2p
 vref vrefs 0 0.8
@@ -454,6 +454,8 @@ def tail_noise(corner, name, point, offset=1e6):
     sits at its settled voltage behind a bench resistor that stands for the detector followers'
     output resistance. The followers are off at the operating point, so the detector's sink current
     flows in that resistor, and one step of the source behind it puts the node on that voltage.
+    VB starts the operating point from its settled value: from 0 V the first Newton steps found a
+    singular matrix there at IBIAS 60 uA (Design failures, "Tail-noise operating point at IBIAS 60 uA").
     """
     body = sources(point.code, point.vtune).replace("vref vrefs 0 0.8", "vref vrefs 0 dc 0.8 ac 1") + f"""
 vholdp x1.tp 0 {point.cs:.4f}
@@ -463,6 +465,7 @@ vsense csx 0 0
 hsense sense 0 vsense 1
 vhold held 0 {point.vdet:.5f}
 rhold held x1.vdet {HOLD_RESISTANCE:g}
+.nodeset v(x1.vb)={point.slow["x1.vb"]:.5f}
 .options method=gear reltol=1e-4
 .control
 op

@@ -39,6 +39,8 @@ class Corner:
         except KeyError as missing:
             raise SimulationError(f"signoff did not set {missing}; run this bench through signoff") from None
         self.seed = environ.get("SIGNOFF_SEED", "")
+        # the bias current into IBIAS: 50 uA, or what a recorded run sets with --at ibias=...
+        self.ibias = environ.get("SIGNOFF_IBIAS", "50u")
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise SimulationError(f"{path} is missing")
@@ -46,6 +48,7 @@ class Corner:
     def deck(self, name, body, top=True, vdd=None, header=None):
         """Write a deck; vdd, where given, overrides the corner's supply parameter, and header the corner's."""
         lines = [f"{name} at {self.name}", f".include {header or self.header}", f".include {self.netlist}"]
+        lines.append(f".param ibias={self.ibias}")
         if vdd is not None:
             lines.append(f".param vdd={vdd}")
         if top:
