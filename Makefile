@@ -11,6 +11,8 @@ RECORDS := benches/records.toml
 CROSSINGS := ss_cold_hv ff_hot_lv ss_cold_pbcs ss_hot_pbcs ff_hot_pwcs
 comma := ,
 LOG = tee build/records/$@_$(subst $(comma),-,$(CORNER)).log
+# keep each run's log, since the next run of a bench empties its folder
+KEEP = (cd build/signoff/records.sim.$(1)/spec && find $(1) -name '*.log' -exec cp --parents {} $(CURDIR)/build/records/ \;)
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
@@ -32,32 +34,33 @@ crossings:
 	mkdir -p build/records
 	failed=0; for corner in $(CROSSINGS); do for bench in $(BLOCKS) startup; do \
 	  signoff sim $(RECORDS) $$bench --corner $$corner | tee build/records/crossing_$${bench}_$$corner.log || failed=1; \
+	  $(call KEEP,$$bench); \
 	done; done; exit $$failed
 
 # 25 us from enable at codes 0 and 7 (CORNER=ss_cold, then ff_hot)
 closed_loop:
 	mkdir -p build/records
-	signoff sim $(RECORDS) $@ --corner $(CORNER) --at code=0,7 | $(LOG)
+	signoff sim $(RECORDS) $@ --corner $(CORNER) --at code=0,7 | $(LOG); status=$$?; $(call KEEP,$@); exit $$status
 
 # the closed-loop run with VAREF at 0 V and at 1.0 V for its first 10 us
 reference:
 	mkdir -p build/records
-	signoff sim $(RECORDS) $@ --corner $(CORNER) --at varef_alt=0,1.0 | $(LOG)
+	signoff sim $(RECORDS) $@ --corner $(CORNER) --at varef_alt=0,1.0 | $(LOG); status=$$?; $(call KEEP,$@); exit $$status
 
 # EN low for 50 ns during the overshoot, and EN high with FS never raised
 enable no_fs:
 	mkdir -p build/records
-	signoff sim $(RECORDS) $@ --corner $(CORNER) | $(LOG)
+	signoff sim $(RECORDS) $@ --corner $(CORNER) | $(LOG); status=$$?; $(call KEEP,$@); exit $$status
 
 # the start-up deck with FS falling 20 ns early and late, and with the kick halved and reversed
 fs_fall:
 	mkdir -p build/records
-	signoff sim $(RECORDS) startup --corner $(CORNER) --at fs_width=81n,121n | $(LOG)
+	signoff sim $(RECORDS) startup --corner $(CORNER) --at fs_width=81n,121n | $(LOG); status=$$?; $(call KEEP,startup); exit $$status
 kick:
 	mkdir -p build/records
-	signoff sim $(RECORDS) startup --corner $(CORNER) --at kick=0.055m,-0.11m | $(LOG)
+	signoff sim $(RECORDS) startup --corner $(CORNER) --at kick=0.055m,-0.11m | $(LOG); status=$$?; $(call KEEP,startup); exit $$status
 
 # the settle bench with IBIAS at 40 and 60 uA
 ibias:
 	mkdir -p build/records
-	signoff sim $(RECORDS) settle --corner $(CORNER) --at ibias=40u,60u | $(LOG)
+	signoff sim $(RECORDS) settle --corner $(CORNER) --at ibias=40u,60u | $(LOG); status=$$?; $(call KEEP,settle); exit $$status

@@ -178,3 +178,9 @@ Hold node of forced runs started above its end value
   end value it was still falling 4 mV in 10 ns at the end of a 50 ns forced run, which put the
   ss_hot, code 0 equilibrium off by about 1% and read the 10%-off guard as 7.9%. Forced runs now
   start the hold node 20 mV under its expected value, and it settles within 20 ns.
+
+Tail-noise operating point at IBIAS 60 uA
+  The recorded run at IBIAS 60 uA stopped in the settle bench's tail-noise deck. Its operating
+  point started from 0 V, the first Newton steps found a singular matrix at VB, and the bench's
+  log check stops on that warning although gmin stepping went on to a solution. The operating
+  point now starts VB from its settled value, and the warning is gone.

@@ -24,7 +24,7 @@ tran 10p 50u 0 10p
 let last = length(time) - 1
 let t_end_us = time[last] * 1e6
 meas tran tank_max max v(tank)
-let reached = tank_max > 0.4
+let reached = tank_max gt 0.4
 let t_half_us = (time[last] - 5n) * 1e6
 meas tran ng_1us find v(x1.xtail.ng) at=1u
 meas tran gin_1us find v(x1.xtail.gin) at=1u
