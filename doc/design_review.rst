@@ -31,12 +31,12 @@ First review
      - serious
      - The OTA is out of the loop while FS is high. The input branch is held at a preset from IB,
        and a copy of ten input branches pre-charges Cf with Rf shorted.
-     - ``startup_time`` at every corner. The run with FS moved by 20 ns is not recorded yet.
+     - ``startup_time`` at every corner, and the run with FS moved by 20 ns (Recorded runs and crossings)
    * - R3
      - A 10 mV imbalance set at time zero decays before the tail conducts.
      - serious
      - The start-up bench applies an 11 fC charge kick to each tank node 10 ns after EN.
-     - ``startup_time``, ``function``. The run with a halved and a reversed kick is not recorded yet.
+     - ``startup_time``, ``function``, and the run with a halved and a reversed kick (Recorded runs and crossings)
    * - R4
      - A 300 ns settled run cannot see an equilibrium error, and the equilibrium ignored loop gain.
      - serious
@@ -82,7 +82,7 @@ First review
      - serious
      - RfCf near 30 us (Rf 200 kOhm of rppd, whose small temperature coefficient keeps the pole
        at 125 C, and Cf 150 pF of MOS capacitance).
-     - ``loop_settling``, which waits for the model
+     - ``loop_settling``, which waits for the model, and the 25 us closed-loop runs (Recorded runs and crossings)
    * - R12
      - The CI time budget undercounted the tuning bench and left out faults and extraction.
      - serious
@@ -130,13 +130,13 @@ First review
      - Without a reset of the hold nodes a quick re-enable starts with the tail low.
      - minor
      - EN low empties VDET and VREP.
-     - the runs of EN off for 50 ns and of VAREF at 0 V are not recorded yet
+     - the runs of EN off for 50 ns and of VAREF at 0 and 1.0 V (Recorded runs and crossings)
    * - R21
      - The crossing corners had been replaced.
      - minor
      - Crossings are ss at -40 C and 1.32 V, ff at 125 C and 1.08 V, and the passive corners
        swapped.
-     - not run yet
+     - each block's shortest bench at each crossing (Recorded runs and crossings)
    * - R22
      - No configuration judged the drawn blocks.
      - minor
@@ -227,7 +227,7 @@ run on copies. The plan was revised to match. Each finding is kept here with wha
        the tank had grown from residue to 30 mV at tt, code 0. The deck now keeps a 1 uA seed at
        2.4 GHz on the tank, fires the 11 fC kick when the tank first passes 2 mV, and prints the
        kick time, the tank swing before it and the swing in the period after it.
-     - ``startup_time``. The halved and reversed kicks are recorded runs of the next delivery.
+     - ``startup_time``, and the halved and reversed kicks (Recorded runs and crossings)
    * - R25
      - The start-up deck ran at VTUNE 0.6 V.
      - serious
@@ -241,7 +241,7 @@ run on copies. The plan was revised to match. Each finding is kept here with wha
        reach it through a pass gate and on bits are grounded and draw nothing from it. A ten-unit
        copy of the VBK branch pre-charges the off nodes with 100 uA while FS is high. The start-up
        deck prints the envelope's change over its last 40 ns, which shows where the peaks are read.
-     - the pair peak rows, ``function``; the 25 us run is a recorded run of the next delivery
+     - the pair peak rows, ``function``, and the 25 us closed-loop runs (Recorded runs and crossings)
    * - R27
      - With every varactor gate at 0 V, Kvco ran from 4 to 536 MHz/V and the varactor bias noise
        alone gave -111.5 to -114.5 dBc/Hz at the steepest point.
@@ -280,8 +280,8 @@ run on copies. The plan was revised to match. Each finding is kept here with wha
        moved the settled amplitude over the corners (see Design failures). In the CI check of
        21903fb the margin is 48.5 to 57.8 degrees and the crossover at most 91.9 kHz, short of the
        55 degrees and 90 kHz aimed at, at code 0.
-     - ``loop_phase_margin``, ``loop_crossover``; the IBIAS runs are recorded runs of the next
-       delivery
+     - ``loop_phase_margin``, ``loop_crossover``, and the IBIAS runs (Recorded runs and crossings), whose margin at
+       40 uA (44.67 degrees at code 0) is listed in ``signoff/pending``
    * - R32
      - The loop gain fell to 2.5 at ff_hot, code 7, and the clamp never engaged.
      - minor
@@ -290,7 +290,8 @@ run on copies. The plan was revised to match. Each finding is kept here with wha
        The step is now 6 uA an LSB, and in the CI check of 21903fb the DC loop gain is 4.96 to 19.2
        over the corners and codes, least at ss_hot, code 7. The clamp still does not engage, and its
        comment says so.
-     - the settle bench at ff_hot
+     - the settle bench at ff_hot, and the IBIAS runs (Recorded runs and crossings), whose least
+       loop gain is 8.17 at 60 uA
    * - R33
      - VB and the replica tap started off their settled values, the 10%-off guard ran at code 0
        alone, and the amplitude sum sat 12 mV under its top limit.
@@ -305,8 +306,9 @@ run on copies. The plan was revised to match. Each finding is kept here with wha
      - minor
      - Corrected with the review's figures: the resistor term in the README, and the tail's
        comments on the V-to-I pole, the clamp, the switch across Rf and the output devices' 1/f
-       noise. EN without FS is stated in the ports table of the README.
-     - the datasheet, a later delivery
+       noise. EN without FS is stated in the ports table of the README, with the time to half
+       amplitude from the recorded run (5 to 15 us).
+     - the datasheet, a later delivery, and the run of EN without FS (Recorded runs and crossings)
    * - R35
      - Pushing at the steepest Kvco point was unmeasured, and wire loads were missing on the
        varactor gates and bank nodes.

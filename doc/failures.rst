@@ -184,3 +184,9 @@ Tail-noise operating point at IBIAS 60 uA
   point started from 0 V, the first Newton steps found a singular matrix at VB, and the bench's
   log check stops on that warning although gmin stepping went on to a solution. The operating
   point now starts VB from its settled value, and the warning is gone.
+
+Comparison in a let line of the EN-without-FS deck
+  The first EN-without-FS run printed its reached flag as 0.400046, the tank's peak, because
+  ngspice reads ``>`` in a ``let`` line as output redirection and wrote the rest of the line to a
+  file. The deck now compares with ``gt``. The run's time to half amplitude was not affected, and
+  the figures in the record come from the run after the repair.

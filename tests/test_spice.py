@@ -3,12 +3,12 @@ import pytest
 from blandtail import spice
 
 
-def corner(tmp_path):
+def corner(tmp_path, **extra):
     (tmp_path / "header.spice").write_text(".temp 27\n.param vdd=1.2\n")
     (tmp_path / "cells.spice").write_text("* no cells\n")
     return spice.Corner({"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
                          "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"), "SIGNOFF_CORNER": "tt",
-                         "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "27"})
+                         "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "27", **extra})
 
 
 def test_outside_signoff_fails():
@@ -96,3 +96,18 @@ def test_mismatch_header_without_a_seed_or_a_section_fails(tmp_path):
     here.header.write_text(KIT_HEADER.replace(".lib /kit/models/cornerCAP.lib cap_wcs\n", ""))
     with pytest.raises(spice.SimulationError):
         here.mismatch_header(2)
+
+
+def test_bias_current_follows_the_run(tmp_path):
+    body = """
+i1 0 a {ibias}
+r1 a 0 10k
+.control
+op
+write bias.raw v(a)
+.endc
+"""
+    assert corner(tmp_path).deck("bias", body, top=False).read_text().count(".param ibias=50u") == 1
+    moved = corner(tmp_path, SIGNOFF_IBIAS="40u")
+    moved.run("bias", body, top=False)
+    assert moved.raw("bias")[-1]["v(a)"][0] == pytest.approx(0.4)

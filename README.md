@@ -36,7 +36,7 @@ resistively loaded pair buffers the tank into the divider.
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V, ground |
 | EN | input | enable, CMOS level, active high. Low turns every current off and empties the detector and replica hold nodes. |
-| FS | input | fast-start, active high. It must be high for 100 ns from the rise of EN, every time EN rises. While it is high the tail runs at a preset current, its filter capacitor and the bank's off nodes are pre-charged, and the amplitude loop is open. EN without an FS pulse leaves the filter capacitor to charge through its 200 kOhm resistor, and the tail stays near off for tens of microseconds. |
+| FS | input | fast-start, active high. It must be high for 100 ns from the rise of EN, every time EN rises. While it is high the tail runs at a preset current, its filter capacitor and the bank's off nodes are pre-charged, and the amplitude loop is open. EN without an FS pulse leaves the filter capacitor to charge through its 200 kOhm resistor, and half amplitude then comes 5 to 15 us after EN in place of 32 to 75 ns. |
 | B0, B1, B2 | input | coarse code, B2 the MSB. Frequency falls as the code rises. |
 | VTUNE | input | 0.1 to 1.1 V. Frequency falls as VTUNE rises. |
 | IBIAS | input | 50 uA sunk by the IP, from a current source with 1 MOhm and 0.2 pF. |
@@ -90,7 +90,11 @@ fault, fail `loop_sign` at every corner.
 Three aims of the design review are not reached. The phase margin is 48 to 50 degrees at code 0
 (aim 55), the crossover reaches 91.9 kHz at ff_hot, code 0 (aim 90), and the amplitude sum keeps
 19.6 mV from its upper limit at ss_cold and 23.7 mV from its lower limit at ff_hot (aim 25). The
-DC loop gain is at least 4.96, at ss_hot, code 7 (aim 5).
+DC loop gain is at least 4.96, at ss_hot, code 7 (aim 5). At 125 C with bcs resistors the replica
+and varactor tap dividers load VAREF by 0.61% (aim 0.5%), which the amplitude rows include. At
+ss_cold_pbcs the pre-charge's time constant is near 29 ns (aim 20 ns). The
+recorded runs and crossings in `doc/records.rst` meet every row they bear on, except the phase
+margin with IBIAS 20% low (44.67 degrees at tt, code 0), which `signoff/pending` lists.
 
 ## Quick start
 
@@ -104,6 +108,12 @@ and this runs the tests of the measurement code:
     make test
 
 `make CORNER=ss_cold settle` runs any bench at any corner of the configuration.
+
+The crossings and the recorded runs of the design review are make targets that CI never runs:
+`make crossings`, and `make closed_loop`, `reference`, `enable`, `no_fs`, `fs_fall`, `kick` and
+`ibias`, each at `CORNER=` one corner or a comma-separated list. They use `benches/records.toml`,
+which adds their decks and the crossing corners to the sign-off configuration, and keep every
+run's log under `build/records/`. Their figures are in `doc/records.rst`.
 
 ## Tools
 
@@ -124,11 +134,11 @@ which `.ci/run` prints.
 |---|---|
 | `cells/` | one SPICE subcircuit a block, and the top level `blandtail` that connects them |
 | `tools/tail_netlist.py` | types out `cells/tail.sp` with its junction geometry |
-| `benches/` | the start-up, loop-sign and mismatch decks, the shared bench sources, and block benches under `blocks/` |
+| `benches/` | the start-up, loop-sign and mismatch decks, the shared bench sources and kick, block benches under `blocks/`, and the recorded runs' decks and configuration under `records/` and `records.toml` |
 | `blandtail/` | raw-file reader, measurements, the loop equilibrium, and the command benches |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | tests of the measurement code; inputs written here are in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | the design review table and the record of design failures |
+| `doc/` | the design review table, the recorded runs and crossings, and the record of design failures |
 
 ## Benches
 
