@@ -9,7 +9,7 @@ record decks and the crossing corners to the sign-off configuration, and keeps e
 under ``build/records/``. Every figure is from the schematic netlists of commit f04b846, except
 the runs with EN high and no FS, which are from fcc73a8 (the same circuit, with that deck's
 printed flag corrected). Figures at the four sign-off corners, quoted for comparison, are from
-the CI check of 21903fb in the README.
+the CI checks of 21903fb and 5e2cc12, which agree on every one of them.
 
 Crossings
 ---------

@@ -46,10 +46,12 @@ resistively loaded pair buffers the tank into the divider.
 ## Results
 
 Every figure below is from the schematic netlists (no layout is drawn yet), from the CI check of
-commit 21903fb on 2026-12-25 (`.ci/run` in a clean clone with an empty HOME), whose sign-off ended
+commit 5e2cc12 on 2026-12-25 (`.ci/run` in a clean clone with an empty HOME), whose sign-off ended
 in SIGNOFF OPEN with every transistor row and every project row met and only the three model rows
 open, as not built. Each figure is the worst of code 0 (VTUNE 0.1 V) and code 7 (VTUNE 1.1 V) at
-that corner where the bench runs both.
+that corner where the bench runs both. They equal those of the CI check of 21903fb, which the
+design review quotes, except loop_sign at ss_hot and ff_hot (42.14 and 38.34 mV there), which
+moved when the bench's enable source became a piecewise-linear one.
 
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
@@ -75,7 +77,7 @@ that corner where the bench runs both.
 | amplitude_sum, mean ± 3 sigma bound farthest from 0.80 V | ≥ 0.72 and ≤ 0.88 | V | 0.8573 | 0.8604 | 0.7640 | 0.7437 |
 | kvco_spread | ≤ 3 | | 1.548 | 1.971 | 1.491 | 1.700 |
 | varactor_pn | ≤ -119 | dBc/Hz | -122.5 | -121.3 | -122.3 | -124.5 |
-| loop_sign | ≥ 20 | mV | 41.44 | 39.82 | 42.14 | 38.34 |
+| loop_sign | ≥ 20 | mV | 41.44 | 39.82 | 42.27 | 38.36 |
 
 The stretch row (-114 dBc/Hz) and the rows of the model (phase noise, loop settling, agreement
 of model and transistors) are not measured yet: the model is not built. `signoff/pending` lists
@@ -167,18 +169,18 @@ trapezoidal steps of at most 10 ps.
 
 ## CPU time
 
-The CI check named above used 4420 s of CPU (user plus system, from `/usr/bin/time -v`), 73.7
-minutes, and 647 s of wall time on eight cores. Each run is one ngspice thread, and sign-off runs at
+The CI check named above used 4382 s of CPU (user plus system, from `/usr/bin/time -v`), 73.0
+minutes, and 641 s of wall time on eight cores. Each run is one ngspice thread, and sign-off runs at
 most eight at once, so the span of a run folder's file times is taken as its CPU time.
 
 | Bench | CPU time a run, s | Runs | CPU time in all, s |
 |---|---|---|---|
-| settle | 502 to 529 | 4 | 2061 |
-| tuning | 287 to 303 | 4 | 1181 |
-| mismatch | 9 to 10 | 48 | 469 |
-| startup | 86 to 102 | 4 | 374 |
-| power | 55 to 70 | 3 | 193 |
-| loopsign | 15 to 20 | 4 | 69 |
+| settle | 498 to 523 | 4 | 2038 |
+| tuning | 290 to 305 | 4 | 1191 |
+| mismatch | 9 to 10 | 48 | 449 |
+| startup | 85 to 103 | 4 | 376 |
+| power | 54 to 67 | 3 | 185 |
+| loopsign | 15 to 19 | 4 | 67 |
 
 The planted fault reruns the loop-sign deck at the four corners, which took 20 s of wall time, and
 pytest and the tool installs take a few seconds more.
