@@ -37,7 +37,7 @@ crossings:
 	  $(call KEEP,$$bench); \
 	done; done; exit $$failed
 
-# 25 us from enable at codes 0 and 7 (CORNER=ss_cold, then ff_hot)
+# 25 us from enable at codes 0 and 7 (recorded with CORNER=ss_cold,ff_hot)
 closed_loop:
 	mkdir -p build/records
 	signoff sim $(RECORDS) $@ --corner $(CORNER) --at code=0,7 | $(LOG); status=$$?; $(call KEEP,$@); exit $$status
