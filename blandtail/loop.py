@@ -8,7 +8,7 @@ from .spice import ROOT, SimulationError
 
 GATE = "x1.xtail.ng"
 INPUT_GATE = "x1.xtail.gin"
-TAIL_SOURCE = "x1.xtail.so0"
+TAIL_SOURCE = "x1.xtail.xmirror.so0"
 DIVIDER = ROOT / "benches" / "divider.inc"
 
 # nodes that settle in microseconds, read from the forced runs and set at the start of a settled run:

@@ -74,9 +74,7 @@ xpd_tgp pa fsenb pd VDD sg13_lv_pmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.36
 xpd_off pd fsen VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpd pcopy pd VDD VDD sg13_lv_pmos w=1280u l=0.2u ng=320 as=244.4p ad=243.2p ps=1410.2u pd=1401.6u  ; 2.8 mA preset copy
 
-* input branch
-xmi gin gin si VSS sg13_lv_nmos w=180u l=0.5u ng=18 as=37.2p ad=34.2p ps=207.44u pd=186.84u  ; one output unit
-xri si VSS VSS rppd w=2u l=3u  ; about 420 ohm, one output unit
+* input branch off
 xgin_off gin enb VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u  ; also empties cf through xsh
 
 * gate filter
@@ -92,27 +90,8 @@ xrc sc VSS VSS rppd w=20u l=3u  ; about 42 ohm
 xcp_n pcopy fsen gin VSS sg13_lv_nmos w=300u l=0.13u ng=30 as=60p ad=57p ps=332u pd=311.4u  ; wide, passes mid-rail at 1.08 v
 xcp_p pcopy fsenb gin VDD sg13_lv_pmos w=600u l=0.13u ng=60 as=117p ad=114p ps=643.4u pd=622.8u
 
-* output device, ten units for the common-centroid layout
-xmo0 CS ng so0 VSS sg13_lv_nmos w=180u l=0.5u ng=18 as=37.2p ad=34.2p ps=207.44u pd=186.84u  ; gm/id near 18 at 3 mA, its 1/f noise near its thermal noise at 1 mhz
-xmo1 CS ng so1 VSS sg13_lv_nmos w=180u l=0.5u ng=18 as=37.2p ad=34.2p ps=207.44u pd=186.84u
-xmo2 CS ng so2 VSS sg13_lv_nmos w=180u l=0.5u ng=18 as=37.2p ad=34.2p ps=207.44u pd=186.84u
-xmo3 CS ng so3 VSS sg13_lv_nmos w=180u l=0.5u ng=18 as=37.2p ad=34.2p ps=207.44u pd=186.84u
-xmo4 CS ng so4 VSS sg13_lv_nmos w=180u l=0.5u ng=18 as=37.2p ad=34.2p ps=207.44u pd=186.84u
-xmo5 CS ng so5 VSS sg13_lv_nmos w=180u l=0.5u ng=18 as=37.2p ad=34.2p ps=207.44u pd=186.84u
-xmo6 CS ng so6 VSS sg13_lv_nmos w=180u l=0.5u ng=18 as=37.2p ad=34.2p ps=207.44u pd=186.84u
-xmo7 CS ng so7 VSS sg13_lv_nmos w=180u l=0.5u ng=18 as=37.2p ad=34.2p ps=207.44u pd=186.84u
-xmo8 CS ng so8 VSS sg13_lv_nmos w=180u l=0.5u ng=18 as=37.2p ad=34.2p ps=207.44u pd=186.84u
-xmo9 CS ng so9 VSS sg13_lv_nmos w=180u l=0.5u ng=18 as=37.2p ad=34.2p ps=207.44u pd=186.84u
-xro0 so0 VSS VSS rppd w=2u l=3u  ; 0.23 v drop at 5.5 mA
-xro1 so1 VSS VSS rppd w=2u l=3u
-xro2 so2 VSS VSS rppd w=2u l=3u
-xro3 so3 VSS VSS rppd w=2u l=3u
-xro4 so4 VSS VSS rppd w=2u l=3u
-xro5 so5 VSS VSS rppd w=2u l=3u
-xro6 so6 VSS VSS rppd w=2u l=3u
-xro7 so7 VSS VSS rppd w=2u l=3u
-xro8 so8 VSS VSS rppd w=2u l=3u
-xro9 so9 VSS VSS rppd w=2u l=3u
+* mirror, the input unit and ten output units, drawn
+xmirror VSS gin ng CS mirror
 
 * wire loads
 xw_cs CS VSS cparasitic c=50f

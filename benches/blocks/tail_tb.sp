@@ -43,8 +43,8 @@ echo "gm_vtoi_hi_ms = $&gm_vtoi_hi_ms"
 * settled point near 3 ma
 alter vctrl_src dc = $&vctrl_3ma
 op
-let gmid_out = @n.xdut.xmo0.nsg13_lv_nmos[gm] / @n.xdut.xmo0.nsg13_lv_nmos[ids]
-let vds_out = v(cs) - v(xdut.so0)
+let gmid_out = @n.xdut.xmirror.xmo0.nsg13_lv_nmos[gm] / @n.xdut.xmirror.xmo0.nsg13_lv_nmos[ids]
+let vds_out = v(cs) - v(xdut.xmirror.so0)
 let v_ng = v(xdut.ng)
 let v_gin = v(xdut.gin)
 let v_pa = v(xdut.pa)
