@@ -3,7 +3,7 @@ CORNER ?= tt
 BENCHES := startup loopsign settle power tuning mismatch
 BLOCKS := core_tb tail_tb detector_tb ota_tb buffer_tb
 
-.PHONY: test ci signoff layout $(BENCHES) $(BLOCKS) crossings closed_loop reference enable no_fs fs_fall kick ibias
+.PHONY: test ci signoff layout extract $(BENCHES) $(BLOCKS) crossings closed_loop reference enable no_fs fs_fall kick ibias
 
 # recorded runs and crossings (design review R2, R3, R11, R20, R21, R24, R26, R31, R32, R34):
 # run while designing, never in CI; each prints its figures into build/records/
@@ -32,6 +32,11 @@ build/layout/%.gds: layout/%.tcl layout/finish_gds.py
 	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl </dev/null >magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	test -s build/layout/$*/$*.gds || { tail -20 build/layout/$*/magic.log; echo "no GDS from layout/$*.tcl"; exit 1; }
 	$(PYTHON_EXE) layout/finish_gds.py build/layout/$*/$*.gds $@
+
+# Magic's netlists, then reduced for simulation
+extract: layout
+	signoff extract $(CONFIG) $(foreach cell,$(DRAWN),-D $(cell)_netlist=) $(DRAWN)
+	for cell in $(DRAWN); do python3 layout/reduce_netlist.py build/extracted/$$cell.spice build/extracted/$$cell.reduced.spice || exit 1; done
 
 $(BENCHES) $(BLOCKS):
 	signoff sim $(CONFIG) $@ --corner $(CORNER)

@@ -10,7 +10,7 @@ start-up from enable with a 10 mV differential imbalance, code 0 at VTUNE 0.1 V 
 * trapezoidal steps of at most 10 ps: the figures of gear at 5 ps within 0.1%, in about half the
 * time (Design failures, "Sign-off run over its 30-minute budget")
 .options method=trap reltol=3e-4
-.save v(x1.tp) v(x1.tn) v(x1.cs) v(outp) v(outn) v(armed) v(x1.xtail.xmirror.so0) v(x1.xtail.xmirror.si)
+.save v(x1.tp) v(x1.tn) v(x1.cs) v(outp) v(outn) v(armed)
 
 .control
 set noaskquit

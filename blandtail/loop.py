@@ -6,9 +6,10 @@ from scipy.optimize import brentq
 from . import measure
 from .spice import ROOT, SimulationError
 
-GATE = "x1.xtail.ng"
-INPUT_GATE = "x1.xtail.gin"
-TAIL_SOURCE = "x1.xtail.xmirror.so0"
+GATE = "x1.ng"
+INPUT_GATE = "x1.gin"
+# the output units' sources have no names in the extracted mirror; the input unit's matches them
+TAIL_SOURCE = "x1.xmirror.si"
 DIVIDER = ROOT / "benches" / "divider.inc"
 
 # nodes that settle in microseconds, read from the forced runs and set at the start of a settled run:

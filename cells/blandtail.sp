@@ -4,7 +4,8 @@
 * tank
 xl TP TN VDD inductor
 xcore VDD VSS TP TN CS VTUNE B0 B1 B2 VBK VAREF core
-xtail VDD VSS CS VCTRL FS EN ITAIL B0 B1 B2 tail
+xtail VDD VSS CS VCTRL FS EN ITAIL B0 B1 B2 GIN NG tail
+xmirror VSS GIN NG CS mirror
 
 * amplitude loop, vdet on the inverting input so a large swing lowers vctrl
 xdet VDD VSS TP TN VDET VB EN IDET detector

@@ -4,6 +4,8 @@
 * wide for moderate inversion, vgs at 2.5 mA is 0.62 V at ss_cold
 xm1 TP TN CS VSS sg13_lv_nmos w=240u l=0.13u ng=48 as=47.1p ad=45.6p ps=268.8u pd=258.2u
 xm2 TN TP CS VSS sg13_lv_nmos w=240u l=0.13u ng=48 as=47.1p ad=45.6p ps=268.8u pd=258.2u
+xmd1 CS VSS CS VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=2.2p ad=1.9p ps=11.2u pd=10.8u $ dummies closing the row
+xmd2 CS VSS CS VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=2.2p ad=1.9p ps=11.2u pd=10.8u
 
 * varactor gate levels
 * The upper level is a ratio of VAREF, so it follows neither the supply nor the rhigh sheet.
@@ -74,21 +76,5 @@ xn2 VBK N2 M2 VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=
 xg2 M2 S2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * fixed trim
-xcf TP TN cap_cmim w=15.15u l=15.15u $ 0.344 pF, sets the top of band 0 with the buffer, detector and wires on the tank
-
-* wiring
-xwp TP VSS cparasitic c=40f
-xwn TN VSS cparasitic c=40f
-xws CS VSS cparasitic c=20f
-xwg0p G0P VSS cparasitic c=3f
-xwg0n G0N VSS cparasitic c=3f
-xwg1p G1P VSS cparasitic c=3f
-xwg1n G1N VSS cparasitic c=3f
-xwt1 T1 VSS cparasitic c=2f
-xwp0 P0 VSS cparasitic c=3f
-xwq0 Q0 VSS cparasitic c=3f
-xwp1 P1 VSS cparasitic c=3f
-xwq1 Q1 VSS cparasitic c=3f
-xwp2 P2 VSS cparasitic c=3f
-xwq2 Q2 VSS cparasitic c=3f
+xcf TP TN cap_cmim w=15.2u l=15.2u $ 0.347 pF, sets the top of band 0 with the buffer, detector and the drawn wires on the tank
 .ends core

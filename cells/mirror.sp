@@ -28,4 +28,10 @@ xro6 so6 VSS VSS rppd w=2u l=3u
 xro7 so7 VSS VSS rppd w=2u l=3u
 xro8 so8 VSS VSS rppd w=2u l=3u
 xro9 so9 VSS VSS rppd w=2u l=3u
+
+* dummies at the row ends
+xmd0 VSS VSS VSS VSS sg13_lv_nmos w=180u l=0.5u ng=18 as=37.2p ad=34.2p ps=207.44u pd=186.84u
+xmd1 VSS VSS VSS VSS sg13_lv_nmos w=180u l=0.5u ng=18 as=37.2p ad=34.2p ps=207.44u pd=186.84u
+xrd0 VSS VSS VSS rppd w=2u l=3u
+xrd1 VSS VSS VSS rppd w=2u l=3u
 .ends mirror

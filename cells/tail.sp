@@ -1,5 +1,5 @@
 * typed out by tools/tail_netlist.py, which holds the sizes and their reasons
-.subckt tail VDD VSS CS VCTRL FS EN IB B0 B1 B2
+.subckt tail VDD VSS CS VCTRL FS EN IB B0 B1 B2 GIN NG
 
 * control logic
 xenb_n enb EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; minimum inverter
@@ -68,35 +68,32 @@ xpb_out pa pb VDD VDD sg13_lv_pmos w=32u l=0.2u ng=8 as=7.28p ad=6.08p ps=43.64u
 * pmos mirror, 1:2 into the input branch, 1:20 into the copy
 xpa pa pa VDD VDD sg13_lv_pmos w=64u l=0.2u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u  ; low density for headroom at 1.08 v
 xpa_off pa EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xpc gin pa VDD VDD sg13_lv_pmos w=128u l=0.2u ng=32 as=25.52p ad=24.32p ps=148.76u pd=140.16u
+xpc GIN pa VDD VDD sg13_lv_pmos w=128u l=0.2u ng=32 as=25.52p ad=24.32p ps=148.76u pd=140.16u
 xpd_tgn pa fsen pd VSS sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; charges the xpd gate in ns
 xpd_tgp pa fsenb pd VDD sg13_lv_pmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 xpd_off pd fsen VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpd pcopy pd VDD VDD sg13_lv_pmos w=1280u l=0.2u ng=320 as=244.4p ad=243.2p ps=1410.2u pd=1401.6u  ; 2.8 mA preset copy
 
-* input branch off
-xgin_off gin enb VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u  ; also empties cf through xsh
+* mirror input off
+xgin_off GIN enb VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u  ; also empties cf through xsh
 
 * gate filter
-xrf gin ng VSS rppd w=0.5u l=385u  ; about 200 kohm, rppd so rfcf and the crossover hold at 125 c
-xcf VSS ng VSS VSS sg13_lv_nmos w=6600u l=2u ng=660 as=1257p ad=1254p ps=6871.4u pd=6850.8u  ; about 150 pf for rfcf near 30 us, short l for low channel noise
+xrf GIN NG VSS rppd w=0.5u l=385u  ; about 200 kohm, rppd so rfcf and the crossover hold at 125 c
+xcf VSS NG VSS VSS sg13_lv_nmos w=6600u l=2u ng=660 as=1257p ad=1254p ps=6871.4u pd=6850.8u  ; about 150 pf for rfcf near 30 us, short l for low channel noise
 * rf is shorted while run is low. when open it leaks about 45 na, which adds about 2.6 pa/rthz at 1 mhz
-xsh_n gin runb ng VSS sg13_lv_nmos w=300u l=0.13u ng=30 as=60p ad=57p ps=332u pd=311.4u  ; wide, passes mid-rail at 1.08 v
-xsh_p gin run ng VDD sg13_lv_pmos w=600u l=0.13u ng=60 as=117p ad=114p ps=643.4u pd=622.8u
+xsh_n GIN runb NG VSS sg13_lv_nmos w=300u l=0.13u ng=30 as=60p ad=57p ps=332u pd=311.4u  ; wide, passes mid-rail at 1.08 v
+xsh_p GIN run NG VDD sg13_lv_pmos w=600u l=0.13u ng=60 as=117p ad=114p ps=643.4u pd=622.8u
 
 * pre-charge copy, ten input branches
 xmc pcopy pcopy sc VSS sg13_lv_nmos w=1800u l=0.5u ng=180 as=345p ad=342p ps=1889u pd=1868.4u
 xrc sc VSS VSS rppd w=20u l=3u  ; about 42 ohm
-xcp_n pcopy fsen gin VSS sg13_lv_nmos w=300u l=0.13u ng=30 as=60p ad=57p ps=332u pd=311.4u  ; wide, passes mid-rail at 1.08 v
-xcp_p pcopy fsenb gin VDD sg13_lv_pmos w=600u l=0.13u ng=60 as=117p ad=114p ps=643.4u pd=622.8u
-
-* mirror, the input unit and ten output units, drawn
-xmirror VSS gin ng CS mirror
+xcp_n pcopy fsen GIN VSS sg13_lv_nmos w=300u l=0.13u ng=30 as=60p ad=57p ps=332u pd=311.4u  ; wide, passes mid-rail at 1.08 v
+xcp_p pcopy fsenb GIN VDD sg13_lv_pmos w=600u l=0.13u ng=60 as=117p ad=114p ps=643.4u pd=622.8u
 
 * wire loads
 xw_cs CS VSS cparasitic c=50f
-xw_ng ng VSS cparasitic c=50f
-xw_gin gin VSS cparasitic c=20f
+xw_ng NG VSS cparasitic c=50f
+xw_gin GIN VSS cparasitic c=20f
 xw_pa pa VSS cparasitic c=20f
 xw_pcopy pcopy VSS cparasitic c=50f
 .ends tail

@@ -140,8 +140,9 @@ First review
    * - R22
      - No configuration judged the drawn blocks.
      - minor
-     - The drawn core and tail get configurations of kind analog.
-     - not drawn yet
+     - The core and the tail's mirror are drawn, each with a configuration of kind analog (DRC,
+       LVS and one row of its own), and the main configuration simulates both extracted.
+     - ``core_f_top`` and ``mirror_noise`` in ``signoff/core.toml`` and ``signoff/mirror.toml``
 
 Second review
 -------------
@@ -348,8 +349,9 @@ run on copies. The plan was revised to match. Each finding is kept here with wha
      - The power bench must run code 7 at VTUNE 1.1 V, the tap and off nodes must join the
        initial conditions, and the mirror's input unit needs its own VSS return.
      - minor
-     - Power runs code 7 at VTUNE 1.1 V. The return is a layout matter for the drawn mirror.
-     - ``power``; the mirror's layout, a later delivery
+     - Power runs code 7 at VTUNE 1.1 V. In the drawn mirror the input unit's resistor reaches
+       the VSS pin on a Metal3 wire of its own, and the output units' return meets it only there.
+     - ``power``; ``layout/mirror.tcl`` and ``mirror_noise``
 
 Phase-noise estimate
 --------------------

@@ -190,3 +190,26 @@ Comparison in a let line of the EN-without-FS deck
   ngspice reads ``>`` in a ``let`` line as output redirection and wrote the rest of the line to a
   file. The deck now compares with ``gt``. The run's time to half amplitude was not affected, and
   the figures in the record come from the run after the repair.
+
+Tank capacitance of the drawn core
+  The first drawn core ran 8% slow in its own bench (2.48 to 2.54 GHz at code 0, VTUNE 0.1 V,
+  against 2.69 to 2.76 GHz on the schematic). Metal2 stripes from each source and drain strip to
+  tracks beside the pair had put 130 fF between CS and each tank node, and 103 fF between the two
+  bottom plates of bit 2. The connections were moved onto Metal2 bands laid over the active
+  areas, which left about 48 fF to CS, 43 fF to VSS and 27 fF between TP and TN. Most of the
+  remaining loss came from the form of the netlist, not from the wires. Magic writes each finger
+  as a device of its own, and the kit's model gives a finger with both gate edges unshared more
+  gate capacitance than a finger of a multi-finger device: at 1 GHz, VGS and VDS of 0.6 V, tt, the
+  pair's 48 fingers read 388 fF of gate capacitance as separate devices and 294 fF as one device
+  with ng = 48. The drawn fingers share their diffusions, which is what the ng form models, so the
+  fingers of each device are joined before simulation (layout/reduce_netlist.py), keeping every
+  wiring capacitor. On that netlist, with the trim cap at 0.298 pF, the whole circuit ran about 3%
+  fast, and the trim cap went back to 0.347 pF, near its schematic 0.344 pF.
+
+Mirror inside the tail
+  The mirror was first split off as a subcircuit that the tail instantiated. The tail's schematic
+  netlist then carried the mirror's schematic as well, so the command benches held two
+  definitions of the mirror and ran whichever came first. The mirror is now a block of the top
+  level beside the tail, which brings GIN and NG out as ports. The extracted mirror has no names
+  for the ten output sources, whose units are interchangeable, so the least tail VDS is read
+  against the input unit's source, which matches them.

@@ -13,7 +13,8 @@ rfs fs_in fs 200
 vb0 b0 0 0
 vb1 b1 0 0
 vb2 b2 0 0
-xdut vdd 0 cs vctrl fs en ib b0 b1 b2 tail
+xdut vdd 0 cs vctrl fs en ib b0 b1 b2 gin ng tail
+xmirror 0 gin ng cs mirror
 .csparam vsup = {vdd}
 
 .control
@@ -43,10 +44,10 @@ echo "gm_vtoi_hi_ms = $&gm_vtoi_hi_ms"
 * settled point near 3 ma
 alter vctrl_src dc = $&vctrl_3ma
 op
-let gmid_out = @n.xdut.xmirror.xmo0.nsg13_lv_nmos[gm] / @n.xdut.xmirror.xmo0.nsg13_lv_nmos[ids]
-let vds_out = v(cs) - v(xdut.xmirror.so0)
-let v_ng = v(xdut.ng)
-let v_gin = v(xdut.gin)
+let gmid_out = @n.xmirror.xmo0.nsg13_lv_nmos[gm] / @n.xmirror.xmo0.nsg13_lv_nmos[ids]
+let vds_out = v(cs) - v(xmirror.so0)
+let v_ng = v(ng)
+let v_gin = v(gin)
 let v_pa = v(xdut.pa)
 let i_aux_ua = (-i(vdd) - 20e-6) * 1e6
 echo "gmid_out = $&gmid_out"
@@ -73,7 +74,7 @@ alter vcs dc = 0.46
 alter @vfs_src[pulse] = [ $&vsup $&vsup 0 50p 50p 1u 2u ]
 op
 let i_preset = -i(vcs)*1e3
-let vcf_preset = v(xdut.ng)
+let vcf_preset = v(ng)
 echo "i_preset = $&i_preset"
 set vcfp = "$&vcf_preset"
 
@@ -88,17 +89,17 @@ echo "i_cs_off_ua = $&i_cs_off_ua"
 * fast-start from enable
 alter @ven_src[pulse] = [ 0 $&vsup 5n 50p 50p 1u 2u ]
 alter @vfs_src[pulse] = [ 0 $&vsup 1n 50p 50p 104n 2u ]
-save v(xdut.ng) v(xdut.gin) i(vcs) v(en) v(fs)
+save v(ng) v(gin) i(vcs) v(en) v(fs)
 tran 50p 160n
 let ics_t = -i(vcs)*1e3
 meas tran t_fs when v(fs)=0.5*vrail fall=1
 let t_fs_fall_ns = t_fs * 1e9
 echo "t_fs_fall_ns = $&t_fs_fall_ns"
-meas tran vcf_fs find v(xdut.ng) at=105.5n
+meas tran vcf_fs find v(ng) at=105.5n
 let vcf_err_mv = (vcf_fs - $vcfp) * 1e3
 echo "vcf_err_mv = $&vcf_err_mv"
 meas tran i_cs_fs50 find ics_t at=155n
-meas tran t_cf when v(xdut.ng)=0.9*$vcfp rise=1
+meas tran t_cf when v(ng)=0.9*$vcfp rise=1
 let t_cf90_ns = t_cf * 1e9
 echo "t_cf90_ns = $&t_cf90_ns"
 .endc

@@ -14,7 +14,7 @@ btank tank 0 v = v(x1.tp) - v(x1.tn)
 
 * the start-up deck's steps: trapezoidal, at most 10 ps
 .options method=trap reltol=3e-4
-.save v(tank) v(x1.cs) v(x1.vctrl) v(x1.xtail.ng) v(x1.xtail.gin)
+.save v(tank) v(x1.cs) v(x1.vctrl) v(x1.ng) v(x1.gin)
 
 .control
 set noaskquit
@@ -26,10 +26,10 @@ let t_end_us = time[last] * 1e6
 meas tran tank_max max v(tank)
 let reached = tank_max gt 0.4
 let t_half_us = (time[last] - 5n) * 1e6
-meas tran ng_1us find v(x1.xtail.ng) at=1u
-meas tran gin_1us find v(x1.xtail.gin) at=1u
-let ng_end_v = v(x1.xtail.ng)[last]
-let gin_end_v = v(x1.xtail.gin)[last]
+meas tran ng_1us find v(x1.ng) at=1u
+meas tran gin_1us find v(x1.gin) at=1u
+let ng_end_v = v(x1.ng)[last]
+let gin_end_v = v(x1.gin)[last]
 let vctrl_end_v = v(x1.vctrl)[last]
 echo reached_half = $&reached
 echo t_end_us = $&t_end_us
