@@ -38,10 +38,11 @@ extract: layout
 	signoff extract $(CONFIG) $(foreach cell,$(DRAWN),-D $(cell)_netlist=) $(DRAWN)
 	for cell in $(DRAWN); do python3 layout/reduce_netlist.py build/extracted/$$cell.spice build/extracted/$$cell.reduced.spice || exit 1; done
 
-$(BENCHES) $(BLOCKS):
+# every bench simulates the drawn blocks' netlists, so each target extracts them first
+$(BENCHES) $(BLOCKS): extract
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-signoff:
+signoff: extract
 	signoff run $(CONFIG)
 
 ci:
@@ -49,7 +50,7 @@ ci:
 
 # each block's shortest bench and the start-up deck, at one crossing after the other
 # (a bench that fails at one crossing does not stop the others; the target fails at the end)
-crossings:
+crossings: extract
 	mkdir -p build/records
 	failed=0; for corner in $(CROSSINGS); do for bench in $(BLOCKS) startup; do \
 	  signoff sim $(RECORDS) $$bench --corner $$corner | tee build/records/crossing_$${bench}_$$corner.log || failed=1; \
@@ -57,29 +58,29 @@ crossings:
 	done; done; exit $$failed
 
 # 25 us from enable at codes 0 and 7 (recorded with CORNER=ss_cold,ff_hot)
-closed_loop:
+closed_loop: extract
 	mkdir -p build/records
 	signoff sim $(RECORDS) $@ --corner $(CORNER) --at code=0,7 | $(LOG); status=$$?; $(call KEEP,$@); exit $$status
 
 # the closed-loop run with VAREF at 0 V and at 1.0 V for its first 10 us
-reference:
+reference: extract
 	mkdir -p build/records
 	signoff sim $(RECORDS) $@ --corner $(CORNER) --at varef_alt=0,1.0 | $(LOG); status=$$?; $(call KEEP,$@); exit $$status
 
 # EN low for 50 ns during the overshoot, and EN high with FS never raised
-enable no_fs:
+enable no_fs: extract
 	mkdir -p build/records
 	signoff sim $(RECORDS) $@ --corner $(CORNER) | $(LOG); status=$$?; $(call KEEP,$@); exit $$status
 
 # the start-up deck with FS falling 20 ns early and late, and with the kick halved and reversed
-fs_fall:
+fs_fall: extract
 	mkdir -p build/records
 	signoff sim $(RECORDS) startup --corner $(CORNER) --at fs_width=81n,121n | $(LOG); status=$$?; $(call KEEP,startup); exit $$status
-kick:
+kick: extract
 	mkdir -p build/records
 	signoff sim $(RECORDS) startup --corner $(CORNER) --at kick=0.055m,-0.11m | $(LOG); status=$$?; $(call KEEP,startup); exit $$status
 
 # the settle bench with IBIAS at 40 and 60 uA
-ibias:
+ibias: extract
 	mkdir -p build/records
 	signoff sim $(RECORDS) settle --corner $(CORNER) --at ibias=40u,60u | $(LOG); status=$$?; $(call KEEP,settle); exit $$status

@@ -13,7 +13,8 @@ output noise is the device noise divided by (1 + gm·R)^2 plus the resistor's 4k
 150 pF gate filter removes the noise of the mirror's input side, and fast-start bypasses it.
 Source-follower peak detectors are compared with a matched replica driven by the amplitude
 reference, and a five-transistor OTA closes the amplitude loop onto the mirror's input branch. A
-resistively loaded pair buffers the tank into the divider.
+resistively loaded pair buffers the tank into the divider. The core and the tail's mirror are
+drawn, and every other block is a schematic.
 
 ```
                  VDD
@@ -22,7 +23,9 @@ resistively loaded pair buffers the tank into the divider.
               TP     TN
    VTUNE --> [core: pair, varactors, bank] <-- B0 B1 B2, VBK, VAREF
                   | CS
-   FS, EN -> [tail: V-to-I, degenerated mirror, gate filter, pre-charge] <-- VCTRL, B0 B1 B2
+             [mirror: input unit, ten degenerated output units]
+                  | GIN, NG
+   FS, EN -> [tail: V-to-I, gate filter, pre-charge] <-- VCTRL, B0 B1 B2
                                                                    |
    TP,TN --> [detector] -- VDET --> [ota] -- VCTRL ----------------+
    VAREF --> [replica]  -- VREP --> [ota]
@@ -98,10 +101,86 @@ ss_cold_pbcs the pre-charge's time constant is near 29 ns (aim 20 ns). The
 recorded runs and crossings in `doc/records.rst` meet every row they bear on, except the phase
 margin with IBIAS 20% low (44.67 degrees at tt, code 0), which `signoff/pending` lists.
 
+## Layout
+
+The core and the mirror are drawn by `layout/core.tcl` and `layout/mirror.tcl`, short Magic
+scripts that place the kit's device generators and wire them. `make layout` runs each script in
+its own folder under `build/layout/` and adds the layers that Magic leaves out of the kit's
+resistors, EXTBlock over every rppd and rhigh and nSD over every rhigh (`layout/finish_gds.py`).
+`make extract` has `signoff extract` extract both blocks with Magic, capacitance only, and reduces
+each netlist for simulation (`layout/reduce_netlist.py`). No GDS or netlist is committed. The
+pictures below are drawn from the GDS by `layout/picture.py`.
+
+| Block | Size | Area | Configuration | Row |
+|---|---|---|---|---|
+| core | 94.0 x 218.9 um | AREA_CORE um2 | `signoff/core.toml` | core_f_top |
+| mirror | 226 x 38 um | AREA_MIRROR um2 | `signoff/mirror.toml` | mirror_noise |
+
+![core](doc/core.png) ![mirror](doc/mirror.png)
+
+In the core the pair is one row of 24 four-finger units along the bottom of the tank planes. The
+two devices alternate and share their source strips on CS, two-finger dummies on CS close the row,
+and the row mirrored about the tank axis turns one device into the other. Above it a centre
+column on the axis holds the two varactor sections and the three bank switches with their
+pre-charge gates, each drawn as two halves mirrored about the axis. Their coupling and bank
+capacitors stand in outer columns under the TopMetal1 planes, TP on the left and TN on the right,
+the fixed trim capacitor sits between the planes at the top, and the bank's drivers run along the
+top edge. The 6 pF varactor-level capacitor lies under the pair, and its rhigh divider, in 63
+segments, under that.
+
+In the mirror one row holds a dummy, output units 0 to 4, the input unit, output units 5 to 9 and
+a dummy, at a 17 um pitch, so that the centroid of the outputs falls on the input unit. The
+resistors stand below in the same order and orientation, each under its unit, with a tie row
+between the two rows and a guard ring around both. The output resistors return through two
+Metal2 bus halves that meet only at a Metal3 star pad, which the input unit's resistor reaches on
+its own wire, and the VSS pin is that pad. A 1 ohm return shared with the outputs would move the
+copy by about 2% at 5.5 mA.
+
+The wires are sized against the kit's current limits at 105 C (1 mA/um on Metal1, 2 mA/um on
+Metal2 to Metal5, 15 mA/um on TopMetal1, 0.4 mA a via), of which half is taken at 125 C. The DC
+figures are at the tail's clamp current of 5.5 mA, well above its settled current.
+
+| Wire | Metal | Current | Density, mA/um |
+|---|---|---|---|
+| tank planes, TP and TN | TopMetal1, 19 um or more | 13 mA peak a side | 0.7 |
+| pair drain bands, lengthwise | Metal2 and Metal3, 1.2 um each | a quarter of the tail current, 1.4 mA | 0.6 |
+| core CS over the pair | Metal2 to Metal5, 1.4 um each | 5.5 mA | 1.0 |
+| core CS to its pin | Metal3 to Metal5, 3.0 um each | 5.5 mA | 0.6 |
+| bank band of bit 2 | Metal2, 2.6 um | 3.4 mA peak, AC | 1.3 peak |
+| mirror CS trunk | Metal4, 6 um | 5.5 mA | 0.92 |
+| mirror VSS bus half | Metal2, 6 um | 2.75 mA | 0.46 |
+| mirror VSS pad neck | Metal3, 7 um | 6.05 mA | 0.86 |
+
+Magic writes every finger of a MOS as a device of its own. The kit's model gives such a finger,
+with both gate edges unshared, more gate capacitance than a finger of a multi-finger device. At
+1 GHz, tt, VGS and VDS of 0.6 V, the pair's 48 fingers read 388 fF as separate devices and 294 fF as
+one device with ng = 48, and this was most of the 8% by which the first extracted core ran slow. The drawn
+fingers share their diffusions, which the ng form models, so the reducer joins the fingers of each
+device. It also removes the floating net that Magic gives each resistor body, by eliminating it
+from the capacitance matrix, which keeps the capacitance that the body puts between the nets
+around it. The core's 1292 fF of wiring becomes 964 fF between its nets, and its bench runs 2.2
+times faster than on the joined netlist alone, with the same frequency to five digits. Every
+configuration simulates the reduced netlists through its `extracted` key, and sign-off checks that
+each matches the schematic and keeps at least half of Magic's capacitance.
+
+`layout/rules.py` measures two rules on both GDS files: the largest distance from any part of an
+N+ area outside a well to a contacted substrate tie (LU.b, at most 20 um), and the least margin of
+the wide-metal spacing rules (0.22 um on Metal1 wider than 0.3 um and 0.24 um on Metal2 to Metal5
+wider than 0.39 um, over a parallel run above 1 um, 0.6 um where width and run both pass 10 um, and
+5 um on TopMetal2 wider than 5 um over a run above 50 um). It derives N+ areas and ties as the
+kit's deck does, but measures the distance from every point of N+, where the kit's LU.b asks only
+that each N+ shape touch the grown ties. The kit's wide-metal statements shield the edges of a wide
+line with the line itself, and on two 0.5 um Metal1 lines 0.21 um apart the kit's M1.e gave no
+marker, so the script measures with shielding off. It runs as the `rules` bench of the main
+configuration, with the rows latchup_tie_distance and wide_metal_spacing. The planted layout fault
+(`tests/faults/close_bus_halves.patch`) draws the mirror's two Metal2 bus halves 0.22 um apart,
+which the kit's plain spacing of 0.21 um allows, and wide_metal_spacing fails on it.
+
 ## Quick start
 
-On a fresh machine with the tools below, this runs the start-up bench at tt and prints the
-oscillation frequency, the output amplitude, the start-up time and the kick at codes 0 and 7:
+On a fresh machine with the tools below, this builds the drawn blocks and their netlists, runs
+the start-up bench at tt and prints the oscillation frequency, the output amplitude, the start-up
+time and the kick at codes 0 and 7:
 
     make startup
 
@@ -125,6 +204,8 @@ run's log under `build/records/`. Their figures are in `doc/records.rst`.
 | ngspice 45 with the kit's OSDI models | every simulation |
 | IHP SG13G2 PDK under `$PDK_ROOT` | devices, corners and mismatch models |
 | Python 3 with numpy, scipy and pytest | command benches, measurement code and tests |
+| Magic 8.3 with the kit's technology and device generators | the drawn blocks, and their extraction inside `signoff` |
+| KLayout's Python module (`klayout`) | the resistor layers, the own rule script and the layout pictures |
 
 `signoff run signoff/blandtail.toml` ends in one of SIGNOFF PASS, OPEN, PARTIAL or FAIL. Only
 SIGNOFF PASS is signed off. OPEN means that every failing item is listed in `signoff/pending`,
@@ -137,10 +218,11 @@ which `.ci/run` prints.
 | `cells/` | one SPICE subcircuit a block, and the top level `blandtail` that connects them |
 | `tools/tail_netlist.py` | types out `cells/tail.sp` with its junction geometry |
 | `benches/` | the start-up, loop-sign and mismatch decks, the shared bench sources and kick, block benches under `blocks/`, and the recorded runs' decks and configuration under `records/` and `records.toml` |
+| `layout/` | the Magic scripts of the core and the mirror, the resistor layers, the netlist reducer, the own rule script and the picture script |
 | `blandtail/` | raw-file reader, measurements, the loop equilibrium, and the command benches |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `tests/` | tests of the measurement code; inputs written here are in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | the design review table, the recorded runs and crossings, and the record of design failures |
+| `signoff/` | the main configuration, the configurations of the core and the mirror, the locked limits and the pending list |
+| `tests/` | tests of the measurement code, the rule script and the netlist reducer; inputs written here are in `tests/cases/`, planted faults in `tests/faults/` |
+| `doc/` | the design review table, the recorded runs and crossings, the record of design failures, and the layout pictures |
 
 ## Benches
 
@@ -152,6 +234,9 @@ which `.ci/run` prints.
 | power | command | the equilibrium of code 7 at VTUNE 1.1 V and a 60 ns settled run, at 1.2 V and 27 C | power |
 | tuning | command | the loop's gate of each end case from one forced run and a linear step through the .dc transfer, 30 ns forced runs at every code and both ends of VTUNE and at codes 0 and 7 on 0.1 V steps, and .noise of the varactor gate nodes | tuning_low, tuning_high, tuning_continuous, tuning_sign, kvco_spread, varactor_pn |
 | mismatch | deck | detectors, replica, OTA and bias at two fixed sines, one sample a run | amplitude_mismatch |
+| rules | command, no corners | `layout/rules.py` on the GDS of the core and the mirror | latchup_tie_distance, wide_metal_spacing |
+| core_layout_tb | deck, in `signoff/core.toml` | the core alone at code 0, VTUNE 0.1 V, with a 1.85 mA bench tail, the inductor model and 30 fF of buffer and detector load a side, 36 ns | core_f_top |
+| mirror_tb | deck, in `signoff/mirror.toml` | the mirror alone with 0.25 mA into GIN, NG fed through 200 kOhm and 150 pF, CS held at 0.46 V, .noise at 1 MHz | mirror_noise |
 
 Forced runs hold the filter node with a bench source and start from a 100 ps differential
 current pulse sized for the expected swing, so nothing stays on the tank. The loop equilibrium
