@@ -1,7 +1,7 @@
 CONFIG := signoff/blandtail.toml
 CORNER ?= tt
 BENCHES := startup loopsign settle power tuning mismatch
-BLOCKS := core_tb tail_tb detector_tb ota_tb buffer_tb
+BLOCKS := core_tb tail_tb detector_tb ota_tb buffer_tb fingers_tb
 
 .PHONY: test ci signoff layout extract $(BENCHES) $(BLOCKS) crossings closed_loop reference enable no_fs fs_fall kick ibias
 

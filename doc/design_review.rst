@@ -280,9 +280,10 @@ run on copies. The plan was revised to match. Each finding is kept here with wha
        settled point. A wider-margin tail and amplifier were tried and withdrawn, because they
        moved the settled amplitude over the corners (see Design failures). In the CI check of
        21903fb the margin is 48.5 to 57.8 degrees and the crossover at most 91.9 kHz, short of the
-       55 degrees and 90 kHz aimed at, at code 0.
+       55 degrees and 90 kHz aimed at, at code 0. With the core and the mirror extracted (CI check
+       of 1e42202) the margin is 47.2 to 57.0 degrees and the crossover at most 95.8 kHz.
      - ``loop_phase_margin``, ``loop_crossover``, and the IBIAS runs (Recorded runs and crossings), whose margin at
-       40 uA (44.67 degrees at code 0) is listed in ``signoff/pending``
+       40 uA (44.67 degrees at code 0 on the schematic, 43.91 extracted) is listed in ``signoff/pending``
    * - R32
      - The loop gain fell to 2.5 at ff_hot, code 7, and the clamp never engaged.
      - minor

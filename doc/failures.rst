@@ -195,16 +195,17 @@ Tank capacitance of the drawn core
   The first drawn core ran 8% slow in its own bench (2.48 to 2.54 GHz at code 0, VTUNE 0.1 V,
   against 2.69 to 2.76 GHz on the schematic). Metal2 stripes from each source and drain strip to
   tracks beside the pair had put 130 fF between CS and each tank node, and 103 fF between the two
-  bottom plates of bit 2. The connections were moved onto Metal2 bands laid over the active
-  areas, which left about 48 fF to CS, 43 fF to VSS and 27 fF between TP and TN. Most of the
-  remaining loss came from the form of the netlist, not from the wires. Magic writes each finger
-  as a device of its own, and the kit's model gives a finger with both gate edges unshared more
-  gate capacitance than a finger of a multi-finger device: at 1 GHz, VGS and VDS of 0.6 V, tt, the
+  bottom plates of bit 2. The connections were moved onto Metal2 bands laid over the active areas,
+  which left about 48 fF to CS, 43 fF to VSS and 27 fF between TP and TN. Most of the remaining
+  loss came from the form of the netlist, not from the wires. Magic writes each finger as a device
+  of its own, and the kit's model gives a finger with both gate edges unshared more gate
+  capacitance than a finger of a multi-finger device: at 1 GHz, VGS and VDS of 0.6 V, tt, the
   pair's 48 fingers read 388 fF of gate capacitance as separate devices and 294 fF as one device
-  with ng = 48. The drawn fingers share their diffusions, which is what the ng form models, so the
-  fingers of each device are joined before simulation (layout/reduce_netlist.py), keeping every
-  wiring capacitor. On that netlist, with the trim cap at 0.298 pF, the whole circuit ran about 3%
-  fast, and the trim cap went back to 0.347 pF, near its schematic 0.344 pF.
+  with ng = 48 (the fingers_tb block bench). The drawn fingers share their diffusions, which is
+  what the ng form models, so the fingers of each device are joined before simulation
+  (layout/reduce_netlist.py), keeping every wiring capacitor. On that netlist, with the trim cap
+  at 0.298 pF, the whole circuit ran about 3% fast, and the trim cap went back to 0.347 pF, near
+  its schematic 0.344 pF.
 
 Mirror inside the tail
   The mirror was first split off as a subcircuit that the tail instantiated. The tail's schematic
@@ -213,3 +214,17 @@ Mirror inside the tail
   level beside the tail, which brings GIN and NG out as ports. The extracted mirror has no names
   for the ten output sources, whose units are interchangeable, so the least tail VDS is read
   against the input unit's source, which matches them.
+
+Extracted benches twice as slow
+  With the fingers joined, the whole-circuit benches still took about twice their schematic time
+  (610 s of CPU for the tuning bench at one corner, against about 300). Magic gives each of the 73
+  resistor bodies of the core a floating net tied to ground through 1e15 ohm, with 334 fF of
+  capacitance on them. Those nets are now eliminated from the capacitance matrix, which keeps the
+  capacitance that they put between the nets around them. The core bench went from 35 to 16 s
+  of CPU with the same frequency to five digits.
+
+CS of the drawn core over its current limit
+  The first core carried CS on 1.4 um of Metal2 along the pair and Metal3 to its pin, 1.8 mA/um
+  at 2.5 mA, over half the kit's 2 mA/um at 105 C, which is what 125 C allows. Metal3 to Metal5
+  were stacked over the band and widened to the pin. The first stack crossed the T1 line on Metal4
+  at the tank axis, and LVS found CS joined to T1, so Metal4 leaves a gap there.

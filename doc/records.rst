@@ -6,9 +6,10 @@ corners: each block's shortest bench at the crossings that the specification's s
 temperature ranges allow, and the recorded runs that the design review asks for. CI runs none of
 them. Each is a make target that calls ``signoff sim`` on ``benches/records.toml``, which adds the
 record decks and the crossing corners to the sign-off configuration, and keeps every run's log
-under ``build/records/``. Every figure is from the schematic netlists of commit f04b846, except
-the runs with EN high and no FS, which are from fcc73a8 (the same circuit, with that deck's
-printed flag corrected). Figures at the four sign-off corners, quoted for comparison, are from
+under ``build/records/``. Every figure is from the schematic netlists of commit f04b846, before
+the core and the mirror were drawn, except the runs with EN high and no FS, which are from fcc73a8
+(the same circuit, with that deck's printed flag corrected), and the second IBIAS table, which is
+from the extracted core and mirror. Figures at the four sign-off corners, quoted for comparison, are from
 the CI checks of 21903fb and 5e2cc12, which agree on every one of them.
 
 Crossings
@@ -403,6 +404,40 @@ at code 0 falls to 44.67 degrees, under the 45 of loop_phase_margin. That case i
 ``signoff/pending``. IBIAS is 50 uA in the specification, so no sign-off row runs there. The
 crossover stays under 100 kHz, and the amplitude, drift, guard, noise and pushing rows are met
 at both currents.
+
+The same target was run again on the extracted core and mirror, at tt, on the circuit of commit
+1e42202 (the fixed trim cap at 0.347 pF), with the CI check of that commit for 50 uA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - IBIAS, extracted
+     - Phase margin, codes 0 and 7, degrees
+     - Crossover, codes 0 and 7, kHz
+     - DC loop gain, codes 0 and 7
+     - Settled amplitude, codes 0 and 7, V
+     - Tail noise, pA/rtHz
+   * - 40 uA
+     - 43.91, 57.02
+     - 82.72, 56.59
+     - 20.50, 12.12
+     - 0.8098, 0.8285
+     - 18.48
+   * - 50 uA (sign-off)
+     - 47.20, 61.33
+     - 87.58, 57.39
+     - 20.29, 11.63
+     - 0.8108, 0.8360
+     - 18.66
+   * - 60 uA
+     - 49.67, 66.22
+     - 92.96, 55.30
+     - 20.56, 10.67
+     - 0.8109, 0.8404
+     - 18.88
+
+The margin at code 0 and 40 uA falls to 43.91 degrees on the extracted netlists, and the pending
+row gives that figure. Every other row of the bench is met at both currents.
 
 Closed loop for 25 us
 ~~~~~~~~~~~~~~~~~~~~~

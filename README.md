@@ -48,39 +48,76 @@ drawn, and every other block is a schematic.
 
 ## Results
 
-Every figure below is from the schematic netlists (no layout is drawn yet), from the CI check of
-commit 5e2cc12 on 2026-12-25 (`.ci/run` in a clean clone with an empty HOME), whose sign-off ended
-in SIGNOFF OPEN with every transistor row and every project row met and only the three model rows
-open, as not built. Each figure is the worst of code 0 (VTUNE 0.1 V) and code 7 (VTUNE 1.1 V) at
-that corner where the bench runs both. They equal those of the CI check of 21903fb, which the
-design review quotes, except loop_sign at ss_hot and ff_hot (42.14 and 38.34 mV there), which
-moved when the bench's enable source became a piecewise-linear one.
+Every figure below is from the CI check of commit 1e42202 on 2026-12-26 (`.ci/run` in a clean clone
+with an empty HOME). The sign-off of the main configuration ended in SIGNOFF OPEN, with the three
+model rows open as not built and drift_guard open at two corners, and the configurations of the
+core and the mirror ended in SIGNOFF PASS. The Netlist column tags each figure. Extracted means the
+core and the mirror extracted from their layout and reduced as described under Layout, with every
+other block as schematic. Schematic means that the bench holds no drawn block. Each figure is the
+worst of code 0 (VTUNE 0.1 V) and code 7 (VTUNE 1.1 V) at that corner where the bench runs both.
 
-| Row | Limit | Unit | tt | ss_cold | ss_hot | ff_hot |
+| Row | Limit | Unit | Netlist | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|---|---|
+| function_typical | ≥ 0.3 | V | extracted | 0.5488 |  |  |  |
+| function | ≥ 0.3 | V | extracted | 0.5488 | 0.4652 | 0.5059 | 0.5803 |
+| tuning_low | ≤ 2.25 | GHz | extracted | 2.144 | 2.075 | 2.081 | 2.215 |
+| tuning_high | ≥ 2.55 | GHz | extracted | 2.632 | 2.594 | 2.578 | 2.659 |
+| tuning_continuous | ≥ 0 | MHz | extracted | 32.73 | 28.41 | 21.59 | 27.95 |
+| amplitude | ≥ 0.72 and ≤ 0.88 | V | extracted | 0.8360 | 0.8478 | 0.7892 | 0.7693 |
+| amplitude_mismatch, mean ± 3 sigma of 12 samples | ≥ 0.72 and ≤ 0.88 | V | schematic | 0.771 to 0.822 | 0.760 to 0.811 | 0.765 to 0.822 | 0.779 to 0.832 |
+| settled_drift | ≤ 2 | % | extracted | 0.449 | 0.504 | 0.674 | 0.594 |
+| startup_time | ≤ 150 | ns | extracted | 39.78 | 75.68 | 47.02 | 31.46 |
+| tail_noise | ≤ 25 | pA/rtHz | extracted | 18.66 | 16.48 | 19.79 | 21.64 |
+| supply_pushing | ≤ 50 | MHz/V | extracted | 15.92 | 14.79 | 13.58 | 17.71 |
+| power, at 1.2 V and 27 C | ≤ 10 | mW | extracted | 6.348 | 6.288 |  | 6.331 |
+| loop_phase_margin | ≥ 45 | deg | extracted | 47.20 | 48.81 | 57.00 | 48.51 |
+| loop_crossover | ≤ 100 | kHz | extracted | 87.58 | 76.96 | 55.36 | 95.84 |
+| pair_peak_vgs | ≤ 1.5 | V | extracted | 0.9169 | 0.7348 | 0.7933 | 1.0817 |
+| pair_peak_vds | ≤ 1.5 | V | extracted | 0.9145 | 0.7341 | 0.7923 | 1.0807 |
+| pair_peak_vgd | ≤ 1.5 | V | extracted | 0.9069 | 0.6316 | 0.7760 | 1.0709 |
+| drift_guard | ≥ 8 and ≤ 12 | % | extracted | 9.320 | 13.04, open | 12.24, open | 8.968 |
+| tuning_sign | ≤ 0 | steps | extracted | 0 | 0 | 0 | 0 |
+| amplitude_sum, mean ± 3 sigma bound farthest from 0.80 V | ≥ 0.72 and ≤ 0.88 | V | extracted | 0.8646 | 0.8757 | 0.8397 | 0.7456 |
+| kvco_spread | ≤ 3 | | extracted | 1.601 | 2.025 | 1.531 | 1.643 |
+| varactor_pn | ≤ -119 | dBc/Hz | extracted | -123.0 | -121.8 | -122.9 | -125.2 |
+| loop_sign | ≥ 20 | mV | extracted | 41.24 | 39.82 | 42.23 | 39.00 |
+| latchup_tie_distance | ≤ 20 | um | layout | 10.2 | 10.2 | 10.2 | 10.2 |
+| wide_metal_spacing | ≥ 0 | um | layout | 0.010 | 0.010 | 0.010 | 0.010 |
+
+The drawn blocks' own rows, from the same CI check, each on that block alone:
+
+| Row | Configuration | Limit | Unit | Netlist | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| core_f_top | `signoff/core.toml` | ≥ 2.55 | GHz | extracted | 2.678 | 2.639 | 2.709 |
+| mirror_noise | `signoff/mirror.toml` | ≤ 25 | pA/rtHz | extracted | 17.68 | 15.70 | 19.89 |
+
+Both blocks have zero DRC errors in the kit's KLayout deck and match their schematics in LVS. The
+core's area is 20,572 um2 and the mirror's 8,588 um2.
+
+The shift from schematic to extracted, against a run of the same commit with `signoff sim
+signoff/blandtail.toml BENCH --schematic` at the four corners, in which the core and the mirror are
+their schematics with no wire loads (a drawn block's estimated loads come out of its schematic):
+
+| Row | Unit | Netlist | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
-| function_typical | ≥ 0.3 | V | 0.5512 |  |  |  |
-| function | ≥ 0.3 | V | 0.5512 | 0.4735 | 0.5072 | 0.5740 |
-| tuning_low | ≤ 2.25 | GHz | 2.126 | 2.065 | 2.069 | 2.191 |
-| tuning_high | ≥ 2.55 | GHz | 2.647 | 2.610 | 2.599 | 2.673 |
-| tuning_continuous | ≥ 0 | MHz | 30.82 | 26.12 | 20.27 | 26.87 |
-| amplitude | ≥ 0.72 and ≤ 0.88 | V | 0.8287 | 0.8325 | 0.7888 | 0.7675 |
-| amplitude_mismatch, mean ± 3 sigma of 12 samples | ≥ 0.72 and ≤ 0.88 | V | 0.771 to 0.822 | 0.761 to 0.811 | 0.765 to 0.822 | 0.779 to 0.832 |
-| settled_drift | ≤ 2 | % | 0.528 | 0.497 | 0.597 | 0.671 |
-| startup_time | ≤ 150 | ns | 39.68 | 75.21 | 47.41 | 31.58 |
-| tail_noise | ≤ 25 | pA/rtHz | 18.57 | 16.26 | 19.70 | 21.73 |
-| supply_pushing | ≤ 50 | MHz/V | 19.48 | 21.08 | 16.85 | 20.08 |
-| power, at 1.2 V and 27 C | ≤ 10 | mW | 6.267 | 6.090 |  | 6.352 |
-| loop_phase_margin | ≥ 45 | deg | 48.47 | 49.88 | 57.84 | 49.89 |
-| loop_crossover | ≤ 100 | kHz | 84.27 | 74.25 | 53.90 | 91.86 |
-| pair_peak_vgs | ≤ 1.5 | V | 0.9113 | 0.7425 | 0.8041 | 1.0343 |
-| pair_peak_vds | ≤ 1.5 | V | 0.9094 | 0.7425 | 0.8040 | 1.0345 |
-| pair_peak_vgd | ≤ 1.5 | V | 0.9009 | 0.6445 | 0.7777 | 1.0230 |
-| drift_guard | ≥ 8 and ≤ 12 | % | 9.393 | 9.012 | 8.772 | 8.850 |
-| tuning_sign | ≤ 0 | steps | 0 | 0 | 0 | 0 |
-| amplitude_sum, mean ± 3 sigma bound farthest from 0.80 V | ≥ 0.72 and ≤ 0.88 | V | 0.8573 | 0.8604 | 0.7640 | 0.7437 |
-| kvco_spread | ≤ 3 | | 1.548 | 1.971 | 1.491 | 1.700 |
-| varactor_pn | ≤ -119 | dBc/Hz | -122.5 | -121.3 | -122.3 | -124.5 |
-| loop_sign | ≥ 20 | mV | 41.44 | 39.82 | 42.27 | 38.36 |
+| tuning_low | GHz | schematic | 2.140 | 2.082 | 2.085 | 2.205 |
+| | | extracted | 2.144 | 2.075 | 2.081 | 2.215 |
+| | MHz | shift | +4 | -7 | -4 | +10 |
+| tuning_high | GHz | schematic | 2.678 | 2.638 | 2.630 | 2.704 |
+| | | extracted | 2.632 | 2.594 | 2.578 | 2.659 |
+| | MHz | shift | -46 | -44 | -52 | -45 |
+| amplitude | V | schematic | 0.8251 | 0.8364 | 0.7912 | 0.7686 |
+| | | extracted | 0.8360 | 0.8478 | 0.7892 | 0.7693 |
+| | mV | shift | +10.9 | +11.4 | -2.0 | +0.7 |
+| tail_noise | pA/rtHz | schematic | 18.44 | 16.08 | 19.59 | 21.68 |
+| | | extracted | 18.66 | 16.48 | 19.79 | 21.64 |
+| | pA/rtHz | shift | +0.22 | +0.40 | +0.20 | -0.04 |
+
+The top of the range falls by 1.7 to 2.0%, and the bottom hardly moves. That fits the wiring
+found between each bank bit's two bottom plates (10 to 37 fF in the first extraction), which adds
+to the bank's off-state capacitance at code 0 and is shorted by the on switches at code 7. The
+fixed trim cap was set on the extracted core so that the two ends keep similar margins. The amplitude at code 7 rises by about 11 mV at tt and
+ss_cold, and the tail noise moves by under 0.4 pA/rtHz.
 
 The stretch row (-114 dBc/Hz) and the rows of the model (phase noise, loop settling, agreement
 of model and transistors) are not measured yet: the model is not built. `signoff/pending` lists
@@ -88,18 +125,29 @@ them with every other part not built yet. The rows after `loop_crossover` are th
 the pair's peak voltages through start-up, the drift figure of a start placed 10% off the
 equilibrium, the count of tuning steps where frequency rises with VTUNE, the settled amplitude of
 codes 0 and 7 with the mismatch samples' shift of the balance amplitude added to it, the steepest
-over the shallowest Kvco, a bound on the varactor bias network's phase noise, and the travel of
-VCTRL against the amplitude error after enable. The swapped loop amplifier inputs, planted as a
-fault, fail `loop_sign` at every corner.
+over the shallowest Kvco, a bound on the varactor bias network's phase noise, the travel of VCTRL
+against the amplitude error after enable, and the two layout rules of the own rule script. The
+swapped loop amplifier inputs, planted as a fault, fail `loop_sign` at every corner, and the
+mirror's bus halves drawn too close fail `wide_metal_spacing`.
 
-Three aims of the design review are not reached. The phase margin is 48 to 50 degrees at code 0
-(aim 55), the crossover reaches 91.9 kHz at ff_hot, code 0 (aim 90), and the amplitude sum keeps
-19.6 mV from its upper limit at ss_cold and 23.7 mV from its lower limit at ff_hot (aim 25). The
-DC loop gain is at least 4.96, at ss_hot, code 7 (aim 5). At 125 C with bcs resistors the replica
-and varactor tap dividers load VAREF by 0.61% (aim 0.5%), which the amplitude rows include. At
-ss_cold_pbcs the pre-charge's time constant is near 29 ns (aim 20 ns). The
-recorded runs and crossings in `doc/records.rst` meet every row they bear on, except the phase
-margin with IBIAS 20% low (44.67 degrees at tt, code 0), which `signoff/pending` lists.
+drift_guard is open at ss_cold and ss_hot, code 7, where the loop gain is least. On the extracted
+core the hold node at code 7 rises about 0.2 V a volt of amplitude below 0.8 V and 0.46 V above it,
+so the detector gain fitted through the forced points (0.29 at ss_cold) lies under the slope at the
+equilibrium (0.49), and the drift figure of the start placed 10% off reads high. The off-start runs
+do start 10.0% above the equilibrium (0.930 V against 0.846 V at ss_cold). The same fit overstates
+the settled drift there, which is met at 0.35%.
+
+Aims of the design review that are not reached: the phase margin is 47 to 49 degrees at code 0
+(aim 55), the crossover reaches 95.8 kHz at ff_hot, code 0 (aim 90), and the amplitude sum keeps
+4.3 mV from its upper limit at ss_cold and 25.6 mV from its lower limit at ff_hot (aim 25). The DC
+loop gain is at least 4.57, at ss_hot, code 7 (aim 5), a figure read through the same fitted
+detector gain. The tuning range keeps 28 MHz over its top limit at ss_hot and 35 MHz under its
+bottom limit at ff_hot. At 125 C with bcs resistors the replica and varactor tap dividers load
+VAREF by 0.61% (aim 0.5%), which the amplitude rows include. At ss_cold_pbcs the pre-charge's time
+constant is near 29 ns (aim 20 ns). The recorded runs and crossings in `doc/records.rst` were run
+on the schematic netlists before the layout was drawn, and met every row they bear on but the
+phase margin with IBIAS 20% low. Run again on the extracted core and mirror, that margin is 43.91
+degrees at tt, code 0 (44.67 on the schematic), which `signoff/pending` lists.
 
 ## Layout
 
@@ -113,8 +161,8 @@ pictures below are drawn from the GDS by `layout/picture.py`.
 
 | Block | Size | Area | Configuration | Row |
 |---|---|---|---|---|
-| core | 94.0 x 218.9 um | AREA_CORE um2 | `signoff/core.toml` | core_f_top |
-| mirror | 226 x 38 um | AREA_MIRROR um2 | `signoff/mirror.toml` | mirror_noise |
+| core | 94.0 x 218.9 um | 20,572 um2 | `signoff/core.toml` | core_f_top |
+| mirror | 226 x 38 um | 8,588 um2 | `signoff/mirror.toml` | mirror_noise |
 
 ![core](doc/core.png) ![mirror](doc/mirror.png)
 
@@ -154,8 +202,8 @@ figures are at the tail's clamp current of 5.5 mA, well above its settled curren
 Magic writes every finger of a MOS as a device of its own. The kit's model gives such a finger,
 with both gate edges unshared, more gate capacitance than a finger of a multi-finger device. At
 1 GHz, tt, VGS and VDS of 0.6 V, the pair's 48 fingers read 388 fF as separate devices and 294 fF as
-one device with ng = 48, and this was most of the 8% by which the first extracted core ran slow. The drawn
-fingers share their diffusions, which the ng form models, so the reducer joins the fingers of each
+one device with ng = 48 (`make fingers_tb`), and this was most of the 8% by which the first
+extracted core ran slow. The drawn fingers share their diffusions, which the ng form models, so the reducer joins the fingers of each
 device. It also removes the floating net that Magic gives each resistor body, by eliminating it
 from the capacitance matrix, which keeps the capacitance that the body puts between the nets
 around it. The core's 1292 fF of wiring becomes 964 fF between its nets, and its bench runs 2.2
@@ -172,7 +220,8 @@ kit's deck does, but measures the distance from every point of N+, where the kit
 that each N+ shape touch the grown ties. The kit's wide-metal statements shield the edges of a wide
 line with the line itself, and on two 0.5 um Metal1 lines 0.21 um apart the kit's M1.e gave no
 marker, so the script measures with shielding off. It runs as the `rules` bench of the main
-configuration, with the rows latchup_tie_distance and wide_metal_spacing. The planted layout fault
+configuration, with the rows latchup_tie_distance and wide_metal_spacing. The worst tie distance, 10.2 um, is in the
+mirror, and the least spacing margin, 0.010 um, is a Metal3 line in the core under rule M3.e. The planted layout fault
 (`tests/faults/close_bus_halves.patch`) draws the mirror's two Metal2 bus halves 0.22 um apart,
 which the kit's plain spacing of 0.21 um allows, and wide_metal_spacing fails on it.
 
@@ -234,7 +283,7 @@ which `.ci/run` prints.
 | power | command | the equilibrium of code 7 at VTUNE 1.1 V and a 60 ns settled run, at 1.2 V and 27 C | power |
 | tuning | command | the loop's gate of each end case from one forced run and a linear step through the .dc transfer, 30 ns forced runs at every code and both ends of VTUNE and at codes 0 and 7 on 0.1 V steps, and .noise of the varactor gate nodes | tuning_low, tuning_high, tuning_continuous, tuning_sign, kvco_spread, varactor_pn |
 | mismatch | deck | detectors, replica, OTA and bias at two fixed sines, one sample a run | amplitude_mismatch |
-| rules | command, no corners | `layout/rules.py` on the GDS of the core and the mirror | latchup_tie_distance, wide_metal_spacing |
+| rules | command with `no_corners` (sign-off still runs it once a corner, 5 s each) | `layout/rules.py` on the GDS of the core and the mirror | latchup_tie_distance, wide_metal_spacing |
 | core_layout_tb | deck, in `signoff/core.toml` | the core alone at code 0, VTUNE 0.1 V, with a 1.85 mA bench tail, the inductor model and 30 fF of buffer and detector load a side, 36 ns | core_f_top |
 | mirror_tb | deck, in `signoff/mirror.toml` | the mirror alone with 0.25 mA into GIN, NG fed through 200 kOhm and 150 pF, CS held at 0.46 V, .noise at 1 MHz | mirror_noise |
 
@@ -254,18 +303,27 @@ trapezoidal steps of at most 10 ps.
 
 ## CPU time
 
-The CI check named above used 4382 s of CPU (user plus system, from `/usr/bin/time -v`), 73.0
-minutes, and 641 s of wall time on eight cores. Each run is one ngspice thread, and sign-off runs at
-most eight at once, so the span of a run folder's file times is taken as its CPU time.
+The CI check named above used 5352 s of CPU (user plus system, from `/usr/bin/time -v`), 89.2
+minutes, and 802 s of wall time on eight cores. Each run is one ngspice thread, and sign-off runs at
+most eight at once, so the span of a run folder's file times is taken as its CPU time. The whole-circuit
+benches run the core and the mirror extracted, which costs 15 to 32% more than the schematic netlists
+did (the CI check of 5e2cc12).
 
-| Bench | CPU time a run, s | Runs | CPU time in all, s |
-|---|---|---|---|
-| settle | 498 to 523 | 4 | 2038 |
-| tuning | 290 to 305 | 4 | 1191 |
-| mismatch | 9 to 10 | 48 | 449 |
-| startup | 85 to 103 | 4 | 376 |
-| power | 54 to 67 | 3 | 185 |
-| loopsign | 15 to 19 | 4 | 67 |
+| Bench | Configuration | CPU time a run, s | Runs | CPU time in all, s |
+|---|---|---|---|---|
+| settle | main | 586 to 608 | 4 | 2401 |
+| tuning | main | 353 to 376 | 4 | 1454 |
+| startup | main | 114 to 136 | 4 | 496 |
+| mismatch | main | 9 to 12 | 48 | 490 |
+| power | main | 65 to 80 | 3 | 212 |
+| loopsign | main | 17 to 23 | 4 | 80 |
+| rules | main | 5 | 4 | 19 |
+| core_layout_tb | core | 13 to 14 | 3 | 40 |
+| mirror_tb | mirror | under 1 | 3 | 1 |
 
-The planted fault reruns the loop-sign deck at the four corners, which took 20 s of wall time, and
-pytest and the tool installs take a few seconds more.
+The drawn blocks' own cost is small. `make layout extract`, which draws both blocks in Magic, adds
+the resistor layers, extracts both and reduces the netlists, took 8.6 s of CPU. A whole sign-off of
+`signoff/core.toml` (DRC, LVS, extraction and its bench at three corners) took 56 s of CPU and 15 s
+of wall time, and of `signoff/mirror.toml` 17 s and 6 s, measured by running each again after the
+CI check. The planted faults rerun the loop-sign deck and the rule script at four corners, in
+27 s of wall time, and pytest and the tool installs take a few seconds more.
