@@ -79,8 +79,10 @@ def fold_floating(lines):
     if floating & used:
         raise SystemExit(f"error: floating nets {sorted(floating & used)[:3]} reach a device")
 
-    capacitors = [line.split() for line in lines if line.startswith("C")]
-    touching = [words for words in capacitors if words[1] in floating or words[2] in floating]
+    def touches(words):
+        return words[0].startswith("C") and (words[1] in floating or words[2] in floating)
+
+    touching = [words for words in map(str.split, lines) if words and touches(words)]
     if not touching:
         return [line for line in lines if not line.startswith("Rfloat")]
 
@@ -108,7 +110,6 @@ def fold_floating(lines):
             fo = matrix[np.ix_(group, outer)]
             reduced -= fo.T @ np.linalg.solve(ff, fo)
 
-    kept = [words for words in capacitors if words not in touching]
     names = [nets[k] for k in outer]
     added = []
     for i in range(len(names)):
@@ -119,7 +120,8 @@ def fold_floating(lines):
 
     out = []
     for line in lines:
-        if line.startswith("Rfloat") or (line.startswith("C") and line.split() not in kept):
+        words = line.split()
+        if line.startswith("Rfloat") or (words and touches(words)):
             continue
         if line.startswith(".ends"):
             out.extend(added)
