@@ -336,7 +336,23 @@ def equilibrium(corner, tag, code, vtune, vdd=None, vrep_guess=0.2, cs_guess=0.6
 DETECTOR_GAIN = 0.45
 
 
-def quick_gate(corner, tag, code, vtune, vrep_guess=0.2, cs_guess=0.6):
+@dataclass
+class QuickPoint:
+    """The loop's gate for a case from one forced run, with what led to it."""
+    code: int
+    vtune: float
+    gate: float
+    slow: dict
+    run: Point
+    run_gate: float
+    sweep: Sweep
+
+    @property
+    def run_current(self):
+        return self.sweep.current_at(self.run_gate)
+
+
+def quick_point(corner, tag, code, vtune, vrep_guess=0.2, cs_guess=0.6):
     """The loop's gate for a case from one forced run, with its slow nodes.
 
     The run starts where the hold node would equal the replica, which leaves the amplitude up to
@@ -353,7 +369,13 @@ def quick_gate(corner, tag, code, vtune, vrep_guess=0.2, cs_guess=0.6):
     solved = measure.linear_equilibrium(gate, run.vdet, sweep.gate_at, DETECTOR_GAIN * amplitude_per_gate)
     slow = dict(run.slow)
     slow["x1.vdet"] = run.vdet + DETECTOR_GAIN * amplitude_per_gate * (solved - gate)
-    return solved, slow
+    return QuickPoint(code=code, vtune=vtune, gate=solved, slow=slow, run=run, run_gate=gate, sweep=sweep)
+
+
+def quick_gate(corner, tag, code, vtune, vrep_guess=0.2, cs_guess=0.6):
+    """(gate, slow nodes) of quick_point."""
+    point = quick_point(corner, tag, code, vtune, vrep_guess, cs_guess)
+    return point.gate, point.slow
 
 
 def near(corner, tag, point, vtune=None, vdd=None):
