@@ -11,12 +11,14 @@ start-up from enable with a 10 mV differential imbalance, code 0 at VTUNE 0.1 V 
 * time (Design failures, "Sign-off run over its 30-minute budget")
 .options method=trap reltol=3e-4
 .save v(x1.tp) v(x1.tn) v(x1.cs) v(outp) v(outn) v(armed)
+* the tank and output waveforms are kept for the datasheet's start-up plot
 
 .control
 set noaskquit
 
 * code 0 at the top of its band
 tran 10p 200n 0 10p
+write startup_c0.raw v(x1.tp) v(x1.tn) v(outp) v(outn)
 let tank = v(x1.tp) - v(x1.tn)
 let out = v(outp) - v(outn)
 let vgs = v(x1.tn) - v(x1.cs)
@@ -65,6 +67,7 @@ alterparam code2=1
 alterparam vtune=1.1
 reset
 tran 10p 200n 0 10p
+write startup_c7.raw v(x1.tp) v(x1.tn) v(outp) v(outn)
 let tank = v(x1.tp) - v(x1.tn)
 let out = v(outp) - v(outn)
 let vgs = v(x1.tn) - v(x1.cs)

@@ -470,8 +470,8 @@ def hold_error(point, run):
 HOLD_RESISTANCE = 20e3
 
 
-def tail_noise(corner, name, point, offset=1e6):
-    """Output noise current of the tail at the settled point, in A/rtHz at the offset.
+def tail_spectrum(corner, name, point, stop=1e7, points=20):
+    """(frequency, output noise current of the tail in A/rtHz) at the settled point, from 0.1 MHz to stop.
 
     The replica, its divider, the bias and the VAREF source are the top level's own. The hold node
     sits at its settled voltage behind a bench resistor that stands for the detector followers'
@@ -494,14 +494,19 @@ rhold held x1.vdet {HOLD_RESISTANCE:g}
 op
 let held_volts = {2 * point.vdet:.6f} - v(x1.vdet)
 alter vhold dc = $&held_volts
-noise v(sense) vref dec 20 1e5 1e7
+noise v(sense) vref dec {points} 1e5 {stop:.6g}
 setplot noise1
 write {name}.raw onoise_spectrum
 .endc
 """
     corner.run(name, body)
     plot = corner.raw(name)[-1]
-    return measure.density_at(np.real(plot["frequency"]), np.real(plot["onoise_spectrum"]), offset)
+    return np.real(plot["frequency"]), np.real(plot["onoise_spectrum"])
+
+
+def tail_noise(corner, name, point, offset=1e6):
+    """Output noise current of the tail at the settled point, in A/rtHz at the offset."""
+    return measure.density_at(*tail_spectrum(corner, name, point), offset)
 
 
 # every varactor section's gate node on one side; the other side is its mirror image
