@@ -228,3 +228,17 @@ CS of the drawn core over its current limit
   at 2.5 mA, over half the kit's 2 mA/um at 105 C, which is what 125 C allows. Metal3 to Metal5
   were stacked over the band and widened to the pin. The first stack crossed the T1 line on Metal4
   at the tank axis, and LVS found CS joined to T1, so Metal4 leaves a gap there.
+
+Impulse sensitivity at 20 ps steps
+  To halve the cost of the phase-noise model's pulse run, its time step was raised from 10 to
+  20 ps. The run took more CPU, not less (59 s against 50 s for 147 ns at tt), and the trapezoidal
+  steps slowed the oscillation enough that the pulses, timed for 1/16 of a period apart, bunched
+  into one part of the cycle, which the Fourier fit refused. The run stays at 10 ps, and the
+  varactor gates take 12 pulses each in place of 16 to keep the bench inside its CPU budget.
+
+Pulse run without the tail
+  A pulse run with the tail block left out of the top level, the mirror's gate held and its input
+  branch tied down through 10 MOhm, was tried for its cost. Its operating point failed in gmin
+  and source stepping, and the transient operating point had not finished after several times
+  the whole-circuit run's CPU, so the pulse run keeps the whole top level with the filter node
+  held.

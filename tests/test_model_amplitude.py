@@ -308,9 +308,11 @@ def model():
 def test_model_figures():
     figures = model().figures()
     assert figures["amp_c7_vpk"] == pytest.approx(0.793)
-    assert figures["amp_err_c0_pct"] == pytest.approx(100 * 0.001 / 0.792)
-    assert figures["amp_err_pct"] == pytest.approx(100 * 0.005 / 0.798)
-    assert figures["amp_loop_err_pct"] == pytest.approx(100 * 0.049 / 0.842)
+    assert figures["amp_forced_err_c0_pct"] == pytest.approx(100 * 0.001 / 0.792)
+    assert figures["amp_forced_err_pct"] == pytest.approx(100 * 0.005 / 0.798)
+    # the row holds the model against the amplitude the whole circuit's loop stands at
+    assert figures["amp_err_c0_pct"] == pytest.approx(100 * 0.023 / 0.814)
+    assert figures["amp_err_pct"] == pytest.approx(100 * 0.049 / 0.842)
     assert figures["det_slope_c0_v_per_v"] == pytest.approx(0.3625)
     # the whole circuit's hold node less the table's 0.212 - 0.3625 * 0.002 V at 0.798 V
     assert figures["det_err_c7_mv"] == pytest.approx(-18.275, abs=1e-6)
@@ -336,3 +338,42 @@ def test_model_hands_out_its_detector_and_amplitudes():
     assert found.detector("c0")(0.80) == pytest.approx(0.212)
     with pytest.raises(KeyError):
         found.amplitude("c3")
+
+
+def symmetric_tank(shape, phase=0.7, frequency=2.5e9):
+    time = np.arange(0, 20e-9, 1e-12)
+    angle = 2 * np.pi * frequency * time + phase
+
+    def side(turn):
+        wave = np.sin(angle + turn)
+        for order, (ratio, degrees) in zip(amplitude.HARMONICS, shape):
+            wave = wave + ratio * np.sin(order * (angle + turn) + np.radians(degrees))
+        return 1.2 + 0.4 * wave
+
+    return time, side(0.0), side(np.pi)
+
+
+@pytest.mark.parametrize("phase", [0.7, -2.1])
+def test_tank_shape_of_a_known_waveform(phase):
+    shape = ((0.08, 75.0), (0.03, 40.0), (0.05, 300.0))
+    time, positive, negative = symmetric_tank(shape, phase)
+    found = amplitude.tank_shape(time, positive, negative, 2e-9, 19e-9)
+    for (ratio, degrees), (want_ratio, want_degrees) in zip(found, shape):
+        assert ratio == pytest.approx(want_ratio, rel=1e-3)
+        assert (degrees - want_degrees + 180) % 360 - 180 == pytest.approx(0, abs=0.1)
+
+
+def test_tank_shape_is_the_same_from_either_side():
+    shape = ((0.08, 75.0), (0.03, 40.0), (0.05, 300.0))
+    time, positive, negative = symmetric_tank(shape)
+    # each side is the other half a period on, so its harmonics in its own frame are the same
+    found = amplitude.tank_shape(time, negative, positive, 2e-9, 19e-9)
+    for (ratio, degrees), (want_ratio, want_degrees) in zip(found, shape):
+        assert ratio == pytest.approx(want_ratio, rel=1e-3)
+        assert degrees == pytest.approx(want_degrees, abs=0.1)
+
+
+def test_tank_shape_needs_whole_periods():
+    time, positive, negative = symmetric_tank(((0.0, 0.0), (0.0, 0.0), (0.0, 0.0)))
+    with pytest.raises(MeasureError):
+        amplitude.tank_shape(time, positive, negative, 2e-9, 2.5e-9)

@@ -29,7 +29,7 @@ def kicked_oscillator(frequency, amplitude, capacitance, kicks, stop, step=0.5e-
 def test_phase_step_of_a_kicked_tank_is_its_known_sensitivity():
     frequency, amplitude, capacitance = 2.5e9, 0.4, 1e-12
     period = 1 / frequency
-    plan, stop = phase_noise.schedule([("tp", 1e-15, 16)], period, start=5e-9)
+    plan, stop = phase_noise.schedule([("tp", 1e-15, 16, 16)], period, start=5e-9)
     time, voltage = kicked_oscillator(frequency, amplitude, capacitance, [(item.at, item.charge) for item in plan],
                                       stop + 0.5e-9)
     edges = np.sort(np.concatenate([measure.crossings(time, voltage), measure.crossings(time, voltage, rising=False)]))
@@ -128,7 +128,7 @@ def test_white_density_integrates_to_its_rms():
 
 
 def test_pulses_carry_their_charge():
-    plan, _ = phase_noise.schedule([("x1.tp", 20e-15, 2), ("x1.cs", 5e-15, 1)], 400e-12)
+    plan, _ = phase_noise.schedule([("x1.tp", 20e-15, 2, 16), ("x1.cs", 5e-15, 1, 16)], 400e-12)
     lines = phase_noise.pulses(plan).splitlines()
     assert len(lines) == 2
     for line, charge in zip(lines, (40e-15, 5e-15)):
@@ -139,10 +139,11 @@ def test_pulses_carry_their_charge():
 
 def test_schedule_spreads_the_phases():
     period = 400e-12
-    plan, stop = phase_noise.schedule([("a", 1e-15, 16)], period)
+    plan, stop = phase_noise.schedule([("a", 1e-15, 16, 16), ("b", 1e-15, 12, 12)], period)
     times = np.array([item.at for item in plan])
     assert np.all(np.diff(times) > phase_noise.READ_DELAY + phase_noise.READ_WIDTH)
-    assert np.allclose((times - times[0]) / period % 1, np.arange(16) / 16, atol=1e-9)
+    assert np.allclose((times[:16] - times[0]) / period % 1, np.arange(16) / 16, atol=1e-9)
+    assert np.allclose((times[16:] - times[16]) / period % 1, np.arange(12) / 12, atol=1e-9)
     assert stop > times[-1]
 
 

@@ -7,7 +7,7 @@ no periodic noise analysis.
 
 import json
 
-from .. import loop, measure
+from .. import loop
 from ..model import amplitude, frequency, phase_noise, settling
 from ..spice import Corner, bench, figure
 
@@ -18,7 +18,7 @@ def main():
 
     tuning = frequency.characterise(corner, points)
     levels = amplitude.characterise(corner, points)
-    loop_settling = settling.characterise(corner, points, levels.detector)
+    loop_settling = settling.characterise(corner, points, {tag: levels.detector(tag) for tag in points})
 
     # phase noise where the top band tunes fastest, at the gate of its loop
     steep, _ = tuning.steepest(0)

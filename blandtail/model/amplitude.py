@@ -39,7 +39,7 @@ _SAVED = ("vdet", "vrep", "tp", "tn")
 # the hold node does not depend on the ota's output, so the tail, mirror and buffer themselves are
 # left out, which halved the CPU time of a 20 ns run at tt (2.3 s against 4.6 s).
 BLOCK = """
-.subckt amplitude_block vdd params: amp=0.8 freq=2.4g offset=0
+.subckt amplitude_block vdd params: amp=0.8 freq=2.4g offset=0 r2=0 p2=0 r3=0 p3=0 r4=0 p4=0
 ven ens 0 {vdd}
 ren ens en 200
 vfs fss 0 0
@@ -50,9 +50,18 @@ cib vdd ibias 0.2p
 vref vrefs 0 0.8
 rref vrefs varef 10k
 
-* tank drive
-vtp tps 0 sin({vdd} {amp/2} {freq} 0 0 0)
-vtn tns 0 sin({vdd} {amp/2} {freq} 0 0 180)
+* tank drive, the fundamental with the harmonics of the core's own forced run
+* The second and fourth harmonics are common to both sides and lower each side's crest, which the
+* followers detect: with a pure sine the hold node read 9 mV (code 0) and 19 mV (code 7) over the
+* whole circuit's at tt.
+vtp tps tp2 sin({vdd} {amp/2} {freq} 0 0 0)
+vtp2 tp2 tp3 sin(0 {amp/2*r2} {2*freq} 0 0 {p2})
+vtp3 tp3 tp4 sin(0 {amp/2*r3} {3*freq} 0 0 {p3})
+vtp4 tp4 0 sin(0 {amp/2*r4} {4*freq} 0 0 {p4})
+vtn tns tn2 sin({vdd} {amp/2} {freq} 0 0 180)
+vtn2 tn2 tn3 sin(0 {amp/2*r2} {2*freq} 0 0 {p2})
+vtn3 tn3 tn4 sin(0 {amp/2*r3} {3*freq} 0 0 {p3+180})
+vtn4 tn4 0 sin(0 {amp/2*r4} {4*freq} 0 0 {p4})
 rtp tps tp 20
 rtn tns tn 20
 
@@ -91,6 +100,42 @@ class BlockCase:
     amplitude: float
     frequency: float
     offset: float
+    shape: tuple = ()
+
+
+HARMONICS = (2, 3, 4)
+
+
+def tank_shape(time, positive, negative, start, stop):
+    """((ratio, phase in degrees) of harmonics 2 to 4 to each side's fundamental), in SIN form.
+
+    Each side is written a1 sin(w t) + an sin(n w t + phase) in the time frame of its own
+    fundamental, and the two sides are averaged. Fitted over the whole periods of the
+    differential voltage between start and stop.
+    """
+    time, positive, negative = (np.asarray(values, float) for values in (time, positive, negative))
+    edges = measure.crossings(time, positive - negative)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if len(edges) < 3:
+        raise MeasureError(f"fewer than 3 rising crossings between {start:g} and {stop:g} s")
+    first, last = edges[0], edges[-1]
+    period = (last - first) / (len(edges) - 1)
+    grid = np.linspace(first, last, 64 * (len(edges) - 1), endpoint=False)
+    angle = 2 * np.pi * (grid - first) / period
+    shape = []
+    for order in HARMONICS:
+        ratios, phases = [], []
+        for side in (positive, negative):
+            wave = np.interp(grid, time, side)
+            fundamental = 2 * np.mean(wave * np.exp(-1j * angle))
+            harmonic = 2 * np.mean(wave * np.exp(-1j * order * angle))
+            if abs(fundamental) == 0:
+                raise MeasureError("a tank side has no fundamental")
+            # cosine phases to sine phases, then into the side's own frame
+            ratios.append(abs(harmonic) / abs(fundamental))
+            phases.append(np.exp(1j * (np.angle(harmonic) + np.pi / 2 - order * (np.angle(fundamental) + np.pi / 2))))
+        shape.append((float(np.mean(ratios)), float(np.degrees(np.angle(np.mean(phases))) % 360)))
+    return tuple(shape)
 
 
 @dataclass
@@ -240,8 +285,10 @@ def block_body(cases, presettle=PRESETTLE):
         raise SimulationError("a block run needs at least one case")
     body = "vdd vdd 0 {vdd}\n" + BLOCK.replace("{presettle}", f"{presettle:.4g}")
     for case in cases:
+        harmonics = " ".join(f"r{order}={ratio:.5f} p{order}={phase:.2f}"
+                             for order, (ratio, phase) in zip(HARMONICS, case.shape))
         body += (f"x{case.name} vdd amplitude_block amp={case.amplitude:.5f} freq={case.frequency:.6g} "
-                 f"offset={case.offset:.5f}\n")
+                 f"offset={case.offset:.5f} {harmonics}\n")
     return body
 
 
@@ -315,8 +362,8 @@ class AmplitudeModel:
         for tag in self.amplitudes:
             detector, run = self.detectors[tag], self.transistor[tag]
             found[f"amp_{tag}_vpk"] = self.amplitudes[tag]
-            found[f"amp_transistor_{tag}_vpk"] = run.amplitude
-            found[f"amp_err_{tag}_pct"] = error_pct(self.amplitudes[tag], run.amplitude)
+            found[f"amp_forced_{tag}_vpk"] = run.amplitude
+            found[f"amp_forced_err_{tag}_pct"] = error_pct(self.amplitudes[tag], run.amplitude)
             found[f"det_slope_{tag}_v_per_v"] = detector.slope(self.amplitudes[tag])
             found[f"vdet_{tag}_v"] = detector(self.amplitudes[tag])
             found[f"vrep_{tag}_v"] = self.vrep[tag]
@@ -325,15 +372,15 @@ class AmplitudeModel:
             found[f"vdet_transistor_{tag}_v"] = self.transistor_hold[tag]
             # hold node of the whole circuit against the block's at the same amplitude
             found[f"det_err_{tag}_mv"] = 1e3 * (self.transistor_hold[tag] - detector(run.amplitude))
-            found[f"amp_loop_{tag}_vpk"] = self.transistor_loop[tag]
-            found[f"amp_loop_err_{tag}_pct"] = error_pct(self.amplitudes[tag], self.transistor_loop[tag])
+            found[f"amp_transistor_{tag}_vpk"] = self.transistor_loop[tag]
+            found[f"amp_err_{tag}_pct"] = error_pct(self.amplitudes[tag], self.transistor_loop[tag])
             for condition in self.conditions[1:]:
                 found[f"amp_{tag}_{label(condition.vdd, condition.temp)}_vpk"] = condition.amplitudes[tag]
             for key, title in (("vdd", "supply"), ("temp", "temp")):
                 values = [condition.amplitudes[tag] for condition in self._along(key)]
                 found[f"amp_{tag}_{title}_spread_mv"] = 1e3 * (max(values) - min(values))
-        found["amp_err_pct"] = worst_error(self.amplitudes, {tag: run.amplitude for tag, run in self.transistor.items()})[1]
-        found["amp_loop_err_pct"] = worst_error(self.amplitudes, self.transistor_loop)[1]
+        found["amp_forced_err_pct"] = worst_error(self.amplitudes, {tag: run.amplitude for tag, run in self.transistor.items()})[1]
+        found["amp_err_pct"] = worst_error(self.amplitudes, self.transistor_loop)[1]
         found["amp_model_cpu_s"] = self.cpu
         return found
 
@@ -428,10 +475,17 @@ def characterise(corner, points, supplies=SUPPLIES, temperatures=TEMPERATURES, f
         raise MeasureError("the model needs at least one end case")
     start = _cpu()
 
+    # tank waveform of each case's forced run, over its last 10 ns
+    shapes = {}
+    for tag, point in points.items():
+        plot = corner.raw(point.run_name)[-1]
+        end = float(plot["time"][-1])
+        shapes[tag] = tank_shape(plot["time"], plot["v(x1.tp)"], plot["v(x1.tn)"], end - 10e-9, end)
+
     # detector table at the corner
     tables = {tag: [BlockCase(f"{tag}_{int(round(amplitude * 100)):03d}", amplitude, point.run.frequency,
                               point.run.vdet - point.run.vrep
-                              + loop.DETECTOR_GAIN * (amplitude - point.run.amplitude))
+                              + loop.DETECTOR_GAIN * (amplitude - point.run.amplitude), shapes[tag])
                     for amplitude in AMPLITUDES]
               for tag, point in points.items()}
     readings = block_runs(corner, "amplitude_blocks", [case for cases in tables.values() for case in cases],
@@ -456,8 +510,8 @@ def characterise(corner, points, supplies=SUPPLIES, temperatures=TEMPERATURES, f
         name = f"amplitude_{label(vdd, temp)}"
         supply = None if np.isclose(vdd, corner.vdd) else vdd
         here = Condition(vdd, temp)
-        cases = [BlockCase(tag, amplitudes[tag], point.run.frequency, detectors[tag](amplitudes[tag]) - vrep[tag])
-                 for tag, point in points.items()]
+        cases = [BlockCase(tag, amplitudes[tag], point.run.frequency, detectors[tag](amplitudes[tag]) - vrep[tag],
+                           shapes[tag]) for tag, point in points.items()]
         readings = block_runs(corner, f"{name}_blocks", cases, CONDITION_STOP, vdd=supply, temp=temp)
         for tag, point in points.items():
             reading = readings[tag]

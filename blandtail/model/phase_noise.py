@@ -37,18 +37,18 @@ class Injection:
         return self.step / self.charge
 
 
-def schedule(nodes, period, phases=16, start=WARM_UP):
-    """Pulse times for [(node, charge, count)], each pulse 1/phases of a period later in phase than the last.
+def schedule(nodes, period, start=WARM_UP):
+    """Pulse times for [(node, charge, count, phases)], each pulse 1/phases of a period later in phase than the last.
 
-    Pulses follow one another by a whole number of periods plus 1/phases of one, far enough
-    apart for each to be read before the next. A count of phases / 2 covers half a period.
+    Pulses follow one another by a whole number of periods plus that fraction, far enough apart
+    for each to be read before the next. A count of phases / 2 covers half a period.
     """
-    spacing = np.ceil((READ_DELAY + READ_WIDTH + 0.2e-9) / period) * period + period / phases
+    whole = np.ceil((READ_DELAY + READ_WIDTH + 0.2e-9) / period) * period
     plan, at = [], start
-    for node, charge, count in nodes:
+    for node, charge, count, phases in nodes:
         for _ in range(count):
             plan.append(Injection(node=node, charge=charge, at=at))
-            at += spacing
+            at += whole + period / phases
     return plan, at
 
 
@@ -253,7 +253,7 @@ def pair_noise(corner, name, devices, biases, frequencies):
     return np.array(found)
 
 
-def series_of(plan, node, half=False):
+def series_of(plan, node, half=False, harmonics=4):
     """Fourier series of the sensitivity at a node in rad/C; with half, the samples cover half a
     period and are repeated a half period on, as the pair's symmetry repeats them at CS."""
     chosen = [injection for injection in plan if injection.node == node]
@@ -261,7 +261,7 @@ def series_of(plan, node, half=False):
     values = np.array([injection.sensitivity for injection in chosen])
     if half:
         phases, values = np.concatenate([phases, phases + np.pi]), np.concatenate([values, values])
-    return isf.fourier(phases, values, 4)
+    return isf.fourier(phases, values, harmonics)
 
 
 def one_period(time, tank, signals, before, samples=32):
@@ -314,7 +314,7 @@ def characterise(corner, code, vtune, gate, slow, frequency_guess, offset=1e6):
     """Phase noise at the offset, each term on its own, at a held gate near the loop's."""
     netlist = corner.netlist.read_text()
     period = 1 / frequency_guess
-    plan, end = schedule([(TANK, CHARGE, 16), (TAIL, CHARGE, 8), (GATES[0], CHARGE, 16), (GATES[1], CHARGE, 16)], period)
+    plan, end = schedule([(TANK, CHARGE, 16, 16), (TAIL, CHARGE, 8, 16)] + [(node, CHARGE, 12, 12) for node in GATES], period)
     tap = Injection(node=TAP, charge=TAP_CHARGE, at=end)
     saved = ("x1.cs", "x1.vdet", TAP)
     plot, time, tank = injection_run(corner, "pn_isf", code, vtune, gate, slow, plan, end + sum(TAP_READ) + 0.3e-9,
@@ -332,7 +332,7 @@ def characterise(corner, code, vtune, gate, slow, frequency_guess, offset=1e6):
     # sensitivities in rad/C
     tank_series = series_of(plan, TANK)
     tail_series = series_of(plan, TAIL, half=True)
-    gate_series = {gate_node: series_of(plan, gate_node) for gate_node in GATES}
+    gate_series = {gate_node: series_of(plan, gate_node, harmonics=HARMONICS) for gate_node in GATES}
     pair_series = tail_series - tank_series
 
     # densities, one frequency list for the offsets and the harmonics
