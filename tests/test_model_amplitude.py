@@ -377,3 +377,17 @@ def test_tank_shape_needs_whole_periods():
     time, positive, negative = symmetric_tank(((0.0, 0.0), (0.0, 0.0), (0.0, 0.0)))
     with pytest.raises(MeasureError):
         amplitude.tank_shape(time, positive, negative, 2e-9, 2.5e-9)
+
+
+def test_drive_starts_where_its_harmonics_leave_it():
+    shape = ((0.1, 90.0), (0.02, 90.0), (0.05, 0.0))
+    positive, negative = amplitude.drive_start(0.8, shape)
+    # sin(90) of the second and third harmonics, the third turned on the negative side
+    assert positive == pytest.approx(0.4 * (0.1 + 0.02))
+    assert negative == pytest.approx(0.4 * (0.1 - 0.02))
+
+
+def test_block_body_starts_each_gate_above_its_bias():
+    case = amplitude.BlockCase("c0", 0.8, 2.6e9, 0.0, ((0.1, 90.0), (0.0, 0.0), (0.0, 0.0)), 0.2)
+    body = amplitude.block_body([case])
+    assert ".ic v(xc0.xdet.gp)=0.24000 v(xc0.xdet.gn)=0.24000" in body

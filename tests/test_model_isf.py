@@ -174,3 +174,21 @@ def test_netlist_without_core_or_pair_fails():
         phase_noise.pair_devices("* nothing\n")
     with pytest.raises(phase_noise.SimulationError):
         phase_noise.pair_devices(NETLIST.replace("X4 CS TN TP", "X4 CS VSS TP"))
+
+
+def test_missing_or_garbled_pulse_run_fails(tmp_path):
+    from pathlib import Path
+
+    from blandtail import rawfile, spice
+
+    (tmp_path / "header.spice").write_text(".temp 27\n")
+    (tmp_path / "cells.spice").write_text("* no cells\n")
+    here = spice.Corner({"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
+                         "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"), "SIGNOFF_CORNER": "tt",
+                         "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "27"})
+    with pytest.raises(spice.SimulationError):
+        here.raw("pn_isf")
+    garbled = Path(__file__).parent / "cases" / "garbled_raw.txt"
+    (tmp_path / "pn_isf.raw").write_bytes(garbled.read_bytes())
+    with pytest.raises(rawfile.RawFileError):
+        here.raw("pn_isf")

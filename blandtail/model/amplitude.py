@@ -11,8 +11,8 @@ from ..spice import SimulationError
 SUPPLIES = (1.08, 1.2, 1.32)
 TEMPERATURES = (-40.0, 27.0, 125.0)
 
-# tank amplitudes of the detector table at the corner
-AMPLITUDES = (0.72, 0.80, 0.88)
+# tank amplitudes of the detector table at the corner, in proportion to the case's forced run
+SPAN = (0.9, 1.0, 1.1)
 
 # The hold node settles with a time constant near 16 ns at tt, so no block run waits for it.
 # Each reading is fitted with one exponential from FIT_START on and taken at its final value.
@@ -101,9 +101,18 @@ class BlockCase:
     frequency: float
     offset: float
     shape: tuple = ()
+    gate_bias: float = float("nan")
 
 
 HARMONICS = (2, 3, 4)
+
+
+def drive_start(amplitude, shape):
+    """(positive, negative) side's drive less its mean at time zero, where the fundamental is zero."""
+    positive = sum(0.5 * amplitude * ratio * np.sin(np.radians(phase)) for ratio, phase in shape)
+    negative = sum(0.5 * amplitude * ratio * np.sin(np.radians(phase) + (order % 2) * np.pi)
+                   for order, (ratio, phase) in zip(HARMONICS, shape))
+    return float(positive), float(negative)
 
 
 def tank_shape(time, positive, negative, start, stop):
@@ -289,6 +298,13 @@ def block_body(cases, presettle=PRESETTLE):
                              for order, (ratio, phase) in zip(HARMONICS, case.shape))
         body += (f"x{case.name} vdd amplitude_block amp={case.amplitude:.5f} freq={case.frequency:.6g} "
                  f"offset={case.offset:.5f} {harmonics}\n")
+        # The harmonics leave each side away from its mean at time zero, which would charge the
+        # coupling capacitors off their settled level and take the 16 ns of the gate bias to
+        # clear. The gates start that far above VB instead.
+        if case.shape and np.isfinite(case.gate_bias):
+            positive, negative = drive_start(case.amplitude, case.shape)
+            body += (f".ic v(x{case.name}.xdet.gp)={case.gate_bias + positive:.5f} "
+                     f"v(x{case.name}.xdet.gn)={case.gate_bias + negative:.5f}\n")
     return body
 
 
@@ -483,10 +499,11 @@ def characterise(corner, points, supplies=SUPPLIES, temperatures=TEMPERATURES, f
         shapes[tag] = tank_shape(plot["time"], plot["v(x1.tp)"], plot["v(x1.tn)"], end - 10e-9, end)
 
     # detector table at the corner
-    tables = {tag: [BlockCase(f"{tag}_{int(round(amplitude * 100)):03d}", amplitude, point.run.frequency,
+    tables = {tag: [BlockCase(f"{tag}_{index}", amplitude, point.run.frequency,
                               point.run.vdet - point.run.vrep
-                              + loop.DETECTOR_GAIN * (amplitude - point.run.amplitude), shapes[tag])
-                    for amplitude in AMPLITUDES]
+                              + loop.DETECTOR_GAIN * (amplitude - point.run.amplitude), shapes[tag],
+                              point.slow["x1.vb"])
+                    for index, amplitude in enumerate(np.round(point.run.amplitude * np.array(SPAN), 4))]
               for tag, point in points.items()}
     readings = block_runs(corner, "amplitude_blocks", [case for cases in tables.values() for case in cases],
                           CORNER_STOP)
@@ -511,7 +528,7 @@ def characterise(corner, points, supplies=SUPPLIES, temperatures=TEMPERATURES, f
         supply = None if np.isclose(vdd, corner.vdd) else vdd
         here = Condition(vdd, temp)
         cases = [BlockCase(tag, amplitudes[tag], point.run.frequency, detectors[tag](amplitudes[tag]) - vrep[tag],
-                           shapes[tag]) for tag, point in points.items()]
+                           shapes[tag], point.slow["x1.vb"]) for tag, point in points.items()]
         readings = block_runs(corner, f"{name}_blocks", cases, CONDITION_STOP, vdd=supply, temp=temp)
         for tag, point in points.items():
             reading = readings[tag]
