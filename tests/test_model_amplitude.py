@@ -390,4 +390,4 @@ def test_drive_starts_where_its_harmonics_leave_it():
 def test_block_body_starts_each_gate_above_its_bias():
     case = amplitude.BlockCase("c0", 0.8, 2.6e9, 0.0, ((0.1, 90.0), (0.0, 0.0), (0.0, 0.0)), 0.2)
     body = amplitude.block_body([case])
-    assert ".ic v(xc0.xdet.gp)=0.24000 v(xc0.xdet.gn)=0.24000" in body
+    assert ".ic v(xc0.xdet.gp)=0.24000 v(xc0.xdet.gn)=0.24000 v(xc0.vb)=0.20000" in body

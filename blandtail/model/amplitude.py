@@ -300,11 +300,12 @@ def block_body(cases, presettle=PRESETTLE):
                  f"offset={case.offset:.5f} {harmonics}\n")
         # The harmonics leave each side away from its mean at time zero, which would charge the
         # coupling capacitors off their settled level and take the 16 ns of the gate bias to
-        # clear. The gates start that far above VB instead.
+        # clear. The gates start that far above VB instead, and VB is held at its own level for
+        # the operating point, since its divider would otherwise take the gates' pull for 1 us.
         if case.shape and np.isfinite(case.gate_bias):
             positive, negative = drive_start(case.amplitude, case.shape)
             body += (f".ic v(x{case.name}.xdet.gp)={case.gate_bias + positive:.5f} "
-                     f"v(x{case.name}.xdet.gn)={case.gate_bias + negative:.5f}\n")
+                     f"v(x{case.name}.xdet.gn)={case.gate_bias + negative:.5f} v(x{case.name}.vb)={case.gate_bias:.5f}\n")
     return body
 
 
