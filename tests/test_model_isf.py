@@ -80,6 +80,12 @@ def test_fourier_recovers_a_known_series_from_uneven_phases(order):
     assert series.shifted(np.pi)(np.array([0.3]))[0] == pytest.approx(series(np.array([0.3 + np.pi]))[0])
 
 
+def test_fourier_takes_phases_past_a_whole_turn():
+    phases = np.radians(np.concatenate([np.arange(173, 316, 20.3), np.arange(173, 316, 20.3) + 180]))
+    series = isf.fourier(phases, 1 + 0.5 * np.cos(2 * phases), 3)
+    assert series.harmonic(2) == pytest.approx(0.5)
+
+
 def test_fourier_refuses_bunched_or_few_samples():
     with pytest.raises(measure.MeasureError):
         isf.fourier(np.linspace(0, np.pi, 16), np.ones(16), 3)

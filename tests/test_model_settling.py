@@ -224,3 +224,22 @@ def test_a_mirror_whose_current_falls_with_the_gate_fails():
 def test_a_case_without_its_detector_transfer_fails():
     with pytest.raises(MeasureError, match="no detector"):
         settling.characterise(None, {"c0": None, "c7": None}, {"c0": detector})
+
+
+def test_core_amplitude_through_the_forced_and_preset_runs():
+    # 2 mA gives 0.8 V, the preset's 3 mA gives 1.0 V where proportion would give 1.2 V
+    assert settling.core_amplitude(1e-3, 2e-3, 0.8) == pytest.approx(0.4)
+    assert settling.core_amplitude(3e-3, 2e-3, 0.8) == pytest.approx(1.2)
+    assert settling.core_amplitude(3e-3, 2e-3, 0.8, 3e-3, 1.0) == pytest.approx(1.0)
+    assert settling.core_amplitude(2.5e-3, 2e-3, 0.8, 3e-3, 1.0) == pytest.approx(0.9)
+    assert settling.core_amplitude(4e-3, 2e-3, 0.8, 3e-3, 1.0) == pytest.approx(1.2)
+    # a preset under the forced run's current, in either order of the points
+    assert settling.core_amplitude(1.5e-3, 2e-3, 0.8, 1e-3, 0.45) == pytest.approx(0.625)
+    assert settling.core_amplitude(1.5e-3, 1e-3, 0.45, 2e-3, 0.8) == pytest.approx(0.625)
+
+
+def test_core_amplitude_with_a_garbled_preset_run_fails():
+    with pytest.raises(MeasureError):
+        settling.core_amplitude(1e-3, 2e-3, 0.8, 3e-3, -1.0)
+    with pytest.raises(MeasureError):
+        settling.core_amplitude(1e-3, 2e-3, 0.8, 2e-3, 0.9)

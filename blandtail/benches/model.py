@@ -12,21 +12,27 @@ from ..model import amplitude, frequency, phase_noise, settling
 from ..spice import Corner, bench, figure
 
 
+def report(part):
+    for name, value in part.figures().items():
+        figure(name, value)
+
+
 def main():
     corner = Corner()
     points = {tag: loop.quick_point(corner, f"eq_{tag}", code, vtune) for tag, (code, vtune) in loop.END_CASES.items()}
 
+    # each part prints its figures as it ends, so a later failure still leaves them in the log
     tuning = frequency.characterise(corner, points)
+    report(tuning)
     levels = amplitude.characterise(corner, points)
+    report(levels)
     loop_settling = settling.characterise(corner, points, {tag: levels.detector(tag) for tag in points})
+    report(loop_settling)
 
     # phase noise where the top band tunes fastest, at the gate of its loop
     steep, _ = tuning.steepest(0)
     noise = phase_noise.characterise(corner, 0, steep, points["c0"].gate, points["c0"].slow, tuning.frequency(0, steep))
-
-    for part in (tuning, levels, loop_settling, noise):
-        for name, value in part.figures().items():
-            figure(name, value)
+    report(noise)
     figure("pn_steep_vtune_v", steep)
     print("phase noise: an estimate built from .noise densities and transient impulse sensitivities")
 

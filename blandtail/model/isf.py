@@ -80,7 +80,8 @@ def fourier(phases, values, harmonics):
     phases, values = np.asarray(phases, float), np.asarray(values, float)
     if len(phases) != len(values) or len(phases) < 2 * harmonics + 2:
         raise MeasureError(f"{len(phases)} samples for {harmonics} harmonics")
-    gaps = np.diff(np.sort(np.concatenate([phases % (2 * np.pi), [phases.min() % (2 * np.pi) + 2 * np.pi]])))
+    reduced = np.sort(phases % (2 * np.pi))
+    gaps = np.diff(np.concatenate([reduced, [reduced[0] + 2 * np.pi]]))
     if gaps.max() > np.pi / 2:
         raise MeasureError(f"the phases leave a gap of {np.degrees(gaps.max()):.0f} degrees")
     columns = [np.ones_like(phases)]

@@ -13,8 +13,8 @@ Iota is the OTA's output current against the hold node with VCTRL held at its op
 Vhold(VCTRL) is the hold-node voltage at which the OTA would keep VCTRL still, from the loop path's
 .dc transfer, so the second term stands for the OTA's output conductance and goes to the OTA's
 full current at the ends of its output range, where VCTRL stops. GIN(VCTRL) comes from the same
-transfer. The tail current follows the filter node through the mirror's transfer, the amplitude is
-in proportion to the tail current through the case's forced run, and the hold node is the
+transfer. The tail current follows the filter node through the mirror's transfer, the amplitude
+follows the tail current through the case's forced run and a forced run at the preset gate, and the hold node is the
 detector's transfer of that amplitude. The VCTRL capacitance and the filter's time constant come
 from one .ac of the loop path at the case's operating point, so the model's linear loop has the
 OTA pole and the filter pole of that .ac and the gains of the .dc transfer.
@@ -32,8 +32,8 @@ What the model leaves out:
 - the change of Cf with its gate voltage, since Cf is a MOS capacitor whose capacitance is taken
   at the operating point, and the leakage of the open Rf shorting switch
 - the pre-charge error and the switch charge at FS fall
-- any departure of the amplitude from proportion to the tail current, as at the preset's large
-  swing at ff_hot
+- the core's swing between the forced run's current and the preset's, taken straight between the
+  two runs
 """
 
 import resource
@@ -60,6 +60,9 @@ RECORD_END = 25e-6
 OTA_SPAN = 0.3
 OTA_STEP = 2e-3
 CURVE_STEP = 50e-9
+
+# forced run at the preset gate; the swing settles within a few envelope time constants of the kick
+PRESET_STOP = 25e-9
 
 
 def one_pole_hz(frequency, response):
@@ -102,6 +105,29 @@ def settling_time(time, value, final, band=BAND):
     edge = final * (1 + band if value[last] > final else 1 - band)
     share = (edge - value[last]) / (value[last + 1] - value[last])
     return float(time[last] + share * (time[last + 1] - time[last]))
+
+
+def core_amplitude(current, run_current, run_amplitude, preset_current=None, preset_amplitude=float("nan")):
+    """Amplitude of the core at a tail current, through zero, the forced run and the preset's run.
+
+    Straight between the points and on along the last segment past them. The swing falls below
+    proportion as it grows (1.04 V at ff_hot's preset current, where proportion gives 1.15 V),
+    so without the preset's run the line through the forced run alone is taken.
+    """
+    if not (run_current > 0 and run_amplitude > 0):
+        raise MeasureError("the forced run must have a positive current and amplitude")
+    currents, amplitudes = [0.0, run_current], [0.0, run_amplitude]
+    if preset_current is not None and np.isfinite(preset_amplitude):
+        if not (preset_current > 0 and preset_amplitude > 0) or np.isclose(preset_current, run_current):
+            raise MeasureError("the preset's run must have its own positive current and amplitude")
+        currents.append(preset_current)
+        amplitudes.append(preset_amplitude)
+    order = np.argsort(currents)
+    currents, amplitudes = np.asarray(currents)[order], np.asarray(amplitudes)[order]
+    if current <= currents[-1]:
+        return float(np.interp(current, currents, amplitudes))
+    slope = (amplitudes[-1] - amplitudes[-2]) / (currents[-1] - currents[-2])
+    return float(amplitudes[-1] + slope * (current - currents[-1]))
 
 
 def worst(times):
@@ -152,6 +178,7 @@ class Case:
     run_amplitude: float
     run_current: float
     detector: Callable
+    preset_swing: float = float("nan")
 
     def __post_init__(self):
         columns = [np.asarray(values, float) for values in (self.vdet, self.vctrl, self.gate, self.current)]
@@ -197,7 +224,8 @@ class Case:
         self.vctrl_cap = transconductance * self.vctrl_tau / gain
 
     def amplitude(self, gate):
-        return self.run_amplitude * float(np.interp(gate, *self._mirror)) / self.run_current
+        return core_amplitude(float(np.interp(gate, *self._mirror)), self.run_current, self.run_amplitude,
+                              self.preset_current, self.preset_swing)
 
     def ota(self, vdet):
         return float(np.interp(vdet, *self._ota))
@@ -382,14 +410,19 @@ write {name}_ota.raw v(x1.vdet) i(vctrlheld)
 """)
     ota = corner.raw(f"{name}_ota")[-1]
 
+    # the swing at the preset current, which proportion to the forced run overstates
+    preset_gate = float(np.real(preset[f"v({loop.GATE})"][0]))
+    swing = loop.forced_run(corner, f"{name}_preset", preset_gate, point.code, point.vtune, stop=PRESET_STOP,
+                            slow=point.slow)
+
     return Case(vdet=sweep.vdet, vctrl=sweep.vctrl, gate=sweep.gate, current=sweep.current,
                 ota_vdet=np.real(ota["v(x1.vdet)"]), ota_current=np.real(ota["i(vctrlheld)"]),
                 operating_vdet=vdet,
                 vctrl_tau=1 / (2 * np.pi * one_pole_hz(frequency, vctrl)),
                 filter_tau=1 / (2 * np.pi * one_pole_hz(frequency, -ac["i(vcs)"] / vctrl)),
-                preset_gate=float(np.real(preset[f"v({loop.GATE})"][0])),
-                preset_current=-float(np.real(preset["i(vcs)"][0])),
-                run_amplitude=point.run.amplitude, run_current=point.run_current, detector=detector)
+                preset_gate=preset_gate, preset_current=-float(np.real(preset["i(vcs)"][0])),
+                run_amplitude=point.run.amplitude, run_current=point.run_current, detector=detector,
+                preset_swing=swing.amplitude)
 
 
 def characterise(corner, points, detector):
