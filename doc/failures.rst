@@ -234,7 +234,7 @@ Impulse sensitivity at 20 ps steps
   20 ps. The run took more CPU, not less (59 s against 50 s for 147 ns at tt), and the trapezoidal
   steps slowed the oscillation enough that the pulses, timed for 1/16 of a period apart, bunched
   into one part of the cycle, which the Fourier fit refused. The run stays at 10 ps, and the
-  varactor gates take 12 pulses each in place of 16 to keep the bench inside its CPU budget.
+  varactor gates take 10 pulses each in place of 16 to keep the bench inside its CPU budget.
 
 Pulse run without the tail
   A pulse run with the tail block left out of the top level, the mirror's gate held and its input

@@ -11,7 +11,7 @@ from ..spice import SimulationError
 SUPPLIES = (1.08, 1.2, 1.32)
 TEMPERATURES = (-40.0, 27.0, 125.0)
 
-# tank amplitudes of the detector table at the corner, in proportion to the case's forced run
+# tank amplitudes of the detector table at the corner, in proportion to the one the quick gate expects
 SPAN = (0.9, 1.0, 1.1)
 
 # The hold node settles with a time constant near 16 ns at tt, so no block run waits for it.
@@ -236,6 +236,11 @@ class Detector:
     @property
     def span(self):
         return self.amplitudes[0], self.amplitudes[-1]
+
+
+def expected(point):
+    """Amplitude that a quick point's gate should give, in proportion to its forced run's current."""
+    return point.run.amplitude * point.sweep.current_at(point.gate) / point.run_current
 
 
 def core_need(amplitude, run_amplitude, run_current):
@@ -504,7 +509,7 @@ def characterise(corner, points, supplies=SUPPLIES, temperatures=TEMPERATURES, f
                               point.run.vdet - point.run.vrep
                               + loop.DETECTOR_GAIN * (amplitude - point.run.amplitude), shapes[tag],
                               point.slow["x1.vb"])
-                    for index, amplitude in enumerate(np.round(point.run.amplitude * np.array(SPAN), 4))]
+                    for index, amplitude in enumerate(np.round(expected(point) * np.array(SPAN), 4))]
               for tag, point in points.items()}
     readings = block_runs(corner, "amplitude_blocks", [case for cases in tables.values() for case in cases],
                           CORNER_STOP)

@@ -18,10 +18,10 @@ PULSE_WIDTH = 20e-12
 
 # the phase is read this long after a pulse, five envelope time constants at the 130 MHz envelope pole
 READ_DELAY = 6.0e-9
-READ_WIDTH = 1.3e-9
+READ_WIDTH = 0.9e-9
 
 # the run starts with the tank kicked near its swing, settled by then at the held gate
-WARM_UP = 25e-9
+WARM_UP = 20e-9
 
 
 @dataclass
@@ -102,7 +102,7 @@ TAP = "x1.xcore.t1"
 # the tap holds 6 pF, so a pulse there moves the frequency for microseconds: the shift is read
 # as a frequency change, well after the gates have shared the charge
 TAP_CHARGE = 150e-15
-TAP_READ = (12e-9, 5e-9)
+TAP_READ = (10e-9, 3e-9)
 
 CHARGE = 20e-15
 HARMONICS = 3
@@ -314,7 +314,7 @@ def characterise(corner, code, vtune, gate, slow, frequency_guess, offset=1e6):
     """Phase noise at the offset, each term on its own, at a held gate near the loop's."""
     netlist = corner.netlist.read_text()
     period = 1 / frequency_guess
-    plan, end = schedule([(TANK, CHARGE, 16, 16), (TAIL, CHARGE, 8, 16)] + [(node, CHARGE, 12, 12) for node in GATES], period)
+    plan, end = schedule([(TANK, CHARGE, 16, 16), (TAIL, CHARGE, 8, 16)] + [(node, CHARGE, 10, 10) for node in GATES], period)
     tap = Injection(node=TAP, charge=TAP_CHARGE, at=end)
     saved = ("x1.cs", "x1.vdet", TAP)
     plot, time, tank = injection_run(corner, "pn_isf", code, vtune, gate, slow, plan, end + sum(TAP_READ) + 0.3e-9,
