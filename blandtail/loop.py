@@ -353,7 +353,7 @@ class QuickPoint:
         return self.sweep.current_at(self.run_gate)
 
 
-def quick_point(corner, tag, code, vtune, vrep_guess=0.2, cs_guess=0.6):
+def quick_point(corner, tag, code, vtune, vrep_guess=0.2, cs_guess=0.6, stop=50e-9):
     """The loop's gate for a case from one forced run, with its slow nodes.
 
     The run starts where the hold node would equal the replica, which leaves the amplitude up to
@@ -364,7 +364,7 @@ def quick_point(corner, tag, code, vtune, vrep_guess=0.2, cs_guess=0.6):
     """
     sweep = transfer(corner, f"{tag}_dc0", code, vtune, vrep_guess, cs_guess)
     gate = sweep.gate_at(vrep_guess)
-    run = forced_run(corner, f"{tag}_core", gate, code, vtune, slow={"x1.vdet": vrep_guess - HOLD_BELOW})
+    run = forced_run(corner, f"{tag}_core", gate, code, vtune, stop=stop, slow={"x1.vdet": vrep_guess - HOLD_BELOW})
     sweep = transfer(corner, f"{tag}_dc", code, vtune, run.vrep, run.cs)
     amplitude_per_gate = run.amplitude * sweep.current_slope_at(gate) / sweep.current_at(gate)
     solved = measure.linear_equilibrium(gate, run.vdet, sweep.gate_at, DETECTOR_GAIN * amplitude_per_gate)

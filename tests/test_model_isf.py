@@ -33,9 +33,10 @@ def test_phase_step_of_a_kicked_tank_is_its_known_sensitivity():
     time, voltage = kicked_oscillator(frequency, amplitude, capacitance, [(item.at, item.charge) for item in plan],
                                       stop + 0.5e-9)
     edges = np.sort(np.concatenate([measure.crossings(time, voltage), measure.crossings(time, voltage, rising=False)]))
-    for item in plan:
+    steps = isf.phase_steps(edges, [item.at for item in plan], stop, phase_noise.READ_DELAY, period)
+    for item, step in zip(plan, steps):
         item.phase = isf.oscillation_phase(time, voltage, item.at)
-        item.step = isf.phase_step(edges, item.at, period, phase_noise.READ_DELAY, phase_noise.READ_WIDTH)
+        item.step = step
     series = phase_noise.series_of(plan, "tp")
     # phase zero at the rising crossing: the kick advances the phase by q cos(theta) / (C A)
     assert series.cosine[0] == pytest.approx(1 / (capacitance * amplitude), rel=0.01)
@@ -44,19 +45,34 @@ def test_phase_step_of_a_kicked_tank_is_its_known_sensitivity():
     assert series.harmonic(2) < 0.01 / (capacitance * amplitude)
 
 
-def test_phase_step_sign_and_size():
+def test_phase_steps_sign_and_size():
     period = 400e-12
-    edges = np.arange(0, 20e-9, period / 2)
-    shifted = np.where(edges > 10e-9, edges - 0.01 * period, edges)  # crossings early: a phase advance
-    assert isf.phase_step(shifted, 10e-9, period, 6e-9, 1.3e-9) == pytest.approx(2 * np.pi * 0.01, rel=1e-6)
-    late = np.where(edges > 10e-9, edges + 0.02 * period, edges)
-    assert isf.phase_step(late, 10e-9, period, 6e-9, 1.3e-9) == pytest.approx(-2 * np.pi * 0.02, rel=1e-6)
+    edges = np.arange(0, 40e-9, period / 2)
+    times = [10e-9, 20e-9]
+    # early crossings after the first: an advance; late after the second: a retard
+    shifted = np.where(edges > 10e-9, edges - 0.01 * period, edges)
+    shifted = np.where(edges > 20e-9, shifted + 0.03 * period, shifted)
+    steps = isf.phase_steps(shifted, times, 30e-9, 6e-9, period)
+    assert steps[0] == pytest.approx(2 * np.pi * 0.01, rel=1e-6)
+    assert steps[1] == pytest.approx(-2 * np.pi * 0.03, rel=1e-6)
 
 
-def test_phase_step_needs_crossings_on_both_sides():
+def test_phase_steps_are_not_moved_by_a_slow_drift():
+    period = 400e-12
+    count = np.arange(200)
+    # the period creeps by 1e-5 over the run; a step of 0.02 periods at 30 ns
+    edges = count * period / 2 * (1 + 1e-5 * count / 200)
+    edges = np.where(edges > 30e-9, edges - 0.02 * period, edges)
+    steps = isf.phase_steps(edges, [30e-9], 38e-9, 6e-9, period)
+    assert steps[0] == pytest.approx(2 * np.pi * 0.02, rel=0.02)
+
+
+def test_phase_steps_need_crossings_on_both_sides():
     edges = np.arange(0, 10.5e-9, 200e-12)
     with pytest.raises(measure.MeasureError):
-        isf.phase_step(edges, 10e-9, 400e-12, 6e-9, 1.3e-9)
+        isf.phase_steps(edges, [10e-9], 10.4e-9, 6e-9, 400e-12)
+    with pytest.raises(measure.MeasureError):
+        isf.phase_steps(edges, [5e-9, 4e-9], 10e-9, 1e-9, 400e-12)
 
 
 def test_oscillation_phase_of_a_sine():

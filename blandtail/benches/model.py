@@ -19,7 +19,9 @@ def report(part):
 
 def main():
     corner = Corner()
-    points = {tag: loop.quick_point(corner, f"eq_{tag}", code, vtune) for tag, (code, vtune) in loop.END_CASES.items()}
+    # 40 ns forced runs: the model's parts need the swing and the gate, which settle well within it
+    points = {tag: loop.quick_point(corner, f"eq_{tag}", code, vtune, stop=40e-9)
+              for tag, (code, vtune) in loop.END_CASES.items()}
 
     # each part prints its figures as it ends, so a later failure still leaves them in the log
     tuning = frequency.characterise(corner, points)

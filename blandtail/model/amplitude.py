@@ -478,10 +478,26 @@ def solve(detector, sweep, run_amplitude, run_current):
     return amplitude
 
 
-def _transfer(corner, name, point, vrep, vdd, temp):
+def _transfer(corner, name, point, vrep, vdd, temp, span=TRANSFER_SPAN):
     """The loop's .dc transfer at a condition; CS is taken to follow the supply."""
     cs = point.run.cs + (0.0 if vdd is None else vdd - corner.vdd)
-    return loop.transfer(at(corner, temp), name, point.code, point.vtune, vrep, cs, vdd=vdd, span=TRANSFER_SPAN)
+    return loop.transfer(at(corner, temp), name, point.code, point.vtune, vrep, cs, vdd=vdd, span=span)
+
+
+def solved(corner, name, detector, point, vrep, vdd, temp):
+    """(model amplitude, loop transfer) at a condition.
+
+    The transfer spans 50 mV either side of VREP, which holds every equilibrium of the design. A
+    hold node outside it takes one more transfer, three times as wide.
+    """
+    sweep = _transfer(corner, name, point, vrep, vdd, temp)
+    try:
+        return solve(detector, sweep, point.run.amplitude, point.run_current), sweep
+    except MeasureError as error:
+        if "outside the loop transfer" not in str(error):
+            raise
+    sweep = _transfer(corner, f"{name}_wide", point, vrep, vdd, temp, span=3 * TRANSFER_SPAN)
+    return solve(detector, sweep, point.run.amplitude, point.run_current), sweep
 
 
 def characterise(corner, points, supplies=SUPPLIES, temperatures=TEMPERATURES, forced_stop=FORCED_STOP):
@@ -522,8 +538,7 @@ def characterise(corner, points, supplies=SUPPLIES, temperatures=TEMPERATURES, f
     # equilibrium at the corner
     amplitudes, currents, gates = {}, {}, {}
     for tag, point in points.items():
-        sweep = _transfer(corner, f"amplitude_{tag}_dc", point, vrep[tag], None, None)
-        amplitudes[tag] = solve(detectors[tag], sweep, point.run.amplitude, point.run_current)
+        amplitudes[tag], sweep = solved(corner, f"amplitude_{tag}_dc", detectors[tag], point, vrep[tag], None, None)
         currents[tag] = sweep.at(detectors[tag](amplitudes[tag]), sweep.current)
         gates[tag] = commanded_gate(point.sweep, detectors[tag](amplitudes[tag]), vrep[tag], point.run.vrep)
     found = [Condition(corner.vdd, corner.temp, dict(amplitudes), dict(vrep))]
@@ -539,8 +554,7 @@ def characterise(corner, points, supplies=SUPPLIES, temperatures=TEMPERATURES, f
         for tag, point in points.items():
             reading = readings[tag]
             moved = detectors[tag].shifted(reading.vdet - detectors[tag](reading.amplitude))
-            sweep = _transfer(corner, f"{name}_{tag}_dc", point, reading.vrep, supply, temp)
-            here.amplitudes[tag] = solve(moved, sweep, point.run.amplitude, point.run_current)
+            here.amplitudes[tag], _ = solved(corner, f"{name}_{tag}_dc", moved, point, reading.vrep, supply, temp)
             here.vrep[tag] = reading.vrep
         found.append(here)
 

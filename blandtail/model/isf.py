@@ -7,27 +7,48 @@ import numpy as np
 from ..measure import MeasureError, crossings
 
 
-def phase_step(edges, at, period, delay, width, guard=50e-12):
-    """Phase change in radians across a disturbance at time at, from the zero crossings around it.
+def phase_steps(edges, times, end, delay, period, guard=50e-12, before=1.0e-9, neighbours=3):
+    """Phase change in radians across each disturbance at the given times, from the zero crossings.
 
     Edges are every crossing of the differential tank voltage, rising and falling, in order, so
-    their spacing is half a period. Crossings in [at - width, at - guard] and in
-    [at + delay, at + delay + width] are fitted by one half-period and an offset on each side. A
-    phase that advances brings the crossings early, so the step is minus the offset change in
+    their spacing is half a period. The crossings between one disturbance's settled reading, delay
+    after it, and the next disturbance (or end after the last one) form a plateau; the first
+    plateau is the before-width ahead of the first disturbance. Each disturbance's plateaus and
+    those of its neighbours on both sides are fitted by one half-period and an offset a plateau,
+    so the half-period comes from some 40 ns of crossings and the offset of each plateau from its
+    own. A phase that advances brings the crossings early, so a step is minus the offset change in
     periods, times 2 pi.
     """
-    edges = np.asarray(edges, float)
+    edges, times = np.asarray(edges, float), np.asarray(times, float)
+    if len(times) < 1 or np.any(np.diff(times) <= 0) or end <= times[-1]:
+        raise MeasureError("disturbance times must rise and end after the last")
     index = np.arange(len(edges))
-    before = (edges >= at - width) & (edges <= at - guard)
-    after = (edges >= at + delay) & (edges <= at + delay + width)
-    if before.sum() < 3 or after.sum() < 3:
-        raise MeasureError(f"fewer than 3 crossings on a side of the disturbance at {at:g} s")
-    chosen = before | after
-    design = np.column_stack([np.ones(chosen.sum()), index[chosen], after[chosen].astype(float)])
-    (_, half, shift), *_ = np.linalg.lstsq(design, edges[chosen], rcond=None)
-    if not 0.4 * period < half < 0.6 * period:
-        raise MeasureError(f"fitted half period {half:g} s against a period of {period:g} s")
-    return float(-2 * np.pi * shift / (2 * half))
+    starts = np.concatenate([[times[0] - before], times + delay])
+    stops = np.concatenate([times - guard, [end - guard]])
+    plateaus = []
+    for start, stop in zip(starts, stops):
+        inside = (edges >= start) & (edges <= stop)
+        if inside.sum() < 3:
+            raise MeasureError(f"fewer than 3 crossings between {start:g} and {stop:g} s")
+        plateaus.append(inside)
+    steps = []
+    for number in range(len(times)):
+        chosen = range(max(0, number - neighbours), min(len(plateaus), number + neighbours + 2))
+        rows = np.concatenate([np.nonzero(plateaus[j])[0] for j in chosen])
+        design = np.zeros((len(rows), 1 + len(chosen)))
+        design[:, 0] = index[rows]
+        position = 0
+        for column, j in enumerate(chosen, start=1):
+            count = plateaus[j].sum()
+            design[position:position + count, column] = 1.0
+            position += count
+        solved, *_ = np.linalg.lstsq(design, edges[rows], rcond=None)
+        half = solved[0]
+        if not 0.4 * period < half < 0.6 * period:
+            raise MeasureError(f"fitted half period {half:g} s against a period of {period:g} s")
+        offsets = dict(zip(chosen, solved[1:]))
+        steps.append(float(-2 * np.pi * (offsets[number + 1] - offsets[number]) / (2 * half)))
+    return steps
 
 
 def oscillation_phase(time, tank, at):

@@ -16,9 +16,10 @@ from . import isf
 # charge a pulse puts in, about 2% of a side's peak charge; 20 ps wide, a seventeenth of a period
 PULSE_WIDTH = 20e-12
 
-# the phase is read this long after a pulse, five envelope time constants at the 130 MHz envelope pole
+# the phase is read from this long after a pulse, five envelope time constants at the 130 MHz
+# envelope pole, to the next pulse
 READ_DELAY = 6.0e-9
-READ_WIDTH = 0.9e-9
+READ_WIDTH = 1.0e-9
 
 # the run starts with the tank kicked near its swing, settled by then at the held gate
 WARM_UP = 20e-9
@@ -70,7 +71,7 @@ def injection_run(corner, name, code, vtune, gate, slow, plan, stop, extra=(), s
     """The whole circuit at a held gate with the planned pulses; returns (plot, time, tank).
 
     Each pulse of the plan gets its phase and its phase step filled in; the extra pulses are
-    only applied.
+    only applied, and the first of them ends the last plateau.
     """
     nodes = " ".join(f"v({node})" for node in ("x1.tp", "x1.tn") + tuple(saved))
     body = loop.sources(code, vtune) + loop.kick() + f"vforce {loop.GATE} 0 {gate:.5f}\n" + pulses(list(plan) + list(extra)) + f"""
@@ -87,9 +88,11 @@ write {name}.raw {nodes}
     time, tank = plot["time"], plot["v(x1.tp)"] - plot["v(x1.tn)"]
     edges = np.sort(np.concatenate([measure.crossings(time, tank), measure.crossings(time, tank, rising=False)]))
     period = 2 * float(np.median(np.diff(edges)))
-    for injection in plan:
+    end = min([item.at for item in extra] + [float(time[-1])])
+    steps = isf.phase_steps(edges, [item.at for item in plan], end, READ_DELAY, period)
+    for injection, step in zip(plan, steps):
         injection.phase = isf.oscillation_phase(time, tank, injection.at)
-        injection.step = isf.phase_step(edges, injection.at, period, READ_DELAY, READ_WIDTH)
+        injection.step = step
     return plot, time, tank
 
 

@@ -62,7 +62,7 @@ OTA_STEP = 2e-3
 CURVE_STEP = 50e-9
 
 # forced run at the preset gate; the swing settles within a few envelope time constants of the kick
-PRESET_STOP = 25e-9
+PRESET_STOP = 20e-9
 
 
 def one_pole_hz(frequency, response):

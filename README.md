@@ -149,6 +149,32 @@ on the schematic netlists before the layout was drawn, and met every row they be
 phase margin with IBIAS 20% low. Run again on the extracted core and mirror, that margin is 43.91
 degrees at tt, code 0 (44.67 on the schematic), which `signoff/pending` lists.
 
+## Model
+
+The model in `blandtail/model/` describes the VCO by equations whose parameters come from block
+runs that the `model` bench makes at each corner. The bench first takes each end case's loop gate
+from one forced run and the .dc transfer of the loop path, and every part starts from those two
+points.
+
+| Part | Equations | Block runs |
+|---|---|---|
+| frequency | f = 1/(2 pi sqrt(L C)), with the coil's 4 nH and C = C_fixed + the bank bits that are on + two varactor sections, each w dC (1 + tanh((VTUNE - V_gate - u0)/s))/2 with its gate at 0 V or at the tap | code 0 on 0.1 V steps of VTUNE, codes 1, 2 and 4 for the bits, three points of code 7 as a check, all at held gates on the extracted core with its loads |
+| amplitude | the A at which the loop's tail current I_loop(D(A)) meets the core's need I_core(A) | the detector, replica, OTA and bias with their next stages, driven at three amplitudes by the tank's own waveform (its fundamental and harmonics 2 to 4 from the forced run); the loop's .dc transfer; both again at the other supplies and temperatures |
+| settling | C dVCTRL/dt = I_ota(VDET) - I_ota(V_hold(VCTRL)) and tau dNG/dt = GIN(VCTRL) - NG, with the tail current through the mirror's transfer, the swing through the core and VDET through the detector | .ac of the loop path, the preset's operating point with FS high, the OTA's current against the hold node, a forced run at the preset gate |
+| phase noise | L(fm) = sum of S_y / (2 (2 pi fm)^2), with S_y = h0^2 S(fm) + sum of hn^2 S(n f0) / 2 for each source | one whole-circuit transient at code 0's steepest VTUNE with 20 fC pulses into TP at 16 phases, into CS at 8 phases of half a period, into each varactor gate at 10 phases and one 150 fC pulse into the tap; .noise of the tail at CS to 3 f0, of the tank's loss at TP with the pair off, of the pair's half at 32 phases of its swing, and of the gate resistors |
+
+The phase noise is an estimate built from .noise, since ngspice has no periodic noise analysis.
+Each pulse's phase step is read 6 ns after it, five envelope time constants, so the amplitude
+that the pulse moves has turned into phase by then and no separate AM-to-FM term is counted.
+The pair's noise follows its swing: its .noise at each phase is weighted by the sensitivity of
+the half that carries it (the CS sensitivity less the TP one), the white part in power and the
+flicker part in amplitude. The tank's loss enters at the harmonics only, since below f0 the coil
+holds the tank nodes at VDD. The tap, which holds 6 pF, moves the frequency for microseconds, so
+its term is its .noise voltage times the frequency change per volt that its pulse gives.
+model_amplitude holds the model against the amplitude at which the whole circuit's loop stands:
+one forced run at the gate that the model commands and one linear step through the loop's .dc
+transfer.
+
 ## Layout
 
 The core and the mirror are drawn by `layout/core.tcl` and `layout/mirror.tcl`, short Magic
@@ -255,6 +281,7 @@ run's log under `build/records/`. Their figures are in `doc/records.rst`.
 | Python 3 with numpy, scipy and pytest | command benches, measurement code and tests |
 | Magic 8.3 with the kit's technology and device generators | the drawn blocks, and their extraction inside `signoff` |
 | KLayout's Python module (`klayout`) | the resistor layers, the own rule script and the layout pictures |
+| matplotlib | the datasheet's curves (`tools/datasheet_plots.py`) |
 
 `signoff run signoff/blandtail.toml` ends in one of SIGNOFF PASS, OPEN, PARTIAL or FAIL. Only
 SIGNOFF PASS is signed off. OPEN means that every failing item is listed in `signoff/pending`,
@@ -269,9 +296,11 @@ which `.ci/run` prints.
 | `benches/` | the start-up, loop-sign and mismatch decks, the shared bench sources and kick, block benches under `blocks/`, and the recorded runs' decks and configuration under `records/` and `records.toml` |
 | `layout/` | the Magic scripts of the core and the mirror, the resistor layers, the netlist reducer, the own rule script and the picture script |
 | `blandtail/` | raw-file reader, measurements, the loop equilibrium, and the command benches |
+| `blandtail/model/` | the model: frequency, amplitude, loop settling, and phase noise with its impulse sensitivities |
+| `tools/datasheet_plots.py` | draws the datasheet's curves from the run folders of a sign-off run |
 | `signoff/` | the main configuration, the configurations of the core and the mirror, the locked limits and the pending list |
 | `tests/` | tests of the measurement code, the rule script and the netlist reducer; inputs written here are in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | the design review table, the recorded runs and crossings, the record of design failures, and the layout pictures |
+| `doc/` | the datasheet and its curves, the design review table, the recorded runs and crossings, the record of design failures, and the layout pictures |
 
 ## Benches
 
@@ -283,6 +312,7 @@ which `.ci/run` prints.
 | power | command | the equilibrium of code 7 at VTUNE 1.1 V and a 60 ns settled run, at 1.2 V and 27 C | power |
 | tuning | command | the loop's gate of each end case from one forced run and a linear step through the .dc transfer, 30 ns forced runs at every code and both ends of VTUNE and at codes 0 and 7 on 0.1 V steps, and .noise of the varactor gate nodes | tuning_low, tuning_high, tuning_continuous, tuning_sign, kvco_spread, varactor_pn |
 | mismatch | deck | detectors, replica, OTA and bias at two fixed sines, one sample a run | amplitude_mismatch |
+| model | command | two quick loop gates, then the block runs of the model's four parts (Model, below) | phase_noise, phase_noise_stretch, loop_settling, model_amplitude |
 | rules | command with `no_corners` (sign-off still runs it once a corner, 5 s each) | `layout/rules.py` on the GDS of the core and the mirror | latchup_tie_distance, wide_metal_spacing |
 | core_layout_tb | deck, in `signoff/core.toml` | the core alone at code 0, VTUNE 0.1 V, with a 1.85 mA bench tail, the inductor model and 30 fF of buffer and detector load a side, 36 ns | core_f_top |
 | mirror_tb | deck, in `signoff/mirror.toml` | the mirror alone with 0.25 mA into GIN, NG fed through 200 kOhm and 150 pF, CS held at 0.46 V, .noise at 1 MHz | mirror_noise |
