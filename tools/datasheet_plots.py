@@ -100,9 +100,10 @@ def amplitude_plot(runs, folder):
     for number, corner in enumerate(CORNERS):
         model = curves(runs, corner)["amplitude"]
         for tag, style in (("c0", "-"), ("c7", "--")):
-            supply.plot(model["supply"]["vdd_v"], model["supply"][tag], style, color=f"C{number}",
+            supply.plot(model["supply"]["vdd_v"], model["supply"][f"amp_{tag}_vpk"], style, color=f"C{number}",
                         label=f"{corner}, {tag}")
-            temperature.plot(model["temperature"]["temp_c"], model["temperature"][tag], style, color=f"C{number}")
+            temperature.plot(model["temperature"]["temp_c"], model["temperature"][f"amp_{tag}_vpk"], style,
+                             color=f"C{number}")
     for axes in (supply, temperature):
         axes.axhline(0.72, color="grey", linestyle="--", linewidth=0.8)
         axes.axhline(0.88, color="grey", linestyle="--", linewidth=0.8)
