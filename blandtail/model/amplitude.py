@@ -319,9 +319,7 @@ def block_runs(corner, name, cases, stop, vdd=None, temp=None):
     saved = " ".join(f"v(x{case.name}.{node})" for case in cases for node in _SAVED)
     body = block_body(cases) + f"""
 .save {saved}
-.options method=trap reltol=3e-4
-.control
-tran 10p {stop:.4g} 0 10p
+{loop.TRANSIENT.format(stop=stop)}
 write {name}.raw {saved}
 .endc
 """

@@ -74,18 +74,8 @@ def injection_run(corner, name, code, vtune, gate, slow, plan, stop, extra=(), s
     only applied, and the first of them ends the last plateau.
     """
     nodes = " ".join(f"v({node})" for node in ("x1.tp", "x1.tn") + tuple(saved))
-    body = loop.sources(code, vtune) + loop.kick() + f"vforce {loop.GATE} 0 {gate:.5f}\n" + pulses(list(plan) + list(extra)) + f"""
-{loop._ic(slow)}
-.save {nodes}
-.options method=trap reltol=3e-4
-.control
-tran 10p {stop:.4g} 0 10p
-write {name}.raw {nodes}
-.endc
-"""
-    corner.run(name, body)
-    plot = corner.raw(name)[-1]
-    time, tank = plot["time"], plot["v(x1.tp)"] - plot["v(x1.tn)"]
+    stimulus = loop.kick() + f"vforce {loop.GATE} 0 {gate:.5f}\n" + pulses(list(plan) + list(extra))
+    plot, time, tank = loop._transient(corner, name, code, vtune, stimulus, slow, nodes, stop, None)
     edges = np.sort(np.concatenate([measure.crossings(time, tank), measure.crossings(time, tank, rising=False)]))
     period = 2 * float(np.median(np.diff(edges)))
     end = min([item.at for item in extra] + [float(time[-1])])
