@@ -11,8 +11,11 @@ from ..spice import SimulationError
 SUPPLIES = (1.08, 1.2, 1.32)
 TEMPERATURES = (-40.0, 27.0, 125.0)
 
-# tank amplitudes of the detector table at the corner, in proportion to the one the quick gate expects
+# tank amplitudes of the detector table at the corner, in proportion to the whole circuit's at the loop gate
 SPAN = (0.9, 1.0, 1.1)
+
+# how far under the whole circuit's hold node the block runs start theirs
+BLOCK_BELOW = 0.01
 
 # The hold node settles with a time constant near 16 ns at tt, so no block run waits for it.
 # Each reading is fitted with one exponential from FIT_START on and taken at its final value.
@@ -236,11 +239,6 @@ class Detector:
     @property
     def span(self):
         return self.amplitudes[0], self.amplitudes[-1]
-
-
-def expected(point):
-    """Amplitude that a quick point's gate should give, in proportion to its forced run's current."""
-    return point.run.amplitude * point.sweep.current_at(point.gate) / point.run_current
 
 
 def core_need(amplitude, run_amplitude, run_current):
@@ -511,20 +509,28 @@ def characterise(corner, points, supplies=SUPPLIES, temperatures=TEMPERATURES, f
         raise MeasureError("the model needs at least one end case")
     start = _cpu()
 
-    # tank waveform of each case's forced run, over its last 10 ns
-    shapes = {}
+    # The whole circuit at each case's loop gate: the tank's waveform for the detector's drive,
+    # the hold node to start the block runs from, and the transistors' own loop amplitude. Its
+    # hold node starts under the quick run's, since from below it settles within 20 ns while from
+    # above it creeps, and at ss_cold the quick run's was still falling at 40 ns.
+    transistor, held, shapes = {}, {}, {}
     for tag, point in points.items():
-        plot = corner.raw(point.run_name)[-1]
-        end = float(plot["time"][-1])
-        shapes[tag] = tank_shape(plot["time"], plot["v(x1.tp)"], plot["v(x1.tn)"], end - 10e-9, end)
+        name = f"amplitude_{tag}_core"
+        slow = dict(point.slow)
+        slow["x1.vdet"] -= loop.HOLD_BELOW
+        run = transistor[tag] = loop.forced_run(corner, name, point.gate, point.code, point.vtune, stop=forced_stop,
+                                                slow=slow)
+        plot = corner.raw(name)[-1]
+        held[tag] = forced_hold(plot, forced_stop)
+        shapes[tag] = tank_shape(plot["time"], plot["v(x1.tp)"], plot["v(x1.tn)"], forced_stop - 10e-9, forced_stop)
 
-    # detector table at the corner
-    tables = {tag: [BlockCase(f"{tag}_{index}", amplitude, point.run.frequency,
-                              point.run.vdet - point.run.vrep
-                              + loop.DETECTOR_GAIN * (amplitude - point.run.amplitude), shapes[tag],
-                              point.slow["x1.vb"])
-                    for index, amplitude in enumerate(np.round(expected(point) * np.array(SPAN), 4))]
-              for tag, point in points.items()}
+    # detector table at the corner, each hold node started a little under the whole circuit's
+    tables = {tag: [BlockCase(f"{tag}_{index}", amplitude, transistor[tag].frequency,
+                              held[tag] - transistor[tag].vrep - BLOCK_BELOW
+                              + loop.DETECTOR_GAIN * (amplitude - transistor[tag].amplitude), shapes[tag],
+                              transistor[tag].slow["x1.vb"])
+                    for index, amplitude in enumerate(np.round(transistor[tag].amplitude * np.array(SPAN), 4))]
+              for tag in points}
     readings = block_runs(corner, "amplitude_blocks", [case for cases in tables.values() for case in cases],
                           CORNER_STOP)
     detectors, vrep = {}, {}
@@ -546,8 +552,8 @@ def characterise(corner, points, supplies=SUPPLIES, temperatures=TEMPERATURES, f
         name = f"amplitude_{label(vdd, temp)}"
         supply = None if np.isclose(vdd, corner.vdd) else vdd
         here = Condition(vdd, temp)
-        cases = [BlockCase(tag, amplitudes[tag], point.run.frequency, detectors[tag](amplitudes[tag]) - vrep[tag],
-                           shapes[tag], point.slow["x1.vb"]) for tag, point in points.items()]
+        cases = [BlockCase(tag, amplitudes[tag], transistor[tag].frequency, detectors[tag](amplitudes[tag]) - vrep[tag],
+                           shapes[tag], transistor[tag].slow["x1.vb"]) for tag, point in points.items()]
         readings = block_runs(corner, f"{name}_blocks", cases, CONDITION_STOP, vdd=supply, temp=temp)
         for tag, point in points.items():
             reading = readings[tag]
@@ -556,15 +562,10 @@ def characterise(corner, points, supplies=SUPPLIES, temperatures=TEMPERATURES, f
             here.vrep[tag] = reading.vrep
         found.append(here)
 
-    # transistors at the gate that the model's amplitude commands
-    transistor, held, settled = {}, {}, {}
-    for tag, point in points.items():
-        name = f"amplitude_{tag}_core"
-        run = transistor[tag] = loop.forced_run(corner, name, gates[tag], point.code, point.vtune, stop=forced_stop,
-                                                slow=point.slow)
-        held[tag] = forced_hold(corner.raw(name)[-1], forced_stop)
-        settled[tag] = loop_amplitude(point.sweep, gates[tag], run.amplitude, held[tag],
-                                      detectors[tag].slope(run.amplitude))
+    # the transistors' loop amplitude, one linear step from the run at the loop gate
+    settled = {tag: loop_amplitude(point.sweep, point.gate, transistor[tag].amplitude, held[tag],
+                                   detectors[tag].slope(transistor[tag].amplitude))
+               for tag, point in points.items()}
 
     return AmplitudeModel(corner=corner.name, vdd=corner.vdd, temp=corner.temp, detectors=detectors, vrep=vrep,
                           amplitudes=amplitudes, tail_current=currents, gates=gates, transistor=transistor,
