@@ -63,7 +63,7 @@ Pins
        rises. While it is high the tail runs at a preset current, the gate filter capacitor and
        the bank's off nodes are pre-charged, and the amplitude loop is open. Without the pulse the
        filter capacitor charges through its 200 kOhm resistor and half amplitude comes 5 to 15 us
-       after EN in place of 32 to 76 ns.
+       after EN in place of 31 to 76 ns.
    * - B0, B1, B2
      - input
      - Coarse code, B2 the MSB. Frequency falls as the code rises.
@@ -101,6 +101,258 @@ Operating conditions
    * - Load
      - the input pair of a CML divide-by-2 latch with 20 fF of wire on each output
 
-The pair's drains swing to about VDD + 0.5 V, 1.8 V above the substrate at 1.32 V. That is a
-reverse bias of the drain junctions. Across any two terminals of a pair device the peak is under
-1.1 V at every corner.
+The pair's drains swing to about VDD + 0.4 V, 1.7 V above the substrate at 1.32 V, which is a
+reverse bias of their junctions. Across any two terminals of a pair device the peak stays under
+1.1 V at every corner through the 200 ns of the start-up run.
+
+Performance
+-----------
+
+Every figure is from the CI check of commit 288e434 on 2026-12-26, the worst over the corners tt
+(1.20 V, 27 C), ss_cold (1.08 V, -40 C, passives wcs), ss_hot (1.08 V, 125 C, passives wcs) and
+ff_hot (1.32 V, 125 C, passives bcs), and over code 0 at VTUNE 0.1 V and code 7 at 1.1 V where the
+bench runs both. Extracted figures hold the core and the mirror extracted from their layout with
+every other block as schematic, schematic figures hold no drawn block, and model figures come from
+the model, whose block runs hold the extracted core and mirror.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 18 12 16
+
+   * - Quantity
+     - Limit
+     - Figure
+     - Corner
+     - Source
+   * - Lowest frequency, any code and VTUNE
+     - 2.25 GHz max
+     - 2.215 GHz
+     - ff_hot
+     - extracted
+   * - Highest frequency, any code and VTUNE
+     - 2.55 GHz min
+     - 2.578 GHz
+     - ss_hot
+     - extracted
+   * - Least overlap of adjacent bands
+     - 0 min
+     - 21.6 MHz
+     - ss_hot
+     - extracted
+   * - Steepest over shallowest Kvco, VTUNE 0.2 to 1.0 V
+     - 3 max
+     - 2.03
+     - ss_cold
+     - extracted
+   * - Settled tank amplitude, differential peak
+     - 0.72 to 0.88 V
+     - 0.769 to 0.848 V
+     - ff_hot, ss_cold
+     - extracted
+   * - Amplitude set by the detectors, replica and OTA with mismatch, mean and 3 sigma of 12 samples
+     - 0.72 to 0.88 V
+     - 0.761 to 0.832 V
+     - ss_cold, ff_hot
+     - schematic
+   * - Settled amplitude with the mismatch shift added, bound farthest from 0.80 V
+     - 0.72 to 0.88 V
+     - 0.876 V
+     - ss_cold
+     - extracted
+   * - Drift of a run started at the loop's equilibrium
+     - 2% max
+     - 0.67%
+     - ss_hot
+     - extracted
+   * - Time from EN to half amplitude, from a 10 mV kick
+     - 150 ns max
+     - 75.7 ns
+     - ss_cold
+     - extracted
+   * - Output into the divider at 200 ns, differential peak
+     - 0.3 V min
+     - 0.465 V
+     - ss_cold
+     - extracted
+   * - Tail output noise at 1 MHz
+     - 25 pA/rtHz max
+     - 21.6 pA/rtHz
+     - ff_hot
+     - extracted
+   * - Supply pushing
+     - 50 MHz/V max
+     - 17.7 MHz/V
+     - ff_hot
+     - extracted
+   * - Supply power at 1.2 V and 27 C
+     - 10 mW max
+     - 6.35 mW
+     - tt
+     - extracted
+   * - Amplitude loop phase margin
+     - 45 degrees min
+     - 47.2 degrees
+     - tt
+     - extracted
+   * - Amplitude loop crossover
+     - 100 kHz max
+     - 95.8 kHz
+     - ff_hot
+     - extracted
+   * - Peak VGS, VDS and VGD of the pair through start-up
+     - 1.5 V max
+     - 1.08 V
+     - ff_hot
+     - extracted
+   * - Phase noise at 1 MHz offset, an estimate built from .noise
+     - -108 dBc/Hz max
+     - -113.6 dBc/Hz
+     - ss_cold
+     - model
+   * - Phase noise at 1 MHz offset, stretch goal
+     - -114 dBc/Hz max
+     - -113.6 dBc/Hz, missed
+     - ss_cold
+     - model
+   * - Time from enable until the amplitude stays within 10%
+     - 20 us max
+     - 14.9 us
+     - ff_hot
+     - model
+   * - Model against the transistors, settled amplitude
+     - 5% max
+     - 0.54%
+     - tt
+     - model
+   * - Varactor bias noise bound at 1 MHz (steepest Kvco step on one section)
+     - -119 dBc/Hz max
+     - -121.8 dBc/Hz
+     - ss_cold
+     - extracted
+   * - VCTRL travel against the amplitude error after enable
+     - 20 mV min
+     - 39.0 mV
+     - ff_hot
+     - extracted
+   * - Drift figure of a run started 10% off the equilibrium
+     - 8 to 12%
+     - 13.04%, open
+     - ss_cold
+     - extracted
+
+The drift figure of a start placed 10% off is a check of the drift measurement itself, and it
+reads 13.04% and 12.24% at code 7 at ss_cold and ss_hot, where the detector gain fitted through
+the forced runs lies under the slope at the equilibrium. It is listed as open in the project's
+pending list. The stretch goal for phase noise is missed at ss_cold by 0.4 dB.
+
+Tuning
+------
+
+The model's frequency against VTUNE at tt, every code, with the band edges of the transistor runs
+at each corner:
+
+.. image:: frequency.png
+
+Kvco at tt, every code. The steepest point of code 0 lies between VTUNE 0.42 and 0.57 V over the
+corners, at 126 to 154 MHz/V, and code 7 reaches 78 to 89 MHz/V.
+
+.. image:: kvco.png
+
+The model's frequency agrees with the transistor runs it was fitted on within 0.86 MHz rms at
+every corner, and with the three points of code 7, on which it was not fitted, within 2.2 MHz.
+
+Amplitude and settling
+----------------------
+
+The amplitude loop holds the tank within 0.77 to 0.87 V over supply and temperature at every
+process corner, in the model. Over 1.08 to 1.32 V the settled amplitude moves by at most 17 mV,
+and over -40 to 125 C by at most 19 mV, both at ss_cold.
+
+.. image:: amplitude.png
+
+After enable, fast-start runs the tail at its preset current for 100 ns, and the loop then
+brings the amplitude to its settled value. The model's envelope follows the recorded 25 us
+transistor runs at ss_cold and ff_hot within 3.5% from 10 us on.
+
+.. image:: settling.png
+
+Start-up at tt, from EN to the settled swing:
+
+.. image:: startup.png
+
+Phase noise
+-----------
+
+The phase noise is an estimate built from .noise densities and impulse sensitivities, since
+ngspice has no periodic noise analysis. It is taken at code 0 at its steepest VTUNE, where the
+varactor bias noise is largest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term at 1 MHz, dBc/Hz
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - Tank loss
+     - -121.5
+     - -123.2
+     - -120.2
+     - -118.7
+   * - Pair
+     - -119.5
+     - -115.5
+     - -118.3
+     - -118.1
+   * - Tail
+     - -127.7
+     - -120.2
+     - -125.4
+     - -127.6
+   * - Varactor gate resistors
+     - -126.2
+     - -127.7
+     - -126.7
+     - -125.2
+   * - Varactor tap
+     - -163.5
+     - -163.7
+     - -156.2
+     - under -200
+   * - Total
+     - -116.5
+     - -113.6
+     - -115.3
+     - -114.7
+
+At ss_cold, the worst corner, against offset, with each term:
+
+.. image:: phase_noise.png
+
+Layout
+------
+
+The core (pair, varactors, bank and their drivers) and the tail's mirror are drawn. Both have zero
+DRC errors in the kit's KLayout deck and match their schematics in LVS. Every other block is a
+schematic, with no area given.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size
+     - Area
+   * - core
+     - 94.0 x 218.9 um
+     - 20,572 um2
+   * - mirror
+     - 226 x 38 um
+     - 8,588 um2
+
+.. image:: core.png
+
+.. image:: mirror.png
+
+The curves on this page are drawn by ``tools/datasheet_plots.py`` from the run folders of the CI
+check named above, and the layout pictures by ``layout/picture.py`` from the GDS.

@@ -357,26 +357,64 @@ run on copies. The plan was revised to match. Each finding is kept here with wha
 Phase-noise estimate
 --------------------
 
-This hand estimate at 1 MHz offset stands until the model replaces it. The varactor term is the
-``varactor_pn`` bound of the CI check of 21903fb, worst over the corners. The other two terms are
-the first-cut review's hand figures at 125 C (finding R27), not derived again for the new tank.
+Before the model was built, the phase noise at 1 MHz was estimated by hand from three terms. The
+model now gives it term by term at every corner, from .noise densities weighted by impulse
+sensitivities taken from charge pulses (Model, in the README), at code 0 where VTUNE tunes it
+fastest. Both are estimates built from .noise. The model's figures are from the CI check of commit
+288e434, and the hand figures from the first-cut review (R27) and the CI check of 21903fb.
 
 .. list-table::
    :header-rows: 1
-   :widths: 50 15 35
+   :widths: 34 14 13 13 13 13
 
-   * - Term
-     - dBc/Hz
-     - Source
-   * - Tank, pair and tail, by Rael-Abidi (R of 640 Ohm, 0.80 V differential peak, F about 4.5)
-     - -117.6
-     - first-cut review, R27
-   * - Varactor bias network, the steepest Kvco step on one section (ss_cold, code 0)
-     - -121.3
-     - ``varactor_pn``, CI check of 21903fb
-   * - Tail AM-to-FM
-     - -120
-     - first-cut review, R27
-   * - Sum of the three
+   * - Term, dBc/Hz
+     - Hand estimate
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - Tank loss
+     - -117.6 with the pair and tail (Rael-Abidi, R of 640 Ohm, F about 4.5)
+     - -121.5
+     - -123.2
+     - -120.2
+     - -118.7
+   * - Pair
+     -
+     - -119.5
+     - -115.5
+     - -118.3
+     - -118.1
+   * - Tail, at 1 MHz and near 2f0 and its harmonics
+     - -120 (the tail's AM-to-FM)
+     - -127.7
+     - -120.2
+     - -125.4
+     - -127.6
+   * - Varactor gate resistors
+     - -121.3 (``varactor_pn`` bound, ss_cold)
+     - -126.2
+     - -127.7
+     - -126.7
+     - -125.2
+   * - Varactor tap
+     -
+     - -163.5
+     - -163.7
+     - -156.2
+     - under -200
+   * - Sum
      - -114.6
-     - against -108 (limit) and -114 (stretch)
+     - -116.5
+     - -113.6
+     - -115.3
+     - -114.7
+
+The model's sum lies within 1 dB of the hand estimate at the worst corner, ss_cold, but its terms
+differ. The pair, weighted by its conduction over the cycle, is the largest term at every corner,
+with the tank's loss 0.6 dB under it at ff_hot. The tail's term is largest at ss_cold, where the
+tail's sensitivity at CS is twice that at tt (0.12 against 0.064 mrad/fC). The gate resistors,
+with their noise at f0 and 2f0 taken through the sensitivity of the gate nodes, lie 3.2, 5.9 and
+3.8 dB under the ``varactor_pn`` figure at tt, ss_cold and ss_hot, and equal it at ff_hot
+(-125.2 dBc/Hz both), where that figure takes the steepest Kvco step on one section and the gate
+node's density at 1 MHz alone.

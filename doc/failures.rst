@@ -242,3 +242,42 @@ Pulse run without the tail
   and source stepping, and the transient operating point had not finished after several times
   the whole-circuit run's CPU, so the pulse run keeps the whole top level with the filter node
   held.
+
+Phase steps from two short windows
+  The first pulse run read each phase step from two windows of about three periods, one before
+  the pulse and one after it, each fitting its own half-period. A half-period from so few
+  crossings, carried over the 7 ns between the windows, moved the steps by several mrad, and the
+  tank's first harmonic changed by 20% with the width of the windows. Each step now takes the
+  offsets of whole plateaus between pulses, with one half-period fitted over the plateaus of its
+  neighbours (about 50 ns of crossings), and the tank's first harmonic moves by up to 9% as the
+  reading delay goes from 4 to 6 ns.
+
+Detector block driven by a pure sine
+  The amplitude model first drove the detector block with pure sines. At the same amplitude its
+  hold node read 9 mV (code 0) and 19 mV (code 7) over the whole circuit's at tt, which put the
+  model 2.9% and 5.8% under the transistors' loop amplitude. Each tank side carries a second
+  harmonic of 7 to 13% and a fourth of 6 to 7%, common to both sides, which lower the crests that
+  the followers detect. The block is now driven by the fundamental and harmonics 2 to 4 in the
+  ratios and phases of the whole circuit's own forced run at the loop gate. Taken from the quick
+  run at its first gate, 10% off in amplitude at ff_hot, the harmonics had the opposite effect on
+  the crest and the model read 4.1% high there, so the shape comes from the run at the loop gate.
+
+Detector block started off its settled level
+  With harmonics in the drive each side starts away from its mean at time zero, and the coupling
+  capacitors charged to that level took the 16 ns of the gate bias to clear, which left the hold
+  node 11 mV low at the end of a 25 ns run. The gates now start that far above VB. A first try set
+  only the gates and let VB float in the operating point, where the pull of the gate resistors
+  lifted it by about 40 mV, and its divider holds it there for about 1 us. VB is now held at its
+  own level for the operating point as well.
+
+Hold node of a short run at ss_cold
+  At ss_cold the quick run's hold node starts above its settled value and was still falling at
+  40 ns, so the detector block runs, started from it, had more than 10 mV left to fall and the
+  fit refused them. The whole-circuit run at the loop gate now starts its hold node 20 mV under
+  the quick run's, and the block runs 10 mV under that run's fitted value, from where both settle
+  within their runs.
+
+Phase gap of samples past a turn
+  The Fourier fit's check for an even spread of phases took the lowest phase before reducing the
+  phases to one turn. The tail's samples, repeated half a period on, then showed a gap of 180
+  degrees that was not there, and the model stopped at tt. The phases are now reduced first.

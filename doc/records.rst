@@ -489,3 +489,85 @@ moves with its RfCf until the error is small. At ff_hot, code 7 that phase is st
 25 us: VCTRL reads 0.122 V against the equilibrium's 0.192 V, and the amplitude is still falling
 by 3.3 mV a microsecond, 1.3 mV above the settle bench's value. Its 25 us figure is therefore not
 a settled value. The model's loop settling is to be held against these envelopes.
+
+The model's settling against these runs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model bench of the CI check of commit 288e434 gives the envelope after enable at the same
+corners and codes, from its block runs on the extracted core and mirror (Model, in the README). The
+recorded runs above are from the schematic netlists of commit f04b846, so the two differ by the
+layout as well as by the model. The model's settling time in the last column is measured against
+its own amplitude at 25 us, as the record's is.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, code
+     - Record: envelope at 1, 5, 10, 20 us, V
+     - Model: envelope at 1, 5, 10, 20 us, V
+     - Record: settling, us
+     - Model: settling, us
+   * - ss_cold, 0
+     - 0.650, 0.730, 0.803, 0.835
+     - 0.705, 0.768, 0.831, 0.852
+     - 6.3
+     - 4.8
+   * - ss_cold, 7
+     - 0.649, 0.707, 0.758, 0.814
+     - 0.694, 0.735, 0.780, 0.841
+     - 7.7
+     - 8.5
+   * - ff_hot, 0
+     - 0.988, 0.890, 0.795, 0.765
+     - 1.010, 0.900, 0.802, 0.772
+     - 7.4
+     - 7.3
+   * - ff_hot, 7
+     - 1.005, 0.952, 0.897, 0.822
+     - 1.051, 0.983, 0.917, 0.831
+     - 11.7
+     - 13.0
+
+The model reads higher than the record by up to 8.5% at 1 us (ss_cold, code 0) and by at most
+3.5% from 10 us on. At ss_cold its swing when FS falls, 0.703 V at code 0 from a forced run at
+the preset gate, lies over the record's 0.650 V at 1 us; the cause of that difference was not
+looked into. At ff_hot, code 7, where the gate filter slews longest, the model settles 1.3 us later
+than the record. The row loop_settling takes the model's time against its own final amplitude at 50 us,
+14.9 us at ff_hot, code 7, the worst of the four corners.
+
+The replica tap slip in the model
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The planted fault ``tests/faults/swapped_replica_taps.patch`` exchanges the lengths of the replica
+divider's two lower resistors. The model bench was run at tt on commit 288e434 with the patch
+applied (``signoff sim signoff/blandtail.toml model --corner tt`` in a patched copy), beside the
+CI check of the same commit without it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt
+     - Without the slip
+     - With the slip
+   * - Model amplitude, code 0 and code 7, V
+     - 0.810, 0.835
+     - 0.601, 0.675
+   * - Transistors' loop amplitude, code 0 and code 7, V
+     - 0.806, 0.834
+     - 0.616, 0.712
+   * - model_amplitude, %
+     - 0.54
+     - 5.23
+   * - Model frequency at code 0, VTUNE 0.1 V, GHz
+     - 2.632
+     - 2.647
+
+The slip lifts the detector gate bias by about 0.1 V, so the loop holds the tank about 0.2 V lower,
+and the model's amplitude follows the transistors' down, 2.4% (code 0) and 5.2% (code 7) under
+them. The smaller swing also raises the top frequency by 15 MHz. The model's settling part stops
+with the slip, since the loop amplifier is saturated at the new operating point (loop gain 0.0015
+at 10 Hz), so the bench prints no phase noise either. Signoff catches the slip on
+amplitude_mismatch at every corner: the loop amplifier's imbalance barely changes between the
+mismatch deck's two sines of 0.78 and 0.82 V, and the amplitude that the deck extrapolates from
+them lies far outside 0.72 to 0.88 V (-0.90 V at tt, in a run of the deck with the patch applied
+to commit 757df4f, whose deck and blocks are the same as those of 288e434).

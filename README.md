@@ -48,13 +48,14 @@ drawn, and every other block is a schematic.
 
 ## Results
 
-Every figure below is from the CI check of commit 1e42202 on 2026-12-26 (`.ci/run` in a clean clone
-with an empty HOME). The sign-off of the main configuration ended in SIGNOFF OPEN, with the three
-model rows open as not built and drift_guard open at two corners, and the configurations of the
-core and the mirror ended in SIGNOFF PASS. The Netlist column tags each figure. Extracted means the
-core and the mirror extracted from their layout and reduced as described under Layout, with every
-other block as schematic. Schematic means that the bench holds no drawn block. Each figure is the
-worst of code 0 (VTUNE 0.1 V) and code 7 (VTUNE 1.1 V) at that corner where the bench runs both.
+Every figure below is from the CI check of commit 288e434 on 2026-12-26 (`.ci/run` in a clean clone
+with an empty HOME). The sign-off of the main configuration ended in SIGNOFF OPEN, with drift_guard
+open at two corners, and the configurations of the core and the mirror ended in SIGNOFF PASS. The
+Netlist column tags each figure. Extracted means the core and the mirror extracted from their layout
+and reduced as described under Layout, with every other block as schematic. Schematic means that
+the bench holds no drawn block. Model means a figure of the model (Model, below), whose block runs
+hold the extracted core and mirror. Each figure is the worst of code 0 (VTUNE 0.1 V) and code 7
+(VTUNE 1.1 V) at that corner where the bench runs both.
 
 | Row | Limit | Unit | Netlist | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|---|
@@ -72,6 +73,10 @@ worst of code 0 (VTUNE 0.1 V) and code 7 (VTUNE 1.1 V) at that corner where the 
 | power, at 1.2 V and 27 C | ≤ 10 | mW | extracted | 6.348 | 6.288 |  | 6.331 |
 | loop_phase_margin | ≥ 45 | deg | extracted | 47.20 | 48.81 | 57.00 | 48.51 |
 | loop_crossover | ≤ 100 | kHz | extracted | 87.58 | 76.96 | 55.36 | 95.84 |
+| phase_noise, at 1 MHz, an estimate built from .noise | ≤ -108 | dBc/Hz | model | -116.5 | -113.6 | -115.3 | -114.7 |
+| phase_noise_stretch (stretch) | ≤ -114 | dBc/Hz | model | -116.5 | -113.6, missed | -115.3 | -114.7 |
+| loop_settling | ≤ 20 | us | model | 0.78 | 8.66 | 0.10 | 14.88 |
+| model_amplitude | ≤ 5 | % | model | 0.536 | 0.394 | 0.443 | 0.282 |
 | pair_peak_vgs | ≤ 1.5 | V | extracted | 0.9169 | 0.7348 | 0.7933 | 1.0817 |
 | pair_peak_vds | ≤ 1.5 | V | extracted | 0.9145 | 0.7341 | 0.7923 | 1.0807 |
 | pair_peak_vgd | ≤ 1.5 | V | extracted | 0.9069 | 0.6316 | 0.7760 | 1.0709 |
@@ -119,16 +124,17 @@ to the bank's off-state capacitance at code 0 and is shorted by the on switches 
 fixed trim cap was set on the extracted core so that the two ends keep similar margins. The amplitude at code 7 rises by about 11 mV at tt and
 ss_cold, and the tail noise moves by under 0.4 pA/rtHz.
 
-The stretch row (-114 dBc/Hz) and the rows of the model (phase noise, loop settling, agreement
-of model and transistors) are not measured yet: the model is not built. `signoff/pending` lists
-them with every other part not built yet. The rows after `loop_crossover` are the project's own:
-the pair's peak voltages through start-up, the drift figure of a start placed 10% off the
-equilibrium, the count of tuning steps where frequency rises with VTUNE, the settled amplitude of
-codes 0 and 7 with the mismatch samples' shift of the balance amplitude added to it, the steepest
-over the shallowest Kvco, a bound on the varactor bias network's phase noise, the travel of VCTRL
-against the amplitude error after enable, and the two layout rules of the own rule script. The
-swapped loop amplifier inputs, planted as a fault, fail `loop_sign` at every corner, and the
-mirror's bus halves drawn too close fail `wide_metal_spacing`.
+The rows after `model_amplitude` are the project's own: the pair's peak voltages through start-up,
+the drift figure of a start placed 10% off the equilibrium, the count of tuning steps where
+frequency rises with VTUNE, the settled amplitude of codes 0 and 7 with the mismatch samples' shift
+of the balance amplitude added to it, the steepest over the shallowest Kvco, a bound on the varactor
+bias network's phase noise, the travel of VCTRL against the amplitude error after enable, and the
+two layout rules of the own rule script. The stretch row of phase noise is printed and gates
+nothing; it is missed at ss_cold by 0.4 dB, where the pair's term is -115.5 dBc/Hz. Three planted
+faults are caught: the swapped loop amplifier inputs fail `loop_sign` at every corner, the replica
+divider's two lower resistors exchanged (which moves the model's amplitude from 0.810 to 0.587 V at
+code 0, tt, Recorded runs and crossings) fail `amplitude_mismatch`, and the mirror's bus halves
+drawn too close fail `wide_metal_spacing`.
 
 drift_guard is open at ss_cold and ss_hot, code 7, where the loop gain is least. On the extracted
 core the hold node at code 7 rises about 0.2 V a volt of amplitude below 0.8 V and 0.46 V above it,
@@ -333,27 +339,29 @@ trapezoidal steps of at most 10 ps.
 
 ## CPU time
 
-The CI check named above used 5352 s of CPU (user plus system, from `/usr/bin/time -v`), 89.2
-minutes, and 802 s of wall time on eight cores. Each run is one ngspice thread, and sign-off runs at
-most eight at once, so the span of a run folder's file times is taken as its CPU time. The whole-circuit
-benches run the core and the mirror extracted, which costs 15 to 32% more than the schematic netlists
-did (the CI check of 5e2cc12).
+The CI check named above used 6974 s of CPU (user plus system, from `/usr/bin/time -v`), 116.2
+minutes, and 1134 s of wall time on eight cores. Each run is one ngspice thread, and sign-off runs
+at most eight at once, so the span of a run folder's file times is taken as its CPU time. The
+whole-circuit benches run the core and the mirror extracted.
 
 | Bench | Configuration | CPU time a run, s | Runs | CPU time in all, s |
 |---|---|---|---|---|
-| settle | main | 586 to 608 | 4 | 2401 |
-| tuning | main | 353 to 376 | 4 | 1454 |
-| startup | main | 114 to 136 | 4 | 496 |
-| mismatch | main | 9 to 12 | 48 | 490 |
-| power | main | 65 to 80 | 3 | 212 |
-| loopsign | main | 17 to 23 | 4 | 80 |
+| settle | main | 594 to 625 | 4 | 2451 |
+| tuning | main | 356 to 368 | 4 | 1451 |
+| model | main | 246 to 261 | 4 | 1016 |
+| mismatch | main | 9 to 15 | 48 | 503 |
+| startup | main | 114 to 135 | 4 | 499 |
+| power | main | 69 to 86 | 3 | 228 |
+| loopsign | main | 17 to 22 | 4 | 78 |
 | rules | main | 5 | 4 | 19 |
-| core_layout_tb | core | 13 to 14 | 3 | 40 |
+| core_layout_tb | core | 13 to 14 | 3 | 41 |
 | mirror_tb | mirror | under 1 | 3 | 1 |
 
-The drawn blocks' own cost is small. `make layout extract`, which draws both blocks in Magic, adds
-the resistor layers, extracts both and reduces the netlists, took 8.6 s of CPU. A whole sign-off of
-`signoff/core.toml` (DRC, LVS, extraction and its bench at three corners) took 56 s of CPU and 15 s
-of wall time, and of `signoff/mirror.toml` 17 s and 6 s, measured by running each again after the
-CI check. The planted faults rerun the loop-sign deck and the rule script at four corners, in
-27 s of wall time, and pytest and the tool installs take a few seconds more.
+The settle and tuning benches each take more than 300 s a corner. The model bench takes 246 to 261 s.
+Run alone at ss_cold on the same commit (`signoff sim`), its phase-noise part took 118 s of it,
+nearly all in the pulse run, the two quick loop gates 31 s, the frequency runs 41 s, the
+amplitude runs 52 s and the settling runs 19 s.
+The planted faults rerun the loop-sign deck, the mismatch deck and the rule script at four
+corners, in 260 s of wall time. `make layout extract` takes about 9 s of CPU, and the sign-offs of
+`signoff/core.toml` and `signoff/mirror.toml` (DRC, LVS, extraction and their benches) about a
+minute together.
