@@ -346,7 +346,6 @@ class QuickPoint:
     run: Point
     run_gate: float
     sweep: Sweep
-    run_name: str = ""
 
     @property
     def run_current(self):
@@ -370,8 +369,7 @@ def quick_point(corner, tag, code, vtune, vrep_guess=0.2, cs_guess=0.6, stop=50e
     solved = measure.linear_equilibrium(gate, run.vdet, sweep.gate_at, DETECTOR_GAIN * amplitude_per_gate)
     slow = dict(run.slow)
     slow["x1.vdet"] = run.vdet + DETECTOR_GAIN * amplitude_per_gate * (solved - gate)
-    return QuickPoint(code=code, vtune=vtune, gate=solved, slow=slow, run=run, run_gate=gate, sweep=sweep,
-                      run_name=f"{tag}_core")
+    return QuickPoint(code=code, vtune=vtune, gate=solved, slow=slow, run=run, run_gate=gate, sweep=sweep)
 
 
 def quick_gate(corner, tag, code, vtune, vrep_guess=0.2, cs_guess=0.6):

@@ -19,9 +19,8 @@ BLOCK_BELOW = 0.01
 
 # The hold node settles with a time constant near 16 ns at tt, so no block run waits for it.
 # Each reading is fitted with one exponential from FIT_START on and taken at its final value.
-# At the corner the hold node starts at the whole-circuit run's offset from VREP, which lies 5 to
-# 25 mV under the block's at tt, so those runs are longer. The other conditions start at the
-# corner's offset, within 1 or 2 mV.
+# At the corner the hold node starts BLOCK_BELOW under the whole circuit's, so those runs are
+# longer. The other conditions start at the corner's fitted offset, within 1 or 2 mV.
 PRESETTLE = 3e-9
 FIT_START = 5e-9
 CORNER_STOP = 25e-9

@@ -6,6 +6,7 @@ here is an estimate built from .noise.
 """
 
 from dataclasses import dataclass, field
+from types import SimpleNamespace
 
 import numpy as np
 
@@ -333,8 +334,8 @@ def characterise(corner, code, vtune, gate, slow, frequency_guess, offset=1e6):
     harmonics = frequency * np.arange(1, HARMONICS + 1)
     points = np.concatenate([offsets, harmonics])
     settled = (time >= WARM_UP - 5e-9) & (time <= WARM_UP)
-    operating = type("Operating", (), {"code": code, "vtune": vtune, "cs": float(np.mean(plot["v(x1.cs)"][settled])),
-                                       "vdet": float(np.mean(plot["v(x1.vdet)"][settled])), "slow": slow})
+    operating = SimpleNamespace(code=code, vtune=vtune, cs=float(np.mean(plot["v(x1.cs)"][settled])),
+                                vdet=float(np.mean(plot["v(x1.vdet)"][settled])), slow=slow)
     tail = spectrum_at(*loop.tail_spectrum(corner, "pn_tail", operating, stop=3.2 * frequency, points=10), points) ** 2
     tank_loss, tap_voltage = tank_noise(corner, "pn_tank", code, vtune, netlist, points)
     resistors = resistor_noise(corner, "pn_gates", gate_resistors(netlist), points)
