@@ -12,7 +12,7 @@ import numpy as np
 
 from .. import loop, measure
 from ..spice import SimulationError
-from . import isf
+from . import frequency, isf
 
 # charge a pulse puts in, about 2% of a side's peak charge; 20 ps wide, a seventeenth of a period
 PULSE_WIDTH = 20e-12
@@ -104,18 +104,10 @@ HARMONICS = 3
 
 def subcircuit(text, name):
     """Lines of one subcircuit of a netlist, continuation lines joined."""
-    lines, inside = [], False
-    for line in text.replace("\n+", " ").splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == name:
-            inside = True
-        elif words[0].lower() == ".ends" and inside:
-            return lines
-        elif inside:
-            lines.append(line)
-    raise SimulationError(f"the netlist has no subcircuit {name}")
+    try:
+        return [" ".join(words) for words in frequency.subcircuit(text.replace("\n+", " "), name)]
+    except measure.MeasureError:
+        raise SimulationError(f"the netlist has no subcircuit {name}") from None
 
 
 def instances(lines, model, terminals):
