@@ -26,17 +26,19 @@ PYTHON_EXE ?= python3
 
 layout: $(DRAWN:%=build/layout/%.gds)
 
-build/layout/%.gds: layout/%.tcl layout/finish_gds.py
+build/layout/%.gds: layout/%.tcl layout/cells.tcl layout/finish_gds.py
 	rm -rf build/layout/$*
 	mkdir -p build/layout/$*
 	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl </dev/null >magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	test -s build/layout/$*/$*.gds || { tail -20 build/layout/$*/magic.log; echo "no GDS from layout/$*.tcl"; exit 1; }
+	cd build/layout/$* && DRAWN_CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/cells.tcl </dev/null >cells.log 2>&1 || { tail -20 cells.log; exit 1; }
+	test -s build/layout/$*/$*.cells.spice || { tail -20 build/layout/$*/cells.log; echo "no drawn cells' netlist of $*"; exit 1; }
 	$(PYTHON_EXE) layout/finish_gds.py build/layout/$*/$*.gds $@
 
-# Magic's netlists, then reduced for simulation
+# Magic's netlists, then reduced for simulation with the drawn cells' netlist
 extract: layout
 	signoff extract $(CONFIG) $(foreach cell,$(DRAWN),-D $(cell)_netlist=) $(DRAWN)
-	for cell in $(DRAWN); do python3 layout/reduce_netlist.py build/extracted/$$cell.spice build/extracted/$$cell.reduced.spice || exit 1; done
+	for cell in $(DRAWN); do python3 layout/reduce_netlist.py build/extracted/$$cell.spice build/layout/$$cell/$$cell.cells.spice build/extracted/$$cell.reduced.spice || exit 1; done
 
 # every bench simulates the drawn blocks' netlists, so each target extracts them first
 $(BENCHES) $(BLOCKS): extract

@@ -2,8 +2,11 @@
 
 * cross-coupled pair
 * wide for moderate inversion, vgs at 2.5 mA is 0.62 V at ss_cold
-xm1 TP TN CS VSS sg13_lv_nmos w=240u l=0.13u ng=48 as=47.1p ad=45.6p ps=268.8u pd=258.2u
-xm2 TN TP CS VSS sg13_lv_nmos w=240u l=0.13u ng=48 as=47.1p ad=45.6p ps=268.8u pd=258.2u
+* Each side is drawn as 12 interleaved cells of 4 fingers, written with the kit's multiplier: the
+* kit counts one outer fringe a device, so 12 cells of ng = 4 carry 22 fF more gate capacitance
+* than one device of ng = 48 (316 against 294 fF at tt, VGS 0.6 V).
+xm1 TP TN CS VSS sg13_lv_nmos w=20u l=0.13u ng=4 m=12 as=3.925p ad=3.8p ps=22.4u pd=21.52u $ 240 um in all
+xm2 TN TP CS VSS sg13_lv_nmos w=20u l=0.13u ng=4 m=12 as=3.925p ad=3.8p ps=22.4u pd=21.52u
 xmd1 CS VSS CS VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=2.2p ad=1.9p ps=11.2u pd=10.8u $ dummies closing the row
 xmd2 CS VSS CS VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=2.2p ad=1.9p ps=11.2u pd=10.8u
 
@@ -36,7 +39,7 @@ xd0c S0 N0 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=
 xd0d S0 N0 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xc0p0 TP P0 cap_cmim w=9.45u l=9.45u $ 134 fF, a 110 fF step per side after the off-state loss
 xc0n0 TN Q0 cap_cmim w=9.45u l=9.45u
-xs0 P0 S0 Q0 VSS sg13_lv_nmos w=52u l=0.13u ng=8 as=11.83p ad=9.88p ps=68.64u pd=55.04u $ scaled with its cmim
+xs0 P0 S0 Q0 VSS sg13_lv_nmos w=26u l=0.13u ng=4 m=2 as=5.915p ad=4.94p ps=34.32u pd=27.52u $ scaled with its cmim; two mirrored cells as drawn
 xr0p0 P0 M0 VSS rhigh w=0.5u l=10.8u $ 35 kohm, pre-charge time constant near 6 ns
 xr0n0 Q0 M0 VSS rhigh w=0.5u l=10.8u
 
@@ -54,7 +57,7 @@ xd1c S1 N1 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=
 xd1d S1 N1 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 xc1p0 TP P1 cap_cmim w=13.37u l=13.37u
 xc1n0 TN Q1 cap_cmim w=13.37u l=13.37u
-xs1 P1 S1 Q1 VSS sg13_lv_nmos w=104u l=0.13u ng=16 as=21.71p ad=19.76p ps=123.7u pd=110.1u
+xs1 P1 S1 Q1 VSS sg13_lv_nmos w=52u l=0.13u ng=8 m=2 as=10.855p ad=9.88p ps=61.85u pd=55.05u
 xr1p0 P1 M1 VSS rhigh w=0.5u l=5.4u
 xr1n0 Q1 M1 VSS rhigh w=0.5u l=5.4u
 xp1 M1 S1 VBK VBK sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
@@ -68,7 +71,7 @@ xd2c S2 N2 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=
 xd2d S2 N2 VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 xc2p0 TP P2 cap_cmim w=18.9u l=18.9u
 xc2n0 TN Q2 cap_cmim w=18.9u l=18.9u
-xs2 P2 S2 Q2 VSS sg13_lv_nmos w=208u l=0.13u ng=32 as=41.47p ad=39.52p ps=233.8u pd=220.2u $ 3 ohm on
+xs2 P2 S2 Q2 VSS sg13_lv_nmos w=104u l=0.13u ng=16 m=2 as=20.735p ad=19.76p ps=116.9u pd=110.1u $ 3 ohm on
 xr2p0 P2 M2 VSS rhigh w=1u l=5.4u
 xr2n0 Q2 M2 VSS rhigh w=1u l=5.4u
 xp2 M2 S2 VBK VBK sg13_lv_pmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u

@@ -103,3 +103,60 @@ def test_floating_body_becomes_its_series_capacitance():
 def test_floating_net_on_a_device_fails():
     with pytest.raises(SystemExit):
         reduce_netlist.fold_floating(["X0 A body VSS rhigh l=1u w=0.5u", "C0 A body 1e-15", "Rfloat0 body 0 1e15"])
+
+
+# Magic's hierarchical netlist of a drawn cell: a pair side drawn as two cells of two fingers,
+# a dummy of one finger on the same finger width, and a switch whose nets are inside the cell
+DRAWN = """* hierarchical, as Magic writes it
+.subckt unit_2 D0 G0 S1 G1 sub
+X0 S1 G0 D0 sub sg13_lv_nmos ad=0.95p pd=5.38u as=0.5p ps=3u w=5u l=0.13u
+X1 D0 G1 S1 sub sg13_lv_nmos ad=0.95p pd=5.38u as=0.5p ps=3u w=5u l=0.13u
+.ends
+.subckt unit_1 D S G sub
+X0 D G S sub sg13_lv_nmos ad=0.95p pd=5.38u as=0.5p ps=3u w=5u l=0.13u
+.ends
+.subckt pair TP TN CS VSS
+Xxma_0 TP TN CS TN VSS unit_2
+Xxma_1 CS TN TP TN
++ VSS unit_2
+Xxmd CS VSS VSS VSS unit_1
+Xxs xs/D0 xs/G0 xs/S1 xs/G0 VSS unit_2
+.ends
+"""
+
+FLAT = """.subckt pair TP TN CS VSS
+X0 TP TN CS VSS sg13_lv_nmos ad=0.95p pd=5.38u as=0.5p ps=3u w=5u l=0.13u
+X1 CS TN TP VSS sg13_lv_nmos ad=0.95p pd=5.38u as=0.5p ps=3u w=5u l=0.13u
+X2 TP TN CS VSS sg13_lv_nmos ad=0.95p pd=5.38u as=0.5p ps=3u w=5u l=0.13u
+X3 CS TN TP VSS sg13_lv_nmos ad=0.95p pd=5.38u as=0.5p ps=3u w=5u l=0.13u
+X4 VSS VSS CS VSS sg13_lv_nmos ad=0.95p pd=5.38u as=0.5p ps=3u w=5u l=0.13u
+X5 p s q VSS sg13_lv_nmos ad=0.95p pd=5.38u as=0.5p ps=3u w=5u l=0.13u
+X6 q s p VSS sg13_lv_nmos ad=0.95p pd=5.38u as=0.5p ps=3u w=5u l=0.13u
+.ends pair
+"""
+
+
+def test_fingers_are_joined_by_drawn_cell():
+    cells = reduce_netlist.drawn_cells(DRAWN)
+    joined = devices(reduce_netlist.join_fingers(FLAT.splitlines(), cells))
+    assert set(joined) == {"X0", "X4", "X5"}
+    pair = values(joined["X0"])
+    # four fingers in two drawn cells: one line of two fingers, twice, each with half the width
+    assert pair["ng"] == 2 and pair["m"] == 2
+    assert pair["w"] == pytest.approx(10e-6)
+    assert pair["as"] + pair["ad"] == pytest.approx(2 * (0.95e-12 + 0.5e-12))
+    assert "m" not in values(joined["X4"]) and values(joined["X4"])["ng"] == 1
+    # the switch's nets are named inside the drawn cell, so it is matched on its port and size
+    assert values(joined["X5"])["ng"] == 2 and "m" not in values(joined["X5"])
+
+
+def test_fingers_that_no_drawn_cell_holds_fail():
+    cells = reduce_netlist.drawn_cells(DRAWN)
+    extra = FLAT.replace(".ends pair", "X7 TP TN CS VSS sg13_lv_nmos w=5u l=0.13u\n.ends pair")
+    with pytest.raises(SystemExit):
+        reduce_netlist.join_fingers(extra.splitlines(), cells)
+
+
+def test_drawn_cells_without_a_subcircuit_fail():
+    with pytest.raises(SystemExit):
+        reduce_netlist.drawn_cells("* nothing here\n")
