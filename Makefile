@@ -74,13 +74,13 @@ enable no_fs: extract
 	mkdir -p build/records
 	signoff sim $(RECORDS) $@ --corner $(CORNER) | $(LOG); status=$$?; $(call KEEP,$@); exit $$status
 
-# the start-up deck with FS falling 20 ns early and late, and with the kick halved and reversed
+# the start-up deck with FS falling 20 ns early and late, and with the kick's amplitude halved and doubled
 fs_fall: extract
 	mkdir -p build/records
 	signoff sim $(RECORDS) startup --corner $(CORNER) --at fs_width=81n,121n | $(LOG); status=$$?; $(call KEEP,startup); exit $$status
 kick: extract
 	mkdir -p build/records
-	signoff sim $(RECORDS) startup --corner $(CORNER) --at kick=0.055m,-0.11m | $(LOG); status=$$?; $(call KEEP,startup); exit $$status
+	signoff sim $(RECORDS) startup --corner $(CORNER) --at kick=5m,20m | $(LOG); status=$$?; $(call KEEP,startup); exit $$status
 
 # the settle bench with IBIAS at 40 and 60 uA
 ibias: extract

@@ -3,8 +3,8 @@ start-up from enable with a 10 mV differential imbalance, code 0 at VTUNE 0.1 V 
 .include benches/bench_sources.inc
 .param vtune=0.1 code0=0 code1=0 code2=0
 
-* 10 mV imbalance at the start of growth: 11 fC a side when the tank first passes 2 mV
-.param kick=0.11m
+* 10 mV imbalance at the start of growth, pumped in once the tank passes 2 mV
+.param kick=10m
 .include benches/kick.inc
 
 * trapezoidal steps of at most 10 ps: the figures of gear at 5 ps within 0.1%, in about half the
@@ -26,9 +26,17 @@ let vds = v(x1.tp) - v(x1.cs)
 let vgd = abs(tank)
 meas tran t_kick when v(armed)=0.5m rise=1
 meas tran residue max vgd from=0 to=t_kick
-let kick_end = t_kick + 0.1n
-let period_end = t_kick + 0.6n
-meas tran imbalance max vgd from=kick_end to=period_end
+* The imbalance is the amplitude where the pump stops: the first peak after it, referred back to
+* the stop at the growth from the first to the second peak. The tank grows by 20 to 40% a half
+* period on its own by then, so the largest swing after the stop would read high.
+meas tran kick_end when v(armed)=10m rise=1
+meas tran first_zero when tank=0 cross=1 from=kick_end
+meas tran second_zero when tank=0 cross=2 from=kick_end
+meas tran third_zero when tank=0 cross=3 from=kick_end
+meas tran first_peak max vgd from=first_zero to=second_zero
+meas tran second_peak max vgd from=second_zero to=third_zero
+let half_period = (third_zero - first_zero) / 2
+let imbalance = first_peak * (first_peak / second_peak) ^ (((first_zero + second_zero) / 2 - kick_end) / half_period)
 meas tran t_cross when tank=0.4 cross=1
 meas tran out_max max out from=180n to=200n
 meas tran out_min min out from=180n to=200n
@@ -42,6 +50,7 @@ meas tran per_stop when tank=0 rise=11 from=180n
 let t_kick_c0_ns = (t_kick - 5n) * 1e9
 let residue_c0_mv = residue * 1e3
 let imbalance_c0_mv = imbalance * 1e3
+let pump_c0_ns = (kick_end - t_kick) * 1e9
 let t_half_c0_ns = (t_cross - 5n) * 1e9
 let out_vpk_c0 = (out_max - out_min) / 2
 let f_c0_ghz = 10 / (per_stop - per_start) / 1e9
@@ -52,6 +61,7 @@ let vgd_c0 = vgd_max
 echo t_kick_c0_ns = $&t_kick_c0_ns
 echo residue_c0_mv = $&residue_c0_mv
 echo imbalance_c0_mv = $&imbalance_c0_mv
+echo pump_c0_ns = $&pump_c0_ns
 echo t_half_c0_ns = $&t_half_c0_ns
 echo out_vpk_c0 = $&out_vpk_c0
 echo f_c0_ghz = $&f_c0_ghz
@@ -75,9 +85,14 @@ let vds = v(x1.tp) - v(x1.cs)
 let vgd = abs(tank)
 meas tran t_kick when v(armed)=0.5m rise=1
 meas tran residue max vgd from=0 to=t_kick
-let kick_end = t_kick + 0.1n
-let period_end = t_kick + 0.6n
-meas tran imbalance max vgd from=kick_end to=period_end
+meas tran kick_end when v(armed)=10m rise=1
+meas tran first_zero when tank=0 cross=1 from=kick_end
+meas tran second_zero when tank=0 cross=2 from=kick_end
+meas tran third_zero when tank=0 cross=3 from=kick_end
+meas tran first_peak max vgd from=first_zero to=second_zero
+meas tran second_peak max vgd from=second_zero to=third_zero
+let half_period = (third_zero - first_zero) / 2
+let imbalance = first_peak * (first_peak / second_peak) ^ (((first_zero + second_zero) / 2 - kick_end) / half_period)
 meas tran t_cross when tank=0.4 cross=1
 meas tran out_max max out from=180n to=200n
 meas tran out_min min out from=180n to=200n
@@ -91,6 +106,7 @@ meas tran per_stop when tank=0 rise=11 from=180n
 let t_kick_c7_ns = (t_kick - 5n) * 1e9
 let residue_c7_mv = residue * 1e3
 let imbalance_c7_mv = imbalance * 1e3
+let pump_c7_ns = (kick_end - t_kick) * 1e9
 let t_half_c7_ns = (t_cross - 5n) * 1e9
 let out_vpk_c7 = (out_max - out_min) / 2
 let f_c7_ghz = 10 / (per_stop - per_start) / 1e9
@@ -101,6 +117,7 @@ let vgd_c7 = vgd_max
 echo t_kick_c7_ns = $&t_kick_c7_ns
 echo residue_c7_mv = $&residue_c7_mv
 echo imbalance_c7_mv = $&imbalance_c7_mv
+echo pump_c7_ns = $&pump_c7_ns
 echo t_half_c7_ns = $&t_half_c7_ns
 echo out_vpk_c7 = $&out_vpk_c7
 echo f_c7_ghz = $&f_c7_ghz

@@ -9,8 +9,8 @@ closed loop from enable for 25 us: code 0 at VTUNE 0.1 V or code 7 at 1.1 V, set
 .param code2={floor(code / 4)}
 .param vtune={code > 3.5 ? 1.1 : 0.1}
 
-* the start-up deck's kick: 11 fC a side when the tank first passes 2 mV
-.param kick=0.11m
+* the start-up deck's kick: pumped to 10 mV when the tank first passes 2 mV
+.param kick=10m
 .include benches/kick.inc
 
 * the start-up deck's steps: trapezoidal, at most 10 ps

@@ -8,7 +8,7 @@ re-enable: EN low for 50 ns from 150 ns, during the overshoot after FS falls, wi
 .param en_off=150n fs_period=195n
 
 * the start-up deck's kick, again at the new enable
-.param kick=0.11m
+.param kick=10m
 .include benches/kick.inc
 
 * the start-up deck's steps: trapezoidal, at most 10 ps

@@ -5,7 +5,7 @@ EN high with FS never raised: time to half amplitude, code 0 at VTUNE 0.1 V
 .param fs_level=0
 
 * the start-up deck's kick, when the tank first passes 2 mV
-.param kick=0.11m
+.param kick=10m
 .include benches/kick.inc
 
 * the difference of the tank nodes, read by a source that draws nothing, so that the run can
