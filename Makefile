@@ -1,9 +1,9 @@
 CONFIG := signoff/blandtail.toml
 CORNER ?= tt
-BENCHES := startup loopsign settle power tuning mismatch
+BENCHES := startup loopsign settle offstart ampsum power tuning mismatch model
 BLOCKS := core_tb tail_tb detector_tb ota_tb buffer_tb fingers_tb
 
-.PHONY: test ci signoff layout extract $(BENCHES) $(BLOCKS) crossings closed_loop reference enable no_fs fs_fall kick ibias
+.PHONY: test ci signoff layout extract $(BENCHES) $(BLOCKS) crossings crossings_tuning closed_loop reference enable no_fs fs_fall kick ibias
 
 # recorded runs and crossings (design review R2, R3, R11, R20, R21, R24, R26, R31, R32, R34):
 # run while designing, never in CI; each prints its figures into build/records/
@@ -58,6 +58,14 @@ crossings: extract
 	  signoff sim $(RECORDS) $$bench --corner $$corner | tee build/records/crossing_$${bench}_$$corner.log || failed=1; \
 	  $(call KEEP,$$bench); \
 	done; done; exit $$failed
+
+# the tuning bench on the extracted core at each crossing
+crossings_tuning: extract
+	mkdir -p build/records
+	failed=0; for corner in $(CROSSINGS); do \
+	  signoff sim $(RECORDS) tuning --corner $$corner | tee build/records/crossing_tuning_$$corner.log || failed=1; \
+	  $(call KEEP,tuning); \
+	done; exit $$failed
 
 # 25 us from enable at codes 0 and 7 (recorded with CORNER=ss_cold,ff_hot)
 closed_loop: extract

@@ -1,9 +1,10 @@
-"""Settled amplitude with the mismatch of the detectors, replica and OTA added to it.
+"""Loop amplitude with the mismatch of the detectors, replica and OTA added to it.
 
-The settled amplitude of each end case carries the loop's static error at its corner. The mismatch
+The amplitude at each end case's loop equilibrium carries the loop's static error at its corner,
+and a run started there stays within the settle bench's drift figure of it. The mismatch
 deck gives the amplitude at which the detectors, replica and OTA balance, once with the nominal
 models and once for each of twelve fixed seeds of the kit's mismatch models. Each seed's shift from
-the nominal balance is added in full to every settled amplitude, which overstates it by (1 + T)/T
+the nominal balance is added in full to every loop amplitude, which overstates it by (1 + T)/T
 for a loop gain T. The figure is the bound of mean plus or minus 3 sigma farthest from 0.80 V.
 """
 
@@ -23,8 +24,8 @@ def balance(corner, name, body, header=None):
     return found["amp_vpk"]
 
 
-def report(corner, settled):
-    """Print the sum's figures for {case: settled amplitude}, ending with amp_sum_vpk."""
+def report(corner, amplitudes):
+    """Print the sum's figures for {case: loop amplitude}, ending with amp_sum_vpk."""
     body = DECK.read_text().split("\n", 1)[1]  # the mismatch deck without its title line
     nominal = balance(corner, "balance_nominal", body)
     shifts = [balance(corner, f"balance_seed{seed}", body, corner.mismatch_header(seed)) - nominal for seed in SEEDS]
@@ -34,8 +35,7 @@ def report(corner, settled):
     figure("shift_high_mv", 1e3 * high)
 
     bounds = {}
-    for tag, amplitude in settled.items():
-        figure(f"settled_{tag}_vpk", amplitude)
+    for tag, amplitude in amplitudes.items():
         # a constant added to every shift moves the mean and leaves sigma as it is
         bounds[f"{tag}_low"], bounds[f"{tag}_high"] = amplitude + low, amplitude + high
         figure(f"sum_{tag}_low_vpk", bounds[f"{tag}_low"])

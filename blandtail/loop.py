@@ -12,31 +12,52 @@ INPUT_GATE = "x1.gin"
 TAIL_SOURCE = "x1.xmirror.si"
 DIVIDER = ROOT / "benches" / "divider.inc"
 
-# nodes that settle in microseconds, read from the forced runs and set at the start of a settled run:
-# the hold nodes, the detector bias and replica tap, the varactor level, and the bank's off nodes
+# nodes that settle in microseconds, read from the forced runs and set at the start of the next:
+# the hold nodes, the detector bias and replica tap, the varactor level, and the bank's off nodes;
+# and CS, which sits 60 mV higher with the tank swinging than at the operating point
 BANK_NODES = tuple(f"x1.xcore.{kind}{bit}" for bit in range(3) for kind in "pqm")
-SLOW_NODES = ("x1.vdet", "x1.vrep", "x1.vb", "x1.xrep.vg", "x1.xcore.t1", "x1.vbk") + BANK_NODES
+SLOW_NODES = ("x1.vdet", "x1.vrep", "x1.vb", "x1.xrep.vg", "x1.xcore.t1", "x1.vbk", "x1.cs") + BANK_NODES
 
 # Whole-circuit transients: trapezoidal steps of at most 10 ps (37 a period at 2.7 GHz). Against
 # gear at 5 ps on the same forced runs at ss_cold, codes 0 and 7, they gave the amplitude within
 # 0.2%, the frequency within 0.05% and the envelope and hold-node time constants within 1.3%, in
-# half the time points.
-TRANSIENT = """.options method=trap reltol=3e-4
+# half the time points. The KLU solver gave a 30 ns forced run's figures to seven digits in a
+# quarter less time. Without rshunt its first Newton step at a cold operating point found a PSP
+# noise node singular, which the benches refuse; 1 Tohm to ground at every node moves nothing
+# that the benches read.
+TRANSIENT = """.options method=trap reltol=3e-4 klu rshunt=1e12
 .control
 tran 10p {stop:.4g} 0 10p"""
 
 # code 0 at the top of its band and code 7 at the bottom of its own
 END_CASES = {"c0": (0, 0.1), "c7": (7, 1.1)}
 
-# differential tank capacitance near 2.4 GHz, for sizing the start charge
+# differential tank capacitance near 2.4 GHz, for sizing the start charge where the frequency is
+# not known yet, and the coil's differential inductance that gives it where it is
 TANK_FARADS = 1.1e-12
+TANK_HENRIES = 4e-9
 KICK_WIDTH = 100e-12
 
-# least amplitude span of the forced runs behind an equilibrium's slopes
+# amplitude span of the forced runs behind an equilibrium's slopes
 SPREAD = 0.06
 
-# how far under its expected value a forced run starts the hold node
-HOLD_BELOW = 0.02
+# A forced run starts the hold node this far over its expected value and kicks the tank to the
+# expected swing, since it settles faster from above (at ss_cold, code 7, 4 mV over took 11 ns a
+# time constant and 20 mV under took 17 ns).
+HOLD_START = 0.001
+
+# most that the hold node may move in the last 10 ns of a forced run, and the runs that may
+# follow a run that moved more, each started where the last was heading
+HOLD_SETTLED = 0.5e-3
+HOLD_RETRIES = 2
+RETRY_STOP = 40e-9
+HOLD_LIMIT = 60e-9
+
+# The first run of an equilibrium only aims the next. Its hold node, still falling from the
+# guessed start, is taken halfway between its last 10 ns, which lie over its end value, and
+# Aitken's extrapolation, which under-reads a discharge that speeds up as it nears its end
+# (at ss_cold, code 0, 149 and 108 mV about an end of 128 mV).
+PROBE_STOP = 30e-9
 
 
 def sources(code, vtune):
@@ -66,12 +87,16 @@ x1 vdd 0 en fs b0 b1 b2 vtune ibias varef outp outn blandtail
 """
 
 
-def kick(volts=0.8):
+def kick(volts=0.8, frequency=None):
     """A 100 ps differential current pulse that starts the tank near the given peak swing.
 
     A current source carries no capacitance, so nothing stays on the tank once the pulse is over.
+    A kick sized on 1.1 pF at code 0, where the tank holds 0.94 pF, overshot the swing by 12% in
+    the first period, which charged the hold node 4 mV over its level, so where the frequency of
+    a run is known its own capacitance sizes the kick.
     """
-    amps = volts * TANK_FARADS / KICK_WIDTH
+    farads = TANK_FARADS if frequency is None else 1 / ((2 * np.pi * frequency) ** 2 * TANK_HENRIES)
+    amps = volts * farads / KICK_WIDTH
     return f"ikick x1.tn x1.tp pulse(0 {amps:.4g} 0.1n 10p 10p {KICK_WIDTH - 10e-12:.4g} 1)\n"
 
 
@@ -79,12 +104,42 @@ def _ic(nodes):
     return ".ic " + " ".join(f"v({node})={value:.5f}" for node, value in nodes.items()) if nodes else ""
 
 
-def _transient(corner, name, code, vtune, stimulus, initial, saved, stop, vdd):
-    """(plot, time, differential tank voltage) of a whole-circuit transient."""
+# A forced run whose hold node still moves at its stop runs on, in steps of HOLD_STEP, until its
+# 10 ns means move less than this or it reaches its limit. Whole-period means then judge it.
+DECK_SETTLED = 0.4e-3
+HOLD_STEP = 5e-9
+HOLD_CONTROL = """.control
+stop when time > {stop:.4g}
+tran 10p {limit:.4g} 0 10p
+let until = {stop:.4g}
+while until < {limit:.4g}
+  let early_from = until - 20e-9
+  let late_from = until - 10e-9
+  meas tran hold_early avg v(x1.vdet) from=$&early_from to=$&late_from
+  meas tran hold_late avg v(x1.vdet) from=$&late_from to=$&until
+  if abs(hold_late - hold_early) < {settled:g}
+    break
+  end
+  let until = until + {step:g}
+  delete all
+  stop when time > $&until
+  resume
+end"""
+
+
+def _transient(corner, name, code, vtune, stimulus, initial, saved, stop, vdd, limit=None):
+    """(plot, time, differential tank voltage) of a whole-circuit transient.
+
+    With a limit, the run goes on past stop until the hold node holds (HOLD_CONTROL).
+    """
+    control = TRANSIENT.format(stop=stop)
+    if limit:
+        control = TRANSIENT.split("\n")[0] + "\n" + HOLD_CONTROL.format(stop=stop, limit=limit, settled=DECK_SETTLED,
+                                                                         step=HOLD_STEP)
     body = sources(code, vtune) + stimulus + f"""
 {_ic(initial)}
 .save {saved}
-{TRANSIENT.format(stop=stop)}
+{control}
 write {name}.raw {saved}
 .endc
 """
@@ -104,24 +159,44 @@ class Point:
     slow: dict
     core_tau: float = float("nan")
     hold_tau: float = float("nan")
+    hold_moved: float = float("nan")
+    heading: float = float("nan")
+    runs: int = 1
+    name: str = ""
 
 
-def forced_run(corner, name, gate, code, vtune, vdd=None, stop=50e-9, slow=None, step=None):
+def forced_run(corner, name, gate, code, vtune, vdd=None, stop=30e-9, slow=None, step=None, settled=True, swing=0.8,
+               frequency=None):
     """Tank and hold nodes with the filter node held at the gate voltage.
 
     With step = (time, volts) the gate moves by that much at that time, and the core and hold-node
     time constants are fitted to the response; the point's figures come from the 10 ns before it.
+    A run whose hold node still moves more than HOLD_SETTLED in the 10 ns that its figures come
+    from runs on, up to HOLD_LIMIT past stop, until it holds. A step run, whose step cannot move,
+    is run again instead from where the hold node was heading, and either fails after
+    HOLD_RETRIES. Only a caller that reads no hold node from the point as settled passes
+    settled=False. The tank is kicked to the expected swing.
     """
-    if step:
-        at, volts = step
-        gate_source = f"pwl(0 {gate:.5f} {at:.4g} {gate:.5f} {at + 20e-12:.4g} {gate + volts:.5f})"
-        end = at
+    slow = dict(slow or {})
+    requested = swing
+    for attempt in range(HOLD_RETRIES + 1 if settled else 1):
+        label = name if attempt == 0 else f"{name}_again{attempt}"
+        plot, time, tank, end = _forced(corner, label, gate, code, vtune, vdd, stop, slow, step, requested, settled,
+                                        frequency)
+        moved, heading = measure.hold_drift(time, tank, plot["v(x1.vdet)"], end) if end >= 30e-9 else (np.nan, np.nan)
+        if not settled or abs(moved) <= HOLD_SETTLED:
+            break
+
+        # again from the end state, the hold node where it heads and the kick scaled to the swing
+        last = (time >= end - 10e-9) & (time <= end)
+        slow = {node: float(np.mean(plot[f"v({node})"][last])) for node in SLOW_NODES}
+        slow["x1.vdet"] = heading + HOLD_START
+        requested = measure.amplitude(time, tank, end - 10e-9, end)
+        frequency = measure.frequency(time, tank, end - 10e-9, end)
+        stop = stop if step else min(stop, RETRY_STOP)
     else:
-        gate_source = f"{gate:.5f}"
-        end = stop
-    saved = " ".join(f"v({node})" for node in ("x1.tp", "x1.tn", "x1.cs") + SLOW_NODES)
-    plot, time, tank = _transient(corner, name, code, vtune, kick() + f"vforce {GATE} 0 {gate_source}\n",
-                                  slow, saved, stop, vdd)
+        raise SimulationError(f"{name}: the hold node still moved {1e3 * moved:.2f} mV in the last 10 ns "
+                              f"after {HOLD_RETRIES} runs again")
     last = (time >= end - 10e-9) & (time <= end)
     point = Point(gate=gate,
                   amplitude=measure.amplitude(time, tank, end - 10e-9, end),
@@ -129,14 +204,31 @@ def forced_run(corner, name, gate, code, vtune, vdd=None, stop=50e-9, slow=None,
                   vdet=float(np.mean(plot["v(x1.vdet)"][last])),
                   vrep=float(np.mean(plot["v(x1.vrep)"][last])),
                   cs=float(np.mean(plot["v(x1.cs)"][last])),
-                  slow={node: float(np.mean(plot[f"v({node})"][last])) for node in SLOW_NODES})
+                  slow={node: float(np.mean(plot[f"v({node})"][last])) for node in SLOW_NODES},
+                  hold_moved=moved, heading=heading, runs=attempt + 1, name=label)
     if step:
+        at, _ = step
         middles, peaks = measure.envelope(time, tank, at - 10e-9, stop)
         after = middles > at
         point.core_tau = measure.step_tau(middles[after] - at, peaks[after])
         held = measure.period_means(time, tank, plot["v(x1.vdet)"], at - 10e-9, stop)
         point.hold_tau = measure.second_tau(middles[after] - at, held[after], point.core_tau)
     return point
+
+
+def _forced(corner, name, gate, code, vtune, vdd, stop, slow, step, swing, settled=True, frequency=None):
+    """(plot, time, tank, end of the span read) of one forced transient."""
+    limit = None
+    if step:
+        at, volts = step
+        gate_source = f"pwl(0 {gate:.5f} {at:.4g} {gate:.5f} {at + 20e-12:.4g} {gate + volts:.5f})"
+    else:
+        gate_source = f"{gate:.5f}"
+        limit = stop + HOLD_LIMIT if settled else None
+    saved = " ".join(f"v({node})" for node in ("x1.tp", "x1.tn", "x1.cs") + SLOW_NODES)
+    plot, time, tank = _transient(corner, name, code, vtune, kick(swing, frequency) + f"vforce {GATE} 0 {gate_source}\n",
+                                  slow, saved, stop, vdd, limit)
+    return plot, time, tank, step[0] if step else float(time[-1])
 
 
 def _held_loop(code, vtune, vrep, vdet, cs_volts):
@@ -227,82 +319,74 @@ class Equilibrium:
     settled: object = None
 
 
-def _expected(points, gate, sweep, vrep_guess):
-    """Slow nodes expected at the next forced run, the hold node started under its end value.
-
-    The followers charge the hold node quickly but only the sink discharges it, so from above it
-    was still moving 4 mV in 10 ns after 50 ns, and from below it settles within 20 ns. Its start
-    is taken 20 mV under the value expected from the amplitude that the new gate should give, in
-    proportion to the tail current, and the hold node's slope against amplitude (0.5 until two
-    runs have measured it).
-    """
-    if not points:
-        return {"x1.vdet": vrep_guess - HOLD_BELOW}
-    last = points[-1]
-    amplitude = last.amplitude * sweep.current_at(gate) / sweep.current_at(last.gate)
-    slope = 0.5
-    if len(points) > 1 and points[-1].amplitude != points[-2].amplitude:
-        slope = (points[-1].vdet - points[-2].vdet) / (points[-1].amplitude - points[-2].amplitude)
-    slow = dict(last.slow)
-    slow["x1.vdet"] = last.vdet + slope * (amplitude - last.amplitude) - HOLD_BELOW
-    return slow
-
-
 def equilibrium(corner, tag, code, vtune, vdd=None, vrep_guess=0.2, cs_guess=0.6, step=False):
-    """Loop equilibrium from three or four forced core runs, placed by secant steps, and the .dc transfer.
+    """Loop equilibrium from three settled forced runs spread over SPREAD of amplitude about the gate
+    that a short probe run points to, a fourth at the solution where it falls outside them, and
+    the .dc transfer.
 
     Holding the filter node with a bench source opens the loop at the filter resistor, so each
     forced run gives the amplitude and hold-node voltages at one tail current. The .dc transfer of
     the ota, v-to-i and input branch, offset included, gives the gate that those hold nodes
-    command. The loop stands where the two agree. With step, a fourth run at the solved gate
+    command. The loop stands where the two agree. With step, one more run at the solved gate
     checks it and takes a small gate step for the core and hold-node time constants.
     """
     sweep = transfer(corner, f"{tag}_dc0", code, vtune, vrep_guess, cs_guess, vdd=vdd)
     gate = sweep.gate_at(vrep_guess)
-    points, errors = [], []
-    for index in range(3):
-        point = forced_run(corner, f"{tag}_core{index}", gate, code, vtune, vdd=vdd,
-                           slow=_expected(points, gate, sweep, vrep_guess))
-        if index == 0:
-            sweep = transfer(corner, f"{tag}_dc", code, vtune, point.vrep, point.cs, vdd=vdd)
-        points.append(point)
-        errors.append(sweep.gate_at(point.vdet) - gate)
-        if index == 0:
-            gate = gate + float(np.clip(0.5 * errors[0], -0.05, 0.05))
-        elif errors[-1] != errors[-2]:
-            gate = gate - errors[-1] * (gate - points[-2].gate) / (errors[-1] - errors[-2])
-            gate = float(np.clip(gate, points[-1].gate - 0.08, points[-1].gate + 0.08))
-        if abs(gate - points[-1].gate) < 2e-4:
-            gate += 0.005
+    probe = forced_run(corner, f"{tag}_probe", gate, code, vtune, vdd=vdd, stop=PROBE_STOP,
+                       slow={"x1.vdet": vrep_guess + HOLD_START}, settled=False)
+    probe.vdet = 0.5 * (probe.vdet + probe.heading)
+    sweep = transfer(corner, f"{tag}_dc", code, vtune, probe.vrep, probe.cs, vdd=vdd)
 
-    # The slopes of the loop come from these points, so they must spread. Secant steps that
-    # start near the answer can leave all three within 1.5% of amplitude, where the fitted
-    # detector gain was off by 45% at ff_hot, code 7.
-    amplitudes = [point.amplitude for point in points]
-    if max(amplitudes) - min(amplitudes) < SPREAD * np.mean(amplitudes):
-        top = max(points, key=lambda point: point.amplitude)
-        wider = sweep.gate_for_current(sweep.current_at(top.gate) * (1 + SPREAD))
-        points.append(forced_run(corner, f"{tag}_core3", max(wider, top.gate + 0.002), code, vtune, vdd=vdd,
-                                 slow=_expected(points, wider, sweep, vrep_guess)))
+    # a settled run where the probe points, and two spread over SPREAD of amplitude about where
+    # that run points, so that the fits are local and the equilibrium falls between their points
+    def aimed(run):
+        """(gate, amplitude) where the loop stands, one linear step from a run."""
+        amplitude_per_gate = run.amplitude * sweep.current_slope_at(run.gate) / sweep.current_at(run.gate)
+        aim = measure.linear_equilibrium(run.gate, run.vdet, sweep.gate_at, DETECTOR_GAIN * amplitude_per_gate)
+        return aim, run.amplitude * sweep.current_at(aim) / sweep.current_at(run.gate)
 
-    order = np.argsort([point.gate for point in points])
-    points = [points[index] for index in order]
-    gates = np.array([point.gate for point in points])
-    amplitude = np.array([point.amplitude for point in points])
-    vdet = np.array([point.vdet for point in points])
-    if np.any(np.diff(amplitude) <= 0):
-        raise SimulationError(f"{tag}: amplitude does not rise with the tail gate: {amplitude}")
-    amplitude_fit = np.polyfit(gates, amplitude, 2)
-    vdet_fit = np.polyfit(amplitude, vdet, 1)
+    def settled_at(index, gate, expected, reference):
+        slow = dict(reference.slow)
+        slow["x1.vdet"] = reference.vdet + DETECTOR_GAIN * (expected - reference.amplitude) + HOLD_START
+        return forced_run(corner, f"{tag}_core{index}", gate, code, vtune, vdd=vdd, slow=slow, swing=expected,
+                          frequency=reference.frequency)
 
-    def commanded(candidate):
-        return sweep.gate_at(np.polyval(vdet_fit, np.polyval(amplitude_fit, candidate))) - candidate
+    points = [settled_at(0, *aimed(probe), probe)]
+    aim, target = aimed(points[0])
+    for index, share in ((1, SPREAD / 2), (2, -SPREAD / 2)):
+        expected = target * (1 + share)
+        spread = sweep.gate_for_current(sweep.current_at(aim) * (1 + share))
+        points.append(settled_at(index, spread, expected, points[0]))
 
-    low, high = gates[0] - 0.03, gates[-1] + 0.03
-    if commanded(low) * commanded(high) > 0:
-        raise SimulationError(f"{tag}: no loop equilibrium between gate {low:.3f} and {high:.3f} V "
-                              f"(commanded minus forced {commanded(low):.3f}, {commanded(high):.3f} V)")
-    solved = brentq(commanded, low, high, xtol=1e-5)
+    while True:
+        order = np.argsort([point.gate for point in points])
+        points = [points[index] for index in order]
+        gates = np.array([point.gate for point in points])
+        amplitude = np.array([point.amplitude for point in points])
+        vdet = np.array([point.vdet for point in points])
+        if np.any(np.diff(amplitude) <= 0):
+            raise SimulationError(f"{tag}: amplitude does not rise with the tail gate: {amplitude}")
+        amplitude_fit = np.polyfit(gates, amplitude, 2)
+        vdet_fit = np.polyfit(amplitude, vdet, 1)
+
+        def commanded(candidate):
+            return sweep.gate_at(np.polyval(vdet_fit, np.polyval(amplitude_fit, candidate))) - candidate
+
+        low, high = gates[0] - 0.03, gates[-1] + 0.03
+        if commanded(low) * commanded(high) > 0:
+            raise SimulationError(f"{tag}: no loop equilibrium between gate {low:.3f} and {high:.3f} V "
+                                  f"(commanded minus forced {commanded(low):.3f}, {commanded(high):.3f} V)")
+        solved = brentq(commanded, low, high, xtol=1e-5)
+        if gates[0] <= solved <= gates[-1] or len(points) > 3:
+            break
+
+        # the probe aimed too far: one more settled run at the solution, fitted with the rest
+        expected = float(np.polyval(amplitude_fit, solved))
+        reference = min(points, key=lambda point: abs(point.gate - solved))
+        slow = dict(reference.slow)
+        slow["x1.vdet"] = float(np.polyval(vdet_fit, expected)) + HOLD_START
+        points.append(forced_run(corner, f"{tag}_core{len(points)}", solved, code, vtune, vdd=vdd, slow=slow,
+                                 swing=expected, frequency=reference.frequency))
     solved_amplitude = float(np.polyval(amplitude_fit, solved))
     solved_vdet = float(np.polyval(vdet_fit, solved_amplitude))
 
@@ -324,11 +408,11 @@ def equilibrium(corner, tag, code, vtune, vdd=None, vrep_guess=0.2, cs_guess=0.6
     found.slow["x1.vdet"] = solved_vdet
     if step:
         slow = dict(found.slow)
-        slow["x1.vdet"] -= HOLD_BELOW
+        slow["x1.vdet"] += HOLD_START
         # a step worth about 1% of amplitude, small enough to stay linear
         volts = 0.01 * found.amplitude / found.amplitude_per_gate
         found.settled = forced_run(corner, f"{tag}_step", found.gate, code, vtune, vdd=vdd, stop=80e-9,
-                                   slow=slow, step=(40e-9, volts))
+                                   slow=slow, step=(40e-9, volts), swing=found.amplitude, frequency=found.frequency)
     return found
 
 
@@ -351,8 +435,25 @@ class QuickPoint:
     def run_current(self):
         return self.sweep.current_at(self.run_gate)
 
+    @property
+    def tail_current(self):
+        return self.sweep.current_at(self.gate)
 
-def quick_point(corner, tag, code, vtune, vrep_guess=0.2, cs_guess=0.6, stop=50e-9):
+    @property
+    def amplitude(self):
+        """The run's amplitude in proportion to the tail current."""
+        return self.run.amplitude * self.tail_current / self.run_current
+
+    @property
+    def vctrl(self):
+        return self.sweep._by_gate(self.gate, self.sweep.vctrl)
+
+    @property
+    def frequency(self):
+        return self.run.frequency
+
+
+def quick_point(corner, tag, code, vtune, vrep_guess=0.2, cs_guess=0.6, stop=30e-9):
     """The loop's gate for a case from one forced run, with its slow nodes.
 
     The run starts where the hold node would equal the replica, which leaves the amplitude up to
@@ -363,7 +464,7 @@ def quick_point(corner, tag, code, vtune, vrep_guess=0.2, cs_guess=0.6, stop=50e
     """
     sweep = transfer(corner, f"{tag}_dc0", code, vtune, vrep_guess, cs_guess)
     gate = sweep.gate_at(vrep_guess)
-    run = forced_run(corner, f"{tag}_core", gate, code, vtune, stop=stop, slow={"x1.vdet": vrep_guess - HOLD_BELOW})
+    run = forced_run(corner, f"{tag}_core", gate, code, vtune, stop=stop, slow={"x1.vdet": vrep_guess + HOLD_START})
     sweep = transfer(corner, f"{tag}_dc", code, vtune, run.vrep, run.cs)
     amplitude_per_gate = run.amplitude * sweep.current_slope_at(gate) / sweep.current_at(gate)
     solved = measure.linear_equilibrium(gate, run.vdet, sweep.gate_at, DETECTOR_GAIN * amplitude_per_gate)
@@ -388,8 +489,9 @@ def near(corner, tag, point, vtune=None, vdd=None):
     sweep = point.sweep if vdd is None else transfer(corner, f"{tag}_dc", point.code, vtune, point.vrep,
                                                      point.cs, vdd=vdd)
     slow = dict(point.slow)
-    slow["x1.vdet"] -= HOLD_BELOW
-    run = forced_run(corner, f"{tag}_core", point.gate, point.code, vtune, vdd=vdd, slow=slow)
+    slow["x1.vdet"] += HOLD_START
+    run = forced_run(corner, f"{tag}_core", point.gate, point.code, vtune, vdd=vdd, slow=slow, swing=point.amplitude,
+                     frequency=point.frequency)
     gate = measure.linear_equilibrium(point.gate, run.vdet, sweep.gate_at,
                                       point.amplitude_per_gate * point.vdet_per_amplitude)
     return run.frequency + point.frequency_per_gate * (gate - point.gate), run
@@ -405,10 +507,8 @@ class LoopGain:
     hold_pole: float
 
 
-def loop_gain(corner, name, point):
-    """.ac of the loop path at the equilibrium, closed with the core and detector gain and pole from the gate step."""
-    if point.settled is None:
-        raise SimulationError(f"{name}: the equilibrium has no gate-step run")
+def _loop_path(corner, name, point):
+    """(frequency, tail current per hold-node volt, VCTRL per hold-node volt) from .ac at the equilibrium."""
     body = _held_loop(point.code, point.vtune, point.vrep, point.vdet, point.cs) + f"""
 .control
 ac dec 40 100 1g
@@ -417,8 +517,14 @@ write {name}.raw v(x1.vctrl) i(vcs)
 """
     corner.run(name, body)
     plot = corner.raw(name)[-1]
-    frequency = np.real(plot["frequency"])
-    path = -plot["i(vcs)"]
+    return np.real(plot["frequency"]), -plot["i(vcs)"], plot["v(x1.vctrl)"]
+
+
+def loop_gain(corner, name, point):
+    """.ac of the loop path at the equilibrium, closed with the core and detector gain and pole from the gate step."""
+    if point.settled is None:
+        raise SimulationError(f"{name}: the equilibrium has no gate-step run")
+    frequency, path, vctrl = _loop_path(corner, name, point)
     core_tau, hold_tau = point.settled.core_tau, point.settled.hold_tau
     if not (np.isfinite(core_tau) and np.isfinite(hold_tau)):
         raise SimulationError(f"{name}: the gate step gave no core or hold-node time constant")
@@ -427,8 +533,14 @@ write {name}.raw v(x1.vctrl) i(vcs)
     detector = point.vdet_per_amplitude / (1 + 2j * np.pi * frequency * hold_tau)
     crossover, margin, dc_gain = measure.loop_margins(frequency, -path * plant * detector)
     return LoopGain(crossover=crossover, phase_margin=margin, dc_gain=dc_gain,
-                    ota_gain=float(np.abs(plot["v(x1.vctrl)"][0])),
+                    ota_gain=float(np.abs(vctrl[0])),
                     core_pole=1 / (2 * np.pi * core_tau), hold_pole=1 / (2 * np.pi * hold_tau))
+
+
+def dc_loop_gain(corner, name, point):
+    """The loop's gain at 100 Hz, where the core and detector poles play no part."""
+    _, path, _ = _loop_path(corner, name, point)
+    return float(np.abs(path[0]) * point.amplitude_per_gate / point.current_per_gate * point.vdet_per_amplitude)
 
 
 @dataclass
@@ -448,7 +560,8 @@ def settled_run(corner, name, point, vdd=None, stop=150e-9, gate_offset=0.0):
     nodes = dict(point.slow)
     nodes.update({GATE: gate, INPUT_GATE: gate, "x1.vctrl": point.vctrl})
     saved = f"v(x1.tp) v(x1.tn) v(x1.cs) v({GATE}) v({TAIL_SOURCE}) v(x1.vdet) i(vdd)"
-    plot, time, tank = _transient(corner, name, point.code, point.vtune, kick(point.amplitude), nodes, saved,
+    plot, time, tank = _transient(corner, name, point.code, point.vtune, kick(point.amplitude, point.frequency), nodes,
+                                  saved,
                                   stop, vdd)
     # the envelope follows a moved gate within a few core time constants
     begin = 15e-9

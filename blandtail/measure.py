@@ -137,6 +137,32 @@ def period_means(time, reference, signal, start, stop):
     return np.array(means)
 
 
+def hold_drift(time, reference, signal, stop, span=10e-9):
+    """(change of the signal over the last span, the value it heads for) from whole-period means.
+
+    The means over the three last spans give the end value by Aitken's extrapolation of a
+    first-order approach; where they do not bend as one, the last change is taken again.
+    """
+    time, reference, signal = (np.asarray(values, float) for values in (time, reference, signal))
+    edges = crossings(time[(time >= stop - 3 * span) & (time <= stop)], reference[(time >= stop - 3 * span) & (time <= stop)])
+    if len(edges) < 7:
+        raise MeasureError(f"only {len(edges)} rising crossings in the last {3 * span:g} s before {stop:g} s")
+    middles, means = [], []
+    for first, second in zip(edges[:-1], edges[1:]):
+        period = (time >= first) & (time < second)
+        middles.append(0.5 * (first + second))
+        means.append(float(np.mean(signal[period])))
+    middles, means = np.array(middles), np.array(means)
+    spans = [means[(middles >= stop - (k + 1) * span) & (middles < stop - k * span)] for k in (2, 1, 0)]
+    if any(len(values) == 0 for values in spans):
+        raise MeasureError(f"a {span:g} s span before {stop:g} s holds no whole period")
+    first, middle, last = (float(np.mean(values)) for values in spans)
+    change, before = last - middle, middle - first
+    if before != 0 and 0 < change / before < 1:
+        return change, last - change ** 2 / (change - before)
+    return change, last + change
+
+
 def step_tau(time, value):
     """Time constant of a first-order response to a step at time zero, by least squares."""
     time, value = np.asarray(time, float), np.asarray(value, float)

@@ -79,5 +79,5 @@ xn2 VBK N2 M2 VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=
 xg2 M2 S2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * fixed trim
-xcf TP TN cap_cmim w=15.2u l=15.2u $ 0.347 pF, sets the top of band 0 with the buffer, detector and the drawn wires on the tank
+xcf TP TN cap_cmim w=14.52u l=14.52u $ 0.317 pF, sets the top of band 0 with the buffer, detector and the drawn wires on the tank
 .ends core

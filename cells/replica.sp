@@ -11,7 +11,7 @@ xmnon on enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u
 * The vg tap sits near vb plus the detector gate peak. Its last few mV are trimmed
 * on the bench so that the hold node and vrep meet at varef.
 xrtop VAREF vg VSS rhigh w=0.5u l=392u  $ 4 Mohm in all, loading under 0.5% at ff_hot
-xrmid vg VB VSS rhigh w=0.5u l=494u  $ coupling ratio times varef/2, trimmed to centre the settled amplitude
+xrmid vg VB VSS rhigh w=0.5u l=477u  $ coupling ratio times varef/2, trimmed to centre the amplitude sum between its limits
 xrbot VB VSS VSS rhigh w=0.5u l=331u  $ hold node near 0.21 V at tt
 xcvg vg VSS cap_cmim w=36u l=36u  $ 2 pF, divider noise and enable kicks
 xcvb VB VSS cap_cmim w=36u l=36u

@@ -43,7 +43,7 @@ xpref_off pref EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.
 * at 1 mhz and costs up to 44 degrees at the crossover
 xcv VCTRL VSS cap_cmim w=82u l=82u  ; 10 pf
 xmv pa VCTRL sv VSS sg13_lv_nmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u  ; wide, low vgs for range at ss
-xrv sv nv VSS rppd w=1u l=4.8u  ; sets the v-to-i gm, and with it the crossover
+xrv sv nv VSS rppd w=1u l=5.2u  ; sets the v-to-i gm, and with it the crossover, under 100 khz at ibias 60 ua
 xmlim nv nrun VSS VSS sg13_lv_nmos w=56u l=1u ng=28 as=11.24p ad=10.64p ps=71.24u pd=66.64u  ; clamp, 280 ua, above the 3.1 to 4.9 ma that the ota ceiling allows
 xmped pa nrun VSS VSS sg13_lv_nmos w=16u l=1u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u  ; pedestal, 80 ua, the need of code 0
 xmpre pa npre VSS VSS sg13_lv_nmos w=16u l=1u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u  ; preset, 80 ua, the need of code 0
@@ -60,7 +60,7 @@ xmcd2 cd2 IB VSS VSS sg13_lv_nmos w=4.8u l=1u ng=4 as=1.272p ad=0.912p ps=9.32u 
 * replica at vref
 * its current is subtracted at pa, so the threshold of xmv drops out of the transfer
 xmv2 pb vref sv2 VSS sg13_lv_nmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u  ; copy of xmv
-xrv2 sv2 nv2 VSS rppd w=1u l=4.8u  ; copy of xrv
+xrv2 sv2 nv2 VSS rppd w=1u l=5.2u  ; copy of xrv
 xmlim2 nv2 nrun VSS VSS sg13_lv_nmos w=56u l=1u ng=28 as=11.24p ad=10.64p ps=71.24u pd=66.64u  ; copy of xmlim
 xpb pb pb VDD VDD sg13_lv_pmos w=32u l=0.2u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
 xpb_out pa pb VDD VDD sg13_lv_pmos w=32u l=0.2u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u

@@ -281,3 +281,33 @@ Phase gap of samples past a turn
   The Fourier fit's check for an even spread of phases took the lowest phase before reducing the
   phases to one turn. The tail's samples, repeated half a period on, then showed a gap of 180
   degrees that was not there, and the model stopped at tt. The phases are now reduced first.
+
+Pair netlisted lighter than drawn
+  The reducer joined all 48 fingers of each pair device into one device of ng = 48. The kit's
+  MOS model divides the outer-fringe capacitance by ng, so the netlist's grouping alone moves the
+  gate capacitance, and the pair drawn as 12 cells of 4 fingers a side carries 316 fF a device
+  against the 294 fF of one ng = 48 device. The earlier note (Tank capacitance of the drawn core)
+  gave shared diffusion as the cause, which it is not. On the netlist written cell by cell the
+  top of band 0 fell from 2.578 to 2.540 GHz at ss_hot, under 2.55 GHz. The reducer now writes
+  one device for each drawn cell, from Magic's hierarchical netlist, and the fixed trim cap went
+  from 0.347 to 0.317 pF.
+
+Forced runs read before their hold node settled
+  The forced runs started the hold node 20 mV under its expected value, on the belief that it
+  settles within 20 ns from below. At ss_cold, code 7, it settled with a time constant of about
+  17 ns from 20 mV under and 11 ns from 4 mV over, and the runs' 10 ns means still moved 1 to
+  6 mV at 40 to 50 ns, which put the detector slope fitted through them well off the settled one
+  and read the 10%-off guard as 13%. The tank kick of 0.8 V also charged the hold node several mV
+  above its start at code 0, where the swing is lower. Forced runs now start the hold node 2 mV
+  over its expected value, kick the tank to the expected swing, and are run again from where the
+  hold node heads (Aitken's extrapolation of three 10 ns means) until it moves under 0.5 mV in
+  the last 10 ns, or fail. An equilibrium's first run is a 30 ns probe that only aims the next.
+
+KLU solver on a cold operating point
+  The KLU solver ran a 30 ns forced run a quarter faster with its figures the same to seven
+  digits, but on the first run of an equilibrium, whose slow nodes start from guesses, its first
+  Newton attempt reported a singular matrix on a PSP noise node before gmin stepping found the
+  operating point. The benches refuse any log with a singular matrix, so the whole-circuit
+  transients add rshunt = 1e12 (1 Tohm from every node to ground), with which the same operating
+  point converges without the warning and the forced run's figures are unchanged.
+

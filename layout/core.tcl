@@ -287,7 +287,7 @@ foreach {s vy nf rp rn size} $sections {
 
 # fixed trim between the planes, its bottom plate tab to the TN plane
 set cfy 180.0
-set cfsize 15.2
+set cfsize 14.52
 device xcf cap_cmim [expr {-$cfsize / 2.0 - 0.6}] $cfy w $cfsize l $cfsize
 rect m5 [expr {$cfsize / 2.0 + 0.6}] [expr {$cfy + 6.0}] 11.4 [expr {$cfy + 10.35}]
 cut v5 10.0 [expr {$cfy + 6.5}] 11.0 [expr {$cfy + 9.85}]

@@ -1,4 +1,4 @@
-gate capacitance of the pair device, one device with 48 fingers against 48 devices of one finger
+gate capacitance of the pair device: one device with 48 fingers, 48 devices of one finger, and 12 cells of 4 as drawn
 vg g 0 dc 0.6 ac 1
 vd d 0 0.6
 xjoined d g 0 0 sg13_lv_nmos w=240u l=0.13u ng=48 as=45.6p ad=45.6p ps=258.24u pd=258.24u
@@ -55,6 +55,25 @@ xf45 df gf 0 0 sg13_lv_nmos w=5u l=0.13u ng=1 as=0.95p ad=0.95p ps=5.38u pd=5.38
 xf46 df gf 0 0 sg13_lv_nmos w=5u l=0.13u ng=1 as=0.95p ad=0.95p ps=5.38u pd=5.38u
 xf47 df gf 0 0 sg13_lv_nmos w=5u l=0.13u ng=1 as=0.95p ad=0.95p ps=5.38u pd=5.38u
 
+* as drawn: 12 cells of 4 fingers, written as 12 devices and as one with the kit's multiplier
+vgc gc 0 dc 0.6 ac 1
+vdc dc 0 0.6
+xc0 dc gc 0 0 sg13_lv_nmos w=20u l=0.13u ng=4 as=3.8p ad=3.8p ps=21.52u pd=21.52u
+xc1 dc gc 0 0 sg13_lv_nmos w=20u l=0.13u ng=4 as=3.8p ad=3.8p ps=21.52u pd=21.52u
+xc2 dc gc 0 0 sg13_lv_nmos w=20u l=0.13u ng=4 as=3.8p ad=3.8p ps=21.52u pd=21.52u
+xc3 dc gc 0 0 sg13_lv_nmos w=20u l=0.13u ng=4 as=3.8p ad=3.8p ps=21.52u pd=21.52u
+xc4 dc gc 0 0 sg13_lv_nmos w=20u l=0.13u ng=4 as=3.8p ad=3.8p ps=21.52u pd=21.52u
+xc5 dc gc 0 0 sg13_lv_nmos w=20u l=0.13u ng=4 as=3.8p ad=3.8p ps=21.52u pd=21.52u
+xc6 dc gc 0 0 sg13_lv_nmos w=20u l=0.13u ng=4 as=3.8p ad=3.8p ps=21.52u pd=21.52u
+xc7 dc gc 0 0 sg13_lv_nmos w=20u l=0.13u ng=4 as=3.8p ad=3.8p ps=21.52u pd=21.52u
+xc8 dc gc 0 0 sg13_lv_nmos w=20u l=0.13u ng=4 as=3.8p ad=3.8p ps=21.52u pd=21.52u
+xc9 dc gc 0 0 sg13_lv_nmos w=20u l=0.13u ng=4 as=3.8p ad=3.8p ps=21.52u pd=21.52u
+xc10 dc gc 0 0 sg13_lv_nmos w=20u l=0.13u ng=4 as=3.8p ad=3.8p ps=21.52u pd=21.52u
+xc11 dc gc 0 0 sg13_lv_nmos w=20u l=0.13u ng=4 as=3.8p ad=3.8p ps=21.52u pd=21.52u
+vgm gm 0 dc 0.6 ac 1
+vdm dm 0 0.6
+xm dm gm 0 0 sg13_lv_nmos w=20u l=0.13u ng=4 m=12 as=3.8p ad=3.8p ps=21.52u pd=21.52u
+
 .control
 set num_threads=1
 ac lin 1 1g 1g
@@ -62,5 +81,9 @@ let cgg_joined_ff = -imag(i(vg))/(2*pi*1e9)*1e15
 let cgg_fingers_ff = -imag(i(vgf))/(2*pi*1e9)*1e15
 echo "cgg_joined_ff = $&cgg_joined_ff"
 echo "cgg_fingers_ff = $&cgg_fingers_ff"
+let cgg_cells_ff = -imag(i(vgc))/(2*pi*1e9)*1e15
+let cgg_multiplier_ff = -imag(i(vgm))/(2*pi*1e9)*1e15
+echo "cgg_cells_ff = $&cgg_cells_ff"
+echo "cgg_multiplier_ff = $&cgg_multiplier_ff"
 .endc
 .end

@@ -4,6 +4,7 @@ sign, spread and varactor noise of Kvco."""
 import numpy as np
 
 from .. import loop, measure
+from ..model import frequency
 from ..spice import Corner, bench, figure
 
 ENDS = (0.1, 1.1)
@@ -20,15 +21,19 @@ def main():
     corner = Corner()
     # Each code runs at a fixed gate, taken in proportion to the code between the loop's gates of
     # the two end cases. Kvco is then the one that a PLL sees above the amplitude loop's crossover.
-    points = {tag: loop.quick_gate(corner, f"eq_{tag}", code, vtune) for tag, (code, vtune) in loop.END_CASES.items()}
+    # Codes 0 and 7 step VTUNE as a staircase in one forced run, read at the end of each 7 ns
+    # level, within 0.7 MHz of a 12 ns level. The other codes start a 7 ns run at each end,
+    # since a 1 V step would couple onto the varactor gates for longer than a level.
+    points = {tag: loop.quick_point(corner, f"eq_{tag}", code, vtune) for tag, (code, vtune) in loop.END_CASES.items()}
+    runs = [(code, STEPS) for code in (0, 7)] + [(code, (vtune,)) for code in range(1, 7) for vtune in ENDS]
     table = {}
-    for code in range(8):
-        gate = points["c0"][0] + (points["c7"][0] - points["c0"][0]) * code / 7
-        slow = points["c0" if code < 4 else "c7"][1]
-        for vtune in STEPS if code in (0, 7) else ENDS:
-            table[code, vtune] = loop.forced_run(corner, label(code, vtune), gate, code, vtune,
-                                                 stop=30e-9, slow=slow).frequency
-            figure(f"f_{label(code, vtune)}_ghz", table[code, vtune] / 1e9)
+    for code, levels in runs:
+        name = f"c{code}_staircase" if len(levels) > 1 else label(code, levels[0])
+        for reading in frequency.tuning_run(corner, name, code, levels,
+                                            frequency.gate_for(points, code), frequency.slow_for(points, code)):
+            table[code, reading.vtune] = reading.frequency
+    for (code, vtune), value in sorted(table.items()):
+        figure(f"f_{label(code, vtune)}_ghz", value / 1e9)
 
     # varactor gate nodes at the top, the middle and the bottom of VTUNE
     densities = {}

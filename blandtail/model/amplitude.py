@@ -30,6 +30,7 @@ TAU_RANGE = (4e-9, 40e-9)
 MOST_EXTRAPOLATED = 0.01
 
 FORCED_STOP = 30e-9
+HOLD_BELOW = 0.02
 TRANSFER_SPAN = 0.05
 
 _SAVED = ("vdet", "vrep", "tp", "tn")
@@ -510,15 +511,15 @@ def characterise(corner, points, supplies=SUPPLIES, temperatures=TEMPERATURES, f
 
     # The whole circuit at each case's loop gate: the tank's waveform for the detector's drive,
     # the hold node to start the block runs from, and the transistors' own loop amplitude. Its
-    # hold node starts under the quick run's, since from below it settles within 20 ns while from
-    # above it creeps, and at ss_cold the quick run's was still falling at 40 ns.
+    # hold node starts 20 mV under the quick run's and its end value is fitted (forced_hold), so
+    # the run need not have settled.
     transistor, held, shapes = {}, {}, {}
     for tag, point in points.items():
         name = f"amplitude_{tag}_core"
         slow = dict(point.slow)
-        slow["x1.vdet"] -= loop.HOLD_BELOW
+        slow["x1.vdet"] -= HOLD_BELOW
         run = transistor[tag] = loop.forced_run(corner, name, point.gate, point.code, point.vtune, stop=forced_stop,
-                                                slow=slow)
+                                                slow=slow, settled=False)
         plot = corner.raw(name)[-1]
         held[tag] = forced_hold(plot, forced_stop)
         shapes[tag] = tank_shape(plot["time"], plot["v(x1.tp)"], plot["v(x1.tn)"], forced_stop - 10e-9, forced_stop)

@@ -413,7 +413,7 @@ write {name}_ota.raw v(x1.vdet) i(vctrlheld)
     # the swing at the preset current, which proportion to the forced run overstates
     preset_gate = float(np.real(preset[f"v({loop.GATE})"][0]))
     swing = loop.forced_run(corner, f"{name}_preset", preset_gate, point.code, point.vtune, stop=PRESET_STOP,
-                            slow=point.slow)
+                            slow=point.slow, settled=False)
 
     return Case(vdet=sweep.vdet, vctrl=sweep.vctrl, gate=sweep.gate, current=sweep.current,
                 ota_vdet=np.real(ota["v(x1.vdet)"]), ota_current=np.real(ota["i(vctrlheld)"]),

@@ -231,12 +231,18 @@ figures are at the tail's clamp current of 5.5 mA, well above its settled curren
 | mirror VSS bus half | Metal2, 6 um | 2.75 mA | 0.46 |
 | mirror VSS pad neck | Metal3, 7 um | 6.05 mA | 0.86 |
 
-Magic writes every finger of a MOS as a device of its own. The kit's model gives such a finger,
-with both gate edges unshared, more gate capacitance than a finger of a multi-finger device. At
-1 GHz, tt, VGS and VDS of 0.6 V, the pair's 48 fingers read 388 fF as separate devices and 294 fF as
-one device with ng = 48 (`make fingers_tb`), and this was most of the 8% by which the first
-extracted core ran slow. The drawn fingers share their diffusions, which the ng form models, so the reducer joins the fingers of each
-device. It also removes the floating net that Magic gives each resistor body, by eliminating it
+Magic writes every finger of a MOS as a device of its own. The kit's MOS model divides the
+outer-fringe gate capacitance by the finger count ng, so each device line carries one finger's
+outer fringe whatever its ng, and the grouping of fingers into devices alone moves the gate
+capacitance. At 1 GHz, tt, VGS and VDS of 0.6 V, one pair device reads 388 fF as 48 devices of one
+finger, 316 fF as 12 devices of ng = 4 and 294 fF as one device of ng = 48. The pair is drawn as
+12 interleaved cells of 4 fingers a side, so the reducer writes one device for each drawn
+generator cell with that cell's finger count, and identical cells in parallel as one line with the
+kit's multiplier m, which the kit passes to its model as mult (12 lines and one line with m = 12
+give the same 316 fF). It learns which cell each finger belongs to from Magic's hierarchical
+netlist of the drawn cell, which `make layout` writes with `layout/cells.tcl`. The schematic
+writes the pair and the bank switches the same way, so the schematic and extracted netlists
+differ only by the wiring. It also removes the floating net that Magic gives each resistor body, by eliminating it
 from the capacitance matrix, which keeps the capacitance that the body puts between the nets
 around it. The core's 1292 fF of wiring becomes 964 fF between its nets, and its bench runs 2.2
 times faster than on the joined netlist alone, with the same frequency to five digits. Every
