@@ -4,7 +4,7 @@ import numpy as np
 from scipy.optimize import brentq
 
 from . import measure
-from .spice import ROOT, SimulationError
+from .spice import ROOT, SimulationError, measures
 
 GATE = "x1.ng"
 INPUT_GATE = "x1.gin"
@@ -247,6 +247,29 @@ vdet x1.vdet 0 dc {vdet:.5f} ac 1
 """
 
 
+def replica_level(corner, name, code, vtune, cs_volts, vdd=None):
+    """The replica's output at the operating point, where the loop's hold node settles within a few mV.
+
+    The OTA balances the hold node against it, so a forced run started there at the gate that the
+    loop commands for it settles in about 40 ns, against 80 to 100 ns from a fixed guess of 0.2 V.
+    """
+    body = sources(code, vtune) + f"""
+vholdp x1.tp 0 {cs_volts:.4f}
+vholdn x1.tn 0 {cs_volts:.4f}
+vcs x1.cs 0 {cs_volts:.4f}
+.options method=gear reltol=1e-4
+.control
+op
+let replica_v = v(x1.vrep)
+echo replica_v = $&replica_v
+.endc
+"""
+    found = measures(corner.run(name, body, vdd=vdd))
+    if "replica_v" not in found:
+        raise SimulationError(f"{name}: the operating point printed no replica level")
+    return found["replica_v"]
+
+
 def transfer(corner, name, code, vtune, vrep, cs_volts, vdd=None, span=0.1):
     """.dc of the loop path against the hold node, around the replica's voltage."""
     body = _held_loop(code, vtune, vrep, vrep, cs_volts) + f"""
@@ -319,7 +342,7 @@ class Equilibrium:
     settled: object = None
 
 
-def equilibrium(corner, tag, code, vtune, vdd=None, vrep_guess=0.2, cs_guess=0.6, step=False):
+def equilibrium(corner, tag, code, vtune, vdd=None, cs_guess=0.6, step=False):
     """Loop equilibrium from three settled forced runs spread over SPREAD of amplitude about the gate
     that a short probe run points to, a fourth at the solution where it falls outside them, and
     the .dc transfer.
@@ -330,6 +353,7 @@ def equilibrium(corner, tag, code, vtune, vdd=None, vrep_guess=0.2, cs_guess=0.6
     command. The loop stands where the two agree. With step, one more run at the solved gate
     checks it and takes a small gate step for the core and hold-node time constants.
     """
+    vrep_guess = replica_level(corner, f"{tag}_replica", code, vtune, cs_guess, vdd=vdd)
     sweep = transfer(corner, f"{tag}_dc0", code, vtune, vrep_guess, cs_guess, vdd=vdd)
     gate = sweep.gate_at(vrep_guess)
     probe = forced_run(corner, f"{tag}_probe", gate, code, vtune, vdd=vdd, stop=PROBE_STOP,
@@ -339,24 +363,30 @@ def equilibrium(corner, tag, code, vtune, vdd=None, vrep_guess=0.2, cs_guess=0.6
 
     # a settled run where the probe points, and two spread over SPREAD of amplitude about where
     # that run points, so that the fits are local and the equilibrium falls between their points
-    def aimed(run):
+    def aimed(run, detector_gain):
         """(gate, amplitude) where the loop stands, one linear step from a run."""
         amplitude_per_gate = run.amplitude * sweep.current_slope_at(run.gate) / sweep.current_at(run.gate)
-        aim = measure.linear_equilibrium(run.gate, run.vdet, sweep.gate_at, DETECTOR_GAIN * amplitude_per_gate)
+        aim = measure.linear_equilibrium(run.gate, run.vdet, sweep.gate_at, detector_gain * amplitude_per_gate)
         return aim, run.amplitude * sweep.current_at(aim) / sweep.current_at(run.gate)
 
-    def settled_at(index, gate, expected, reference):
+    def settled_at(index, gate, expected, reference, detector_gain):
         slow = dict(reference.slow)
-        slow["x1.vdet"] = reference.vdet + DETECTOR_GAIN * (expected - reference.amplitude) + HOLD_START
+        slow["x1.vdet"] = reference.vdet + detector_gain * (expected - reference.amplitude) + HOLD_START
         return forced_run(corner, f"{tag}_core{index}", gate, code, vtune, vdd=vdd, slow=slow, swing=expected,
                           frequency=reference.frequency)
 
-    points = [settled_at(0, *aimed(probe), probe)]
-    aim, target = aimed(points[0])
+    points = [settled_at(0, *aimed(probe, DETECTOR_GAIN), probe, DETECTOR_GAIN)]
+
+    # The settled detector gain lies between 0.3 and 0.5, so the second aim takes it from the probe
+    # and the first run where their amplitudes are far enough apart to tell.
+    gain = DETECTOR_GAIN
+    if abs(points[0].amplitude - probe.amplitude) > SPREAD / 3 * probe.amplitude:
+        gain = float(np.clip((points[0].vdet - probe.vdet) / (points[0].amplitude - probe.amplitude), 0.25, 0.6))
+    aim, target = aimed(points[0], gain)
     for index, share in ((1, SPREAD / 2), (2, -SPREAD / 2)):
         expected = target * (1 + share)
         spread = sweep.gate_for_current(sweep.current_at(aim) * (1 + share))
-        points.append(settled_at(index, spread, expected, points[0]))
+        points.append(settled_at(index, spread, expected, points[0], gain))
 
     while True:
         order = np.argsort([point.gate for point in points])
@@ -453,7 +483,7 @@ class QuickPoint:
         return self.run.frequency
 
 
-def quick_point(corner, tag, code, vtune, vrep_guess=0.2, cs_guess=0.6, stop=30e-9):
+def quick_point(corner, tag, code, vtune, cs_guess=0.6, stop=30e-9):
     """The loop's gate for a case from one forced run, with its slow nodes.
 
     The run starts where the hold node would equal the replica, which leaves the amplitude up to
@@ -462,6 +492,7 @@ def quick_point(corner, tag, code, vtune, vrep_guess=0.2, cs_guess=0.6, stop=30e
     the gate by under a tenth of the step, so the amplitude lands within about 1% of the
     equilibrium's.
     """
+    vrep_guess = replica_level(corner, f"{tag}_replica", code, vtune, cs_guess)
     sweep = transfer(corner, f"{tag}_dc0", code, vtune, vrep_guess, cs_guess)
     gate = sweep.gate_at(vrep_guess)
     run = forced_run(corner, f"{tag}_core", gate, code, vtune, stop=stop, slow={"x1.vdet": vrep_guess + HOLD_START})
@@ -471,12 +502,6 @@ def quick_point(corner, tag, code, vtune, vrep_guess=0.2, cs_guess=0.6, stop=30e
     slow = dict(run.slow)
     slow["x1.vdet"] = run.vdet + DETECTOR_GAIN * amplitude_per_gate * (solved - gate)
     return QuickPoint(code=code, vtune=vtune, gate=solved, slow=slow, run=run, run_gate=gate, sweep=sweep)
-
-
-def quick_gate(corner, tag, code, vtune, vrep_guess=0.2, cs_guess=0.6):
-    """(gate, slow nodes) of quick_point."""
-    point = quick_point(corner, tag, code, vtune, vrep_guess, cs_guess)
-    return point.gate, point.slow
 
 
 def near(corner, tag, point, vtune=None, vdd=None):
@@ -555,13 +580,21 @@ class Settled:
 
 
 def settled_run(corner, name, point, vdd=None, stop=150e-9, gate_offset=0.0):
-    """The whole circuit started with every slow node at its equilibrium value, or the gate moved off it."""
+    """The whole circuit started with every slow node at its equilibrium value, or the gate moved off it.
+
+    A moved gate starts the tank and the hold node where the equilibrium's slopes put them, so
+    the whole state starts off and only the slow loop has to move. Started at the equilibrium's
+    hold level, the hold node was still climbing 1.5 mV in 10 ns at 60 ns.
+    """
     gate = point.gate + gate_offset
+    swing = point.amplitude
     nodes = dict(point.slow)
     nodes.update({GATE: gate, INPUT_GATE: gate, "x1.vctrl": point.vctrl})
+    if gate_offset:
+        swing += point.amplitude_per_gate * gate_offset
+        nodes["x1.vdet"] = point.vdet + point.vdet_per_amplitude * (swing - point.amplitude)
     saved = f"v(x1.tp) v(x1.tn) v(x1.cs) v({GATE}) v({TAIL_SOURCE}) v(x1.vdet) i(vdd)"
-    plot, time, tank = _transient(corner, name, point.code, point.vtune, kick(point.amplitude, point.frequency), nodes,
-                                  saved,
+    plot, time, tank = _transient(corner, name, point.code, point.vtune, kick(swing, point.frequency), nodes, saved,
                                   stop, vdd)
     # the envelope follows a moved gate within a few core time constants
     begin = 15e-9

@@ -354,6 +354,80 @@ run on copies. The plan was revised to match. Each finding is kept here with wha
        the VSS pin on a Metal3 wire of its own, and the output units' return meets it only there.
      - ``power``; ``layout/mirror.tcl`` and ``mirror_noise``
 
+Review of the drawn core
+------------------------
+
+The drawn and extracted VCO was reviewed at commit 01c21c6 from its netlists, layout scripts,
+reducer, benches and CI run folders, with single-corner decks run on copies (R42 to R46). R47
+came from a transient check of the phase noise with white noise on the gate resistors and the tap.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R42
+     - The reducer joined the 48 fingers of each pair device into one device of ng = 48. The
+       kit divides the outer-fringe capacitance by ng, so each device line carries one finger's
+       outer fringe, and the pair drawn as 12 cells of 4 fingers carries 316 fF a device against
+       294 fF. With the pair as drawn, the top of band 0 fell to 2.542 GHz at ss_hot, under 2.55.
+     - serious
+     - The reducer writes one device for each drawn generator cell with its own finger count,
+       from Magic's hierarchical netlist of the drawn cell, and identical cells as one line with
+       the kit's multiplier. The schematic writes the pair and the bank switches the same way.
+       The fixed trim cap went from 0.347 to 0.317 pF. The README's Layout section gives the cause.
+     - ``tuning_high`` and ``tuning_low`` at every corner; the tuning bench at the five
+       crossings (Recorded runs and crossings); the reducer's tests; ``fingers_tb``
+   * - R43
+     - The tail's noise near 2f0, 22 to 26 pA/rtHz, was in no bench and no budget.
+     - serious
+     - The settle bench runs the tail's .noise from 0.1 MHz to 3.2 f0 and prints the density
+       near 2f0 beside the 1 MHz figure (``settle.tail_noise_2f0_pa``). The model already took
+       the tail's density at the offset and at f0, 2f0 and 3f0, weighted by the sensitivity to
+       charge put into CS (``characterise`` in ``blandtail/model/phase_noise.py``); its term is
+       printed on its own as ``pn_tail_dbc``.
+     - the phase-noise table below; ``phase_noise``
+   * - R44
+     - The settle command took about 600 CPU seconds a corner, and under load it reached
+       signoff's 30-minute time-out at every corner.
+     - serious
+     - The settle bench keeps the specification's rows, and the 10%-off guard and pushing at the
+       steepest VTUNE (``offstart``) and the amplitude sum (``ampsum``) are benches of their own.
+       The tuning bench reads codes 0 and 7 from VTUNE staircases and the other codes from 7 ns
+       runs, the power bench takes its gate from a quick point, and the whole-circuit transients
+       use the KLU solver.
+     - the README's CPU table
+   * - R45
+     - Forced runs read the hold node while it still moved 1 to 6 mV in 10 ns, which put the
+       fitted detector gain and the equilibrium off and left drift_guard open at code 7.
+     - minor
+     - A forced run starts its hold node 1 mV over its expected value and its tank on its own
+       capacitance, runs on in the deck until the hold node holds, and is read only where it
+       moved less than 0.5 mV in its last 10 ns, or fails. An equilibrium comes from a probe and
+       three settled runs spread over 6% of amplitude. Beyond those points the guard takes the
+       detector's secant from the equilibrium to the run's end.
+     - ``drift_guard``, ``amplitude_sum``; the forced-run tests
+   * - R46
+     - IBIAS 20% high was recorded only at tt, and at ff_hot, code 0, 60 uA the crossover was
+       98.7 kHz.
+     - minor
+     - The V-to-I resistor went from 4.8 to 5.2 um, and the settle bench was recorded at 40 and
+       60 uA at tt, ss_cold, ss_hot and ff_hot.
+     - the IBIAS records (Recorded runs and crossings); ``loop_crossover``, ``loop_phase_margin``
+   * - R47
+     - ``varactor_pn`` took Kvco squared times the gate-node density at 1 MHz and called it a
+       bound, but the varactors' C-V mixes gate noise near f0 and 2f0 down to the offset.
+     - serious
+     - The row's text says that it covers the gate and tap noise near the offset only. The model
+       already took the varactor terms from charge put into each gate node and into the tap, with
+       the gate resistors' .noise at the offset and at f0, 2f0 and 3f0
+       (``blandtail/model/phase_noise.py``), printed as ``pn_varactor_dbc`` and ``pn_tap_dbc``.
+     - the phase-noise table below; ``phase_noise``
+
 Phase-noise estimate
 --------------------
 

@@ -169,18 +169,6 @@ def test_settling_fit_with_too_few_samples_fails():
         amplitude.settled_value(np.arange(10) * 1e-9, np.arange(9) * 1e-3)
 
 
-def tank_plot(final=0.2, start=0.21, stop=30e-9):
-    time = np.arange(0, stop, 10e-12)
-    tank = 0.4 * np.sin(2 * np.pi * 2.4e9 * time)
-    return {"time": time, "v(x1.tp)": 1.2 + tank, "v(x1.tn)": 1.2 - tank,
-            "v(x1.vdet)": final + (start - final) * np.exp(-time / 15e-9)}
-
-
-def test_forced_hold_reads_the_settled_hold_node():
-    assert amplitude.forced_hold(tank_plot(), 30e-9) == pytest.approx(0.2, abs=5e-5)
-    assert amplitude.forced_hold(tank_plot(final=0.19, start=0.18), 30e-9) == pytest.approx(0.19, abs=5e-5)
-
-
 # conditions
 
 def test_conditions_at_the_typical_corner():

@@ -19,9 +19,18 @@ def main():
         dc_gain = loop.dc_loop_gain(corner, f"{tag}_ac", point)
         offset = 0.10 * point.amplitude / point.amplitude_per_gate
         off = loop.settled_run(corner, f"{tag}_off", point, stop=SETTLED_STOP, gate_offset=offset)
-        guards[tag] = drift(point, dc_gain, off)
+
+        # 10% off lies beyond the equilibrium's fitted points, where the detector's gain is no
+        # longer its local one (at code 7 it rises from about 0.2 to 0.46 V/V across 0.8 V), so
+        # the remaining change is taken through its secant from the equilibrium to the run's end
+        secant = (off.end_vdet - point.vdet) / (off.end_amplitude - point.amplitude)
+        guards[tag] = drift(point, dc_gain, off, secant)
         figure(f"equilibrium_amp_{tag}_vpk", point.amplitude)
+        figure(f"start_amp_{tag}_vpk", off.start_amplitude)
+        figure(f"end_amp_{tag}_vpk", off.end_amplitude)
         figure(f"loop_gain_{tag}", dc_gain)
+        figure(f"detector_gain_{tag}", point.vdet_per_amplitude)
+        figure(f"detector_secant_{tag}", secant)
         figure(f"drift_offstart_{tag}_pct", guards[tag])
 
     # pushing at the steepest 0.1 V step of code 0, from a VTUNE staircase at its loop gate

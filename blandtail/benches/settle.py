@@ -6,7 +6,7 @@ from ..spice import Corner, bench, figure
 
 SUPPLY_STEP = 0.12
 SUPPLY_RANGE = (1.08, 1.32)
-SETTLED_STOP = 80e-9
+SETTLED_STOP = 60e-9
 
 
 def other_supply(vdd):
@@ -14,8 +14,11 @@ def other_supply(vdd):
     return round(vdd + SUPPLY_STEP if vdd + SUPPLY_STEP <= SUPPLY_RANGE[1] + 1e-9 else vdd - SUPPLY_STEP, 3)
 
 
-def drift(point, dc_gain, run):
-    remaining = measure.still_commanded(loop.hold_error(point, run), dc_gain, point.vdet_per_amplitude)
+def drift(point, dc_gain, run, detector_gain=None):
+    """Drift figure of a run; a detector gain other than the equilibrium's scales the loop gain with it."""
+    detector_gain = detector_gain or point.vdet_per_amplitude
+    loop_gain = dc_gain * detector_gain / point.vdet_per_amplitude
+    remaining = measure.still_commanded(loop.hold_error(point, run), loop_gain, detector_gain)
     return measure.drift_pct(run.start_amplitude, run.end_amplitude, remaining)
 
 

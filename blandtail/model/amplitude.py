@@ -29,8 +29,6 @@ TAU_RANGE = (4e-9, 40e-9)
 # largest step from the last period to the fitted final value that a reading may take
 MOST_EXTRAPOLATED = 0.01
 
-FORCED_STOP = 30e-9
-HOLD_BELOW = 0.02
 TRANSFER_SPAN = 0.05
 
 _SAVED = ("vdet", "vrep", "tp", "tn")
@@ -430,18 +428,6 @@ def commanded_gate(sweep, vdet, vrep, sweep_vrep):
     return sweep.gate_at(vdet - vrep + sweep_vrep)
 
 
-def forced_hold(plot, stop, start=FIT_START):
-    """Settled hold node of a whole-circuit forced run, fitted like the block runs.
-
-    Over the last 10 ns of a 30 ns run it still falls by about 0.15 mV/ns at tt, and its mean
-    there lies 2 to 3 mV over the fitted end value.
-    """
-    tank = plot["v(x1.tp)"] - plot["v(x1.tn)"]
-    middles, _ = measure.envelope(plot["time"], tank, start, stop)
-    held = measure.period_means(plot["time"], tank, plot["v(x1.vdet)"], start, stop)
-    return settled_value(middles, held)[0]
-
-
 def loop_amplitude(sweep, gate, amplitude, vdet, detector_slope):
     """Amplitude at which the transistor loop stands, one linear step from a forced run.
 
@@ -496,7 +482,7 @@ def solved(corner, name, detector, point, vrep, vdd, temp):
     return solve(detector, sweep, point.run.amplitude, point.run_current), sweep
 
 
-def characterise(corner, points, supplies=SUPPLIES, temperatures=TEMPERATURES, forced_stop=FORCED_STOP):
+def characterise(corner, points, supplies=SUPPLIES, temperatures=TEMPERATURES):
     """Settled amplitude of each end case from the detector and replica block runs and the loop's
     .dc transfer, held against one whole-circuit forced run of each case.
 
@@ -509,20 +495,16 @@ def characterise(corner, points, supplies=SUPPLIES, temperatures=TEMPERATURES, f
         raise MeasureError("the model needs at least one end case")
     start = _cpu()
 
-    # The whole circuit at each case's loop gate: the tank's waveform for the detector's drive,
-    # the hold node to start the block runs from, and the transistors' own loop amplitude. Its
-    # hold node starts 20 mV under the quick run's and its end value is fitted (forced_hold), so
-    # the run need not have settled.
+    # The quick point's whole-circuit run of each case, whose hold node has settled: the tank's
+    # waveform for the detector's drive, the hold node to start the block runs from, and the
+    # transistors' own loop amplitude one linear step from it.
     transistor, held, shapes = {}, {}, {}
     for tag, point in points.items():
-        name = f"amplitude_{tag}_core"
-        slow = dict(point.slow)
-        slow["x1.vdet"] -= HOLD_BELOW
-        run = transistor[tag] = loop.forced_run(corner, name, point.gate, point.code, point.vtune, stop=forced_stop,
-                                                slow=slow, settled=False)
-        plot = corner.raw(name)[-1]
-        held[tag] = forced_hold(plot, forced_stop)
-        shapes[tag] = tank_shape(plot["time"], plot["v(x1.tp)"], plot["v(x1.tn)"], forced_stop - 10e-9, forced_stop)
+        run = transistor[tag] = point.run
+        plot = corner.raw(run.name)[-1]
+        end = float(plot["time"][-1])
+        held[tag] = run.vdet
+        shapes[tag] = tank_shape(plot["time"], plot["v(x1.tp)"], plot["v(x1.tn)"], end - 10e-9, end)
 
     # detector table at the corner, each hold node started a little under the whole circuit's
     tables = {tag: [BlockCase(f"{tag}_{index}", amplitude, transistor[tag].frequency,
@@ -562,8 +544,8 @@ def characterise(corner, points, supplies=SUPPLIES, temperatures=TEMPERATURES, f
             here.vrep[tag] = reading.vrep
         found.append(here)
 
-    # the transistors' loop amplitude, one linear step from the run at the loop gate
-    settled = {tag: loop_amplitude(point.sweep, point.gate, transistor[tag].amplitude, held[tag],
+    # the transistors' loop amplitude, one linear step from the quick point's run
+    settled = {tag: loop_amplitude(point.sweep, point.run_gate, transistor[tag].amplitude, held[tag],
                                    detectors[tag].slope(transistor[tag].amplitude))
                for tag, point in points.items()}
 

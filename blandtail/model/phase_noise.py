@@ -17,9 +17,9 @@ from . import frequency, isf
 # charge a pulse puts in, about 2% of a side's peak charge; 20 ps wide, a seventeenth of a period
 PULSE_WIDTH = 20e-12
 
-# the phase is read from this long after a pulse, five envelope time constants at the 130 MHz
+# the phase is read from this long after a pulse, four envelope time constants at the 130 MHz
 # envelope pole, to the next pulse
-READ_DELAY = 6.0e-9
+READ_DELAY = 5.0e-9
 READ_WIDTH = 1.0e-9
 
 # the run starts with the tank kicked near its swing, settled by then at the held gate
@@ -300,7 +300,7 @@ def characterise(corner, code, vtune, gate, slow, frequency_guess, offset=1e6):
     """Phase noise at the offset, each term on its own, at a held gate near the loop's."""
     netlist = corner.netlist.read_text()
     period = 1 / frequency_guess
-    plan, end = schedule([(TANK, CHARGE, 16, 16), (TAIL, CHARGE, 8, 16)] + [(node, CHARGE, 10, 10) for node in GATES], period)
+    plan, end = schedule([(TANK, CHARGE, 12, 12), (TAIL, CHARGE, 8, 16)] + [(node, CHARGE, 8, 8) for node in GATES], period)
     tap = Injection(node=TAP, charge=TAP_CHARGE, at=end)
     saved = ("x1.cs", "x1.vdet", TAP)
     plot, time, tank = injection_run(corner, "pn_isf", code, vtune, gate, slow, plan, end + sum(TAP_READ) + 0.3e-9,

@@ -159,26 +159,27 @@ degrees at tt, code 0 (44.67 on the schematic), which `signoff/pending` lists.
 
 The model in `blandtail/model/` describes the VCO by equations whose parameters come from block
 runs that the `model` bench makes at each corner. The bench first takes each end case's loop gate
-from one forced run and the .dc transfer of the loop path, and every part starts from those two
-points.
+from one settled forced run and the .dc transfer of the loop path, and every part starts from
+those two points.
 
 | Part | Equations | Block runs |
 |---|---|---|
 | frequency | f = 1/(2 pi sqrt(L C)), with the coil's 4 nH and C = C_fixed + the bank bits that are on + two varactor sections, each w dC (1 + tanh((VTUNE - V_gate - u0)/s))/2 with its gate at 0 V or at the tap | code 0 on 0.1 V steps of VTUNE, codes 1, 2 and 4 for the bits, three points of code 7 as a check, all at held gates on the extracted core with its loads |
-| amplitude | the A at which the loop's tail current I_loop(D(A)) meets the core's need I_core(A) | the detector, replica, OTA and bias with their next stages, driven at three amplitudes by the tank's own waveform (its fundamental and harmonics 2 to 4 from the forced run); the loop's .dc transfer; both again at the other supplies and temperatures |
+| amplitude | the A at which the loop's tail current I_loop(D(A)) meets the core's need I_core(A) | the detector, replica, OTA and bias with their next stages, driven at three amplitudes by the tank's own waveform (its fundamental and harmonics 2 to 4 from the quick point's forced run); the loop's .dc transfer; both again at the other supplies and temperatures |
 | settling | C dVCTRL/dt = I_ota(VDET) - I_ota(V_hold(VCTRL)) and tau dNG/dt = GIN(VCTRL) - NG, with the tail current through the mirror's transfer, the swing through the core and VDET through the detector | .ac of the loop path, the preset's operating point with FS high, the OTA's current against the hold node, a forced run at the preset gate |
-| phase noise | L(fm) = sum of S_y / (2 (2 pi fm)^2), with S_y = h0^2 S(fm) + sum of hn^2 S(n f0) / 2 for each source | one whole-circuit transient at code 0's steepest VTUNE with 20 fC pulses into TP at 16 phases, into CS at 8 phases of half a period, into each varactor gate at 10 phases and one 150 fC pulse into the tap; .noise of the tail at CS to 3 f0, of the tank's loss at TP with the pair off, of the pair's half at 32 phases of its swing, and of the gate resistors |
+| phase noise | L(fm) = sum of S_y / (2 (2 pi fm)^2), with S_y = h0^2 S(fm) + sum of hn^2 S(n f0) / 2 for each source | one whole-circuit transient at code 0's steepest VTUNE with 20 fC pulses into TP at 12 phases, into CS at 8 phases of half a period, into each varactor gate at 8 phases and one 150 fC pulse into the tap; .noise of the tail at CS to 3 f0, of the tank's loss at TP with the pair off, of the pair's half at 32 phases of its swing, and of the gate resistors |
 
 The phase noise is an estimate built from .noise, since ngspice has no periodic noise analysis.
-Each pulse's phase step is read 6 ns after it, five envelope time constants, so the amplitude
-that the pulse moves has turned into phase by then and no separate AM-to-FM term is counted.
+Each pulse's phase step is read 5 ns after it, four envelope time constants, so nearly all of the
+amplitude that the pulse moves has turned into phase by then and no separate AM-to-FM term is
+counted.
 The pair's noise follows its swing: its .noise at each phase is weighted by the sensitivity of
 the half that carries it (the CS sensitivity less the TP one), the white part in power and the
 flicker part in amplitude. The tank's loss enters at the harmonics only, since below f0 the coil
 holds the tank nodes at VDD. The tap, which holds 6 pF, moves the frequency for microseconds, so
 its term is its .noise voltage times the frequency change per volt that its pulse gives.
 model_amplitude holds the model against the amplitude at which the whole circuit's loop stands:
-one forced run at the gate that the model commands and one linear step through the loop's .dc
+the quick point's settled forced run and one linear step from it through the loop's .dc
 transfer.
 
 ## Layout
@@ -318,30 +319,39 @@ which `.ci/run` prints.
 
 | Bench | Form | What it runs | Rows |
 |---|---|---|---|
-| startup | deck | EN at 5 ns, FS for 100 ns, a 10 mV kick at the start of growth, 200 ns at code 0 (VTUNE 0.1 V) and at code 7 (VTUNE 1.1 V) | function_typical, function, startup_time, pair_peak_* |
+| startup | deck | EN at 5 ns, FS for 100 ns, a pump from the 2 mV crossing to a 10 mV amplitude, 200 ns at code 0 (VTUNE 0.1 V) and at code 7 (VTUNE 1.1 V) | function_typical, function, startup_time, pair_peak_* |
 | loopsign | deck | the first 80 ns after enable at code 0 | loop_sign |
-| settle | command | the loop equilibrium of code 0 at VTUNE 0.1 V and code 7 at 1.1 V, each with a gate step, .ac of the loop path, .noise of the tail, 150 ns settled runs, 120 ns runs started 10% off, pushing from one forced run at a supply 120 mV away and at the steepest 0.1 V step of code 0, and the mismatch deck with the nominal models and seeds 1 to 12 | amplitude, settled_drift, tail_noise, supply_pushing, loop_phase_margin, loop_crossover, drift_guard, amplitude_sum |
-| power | command | the equilibrium of code 7 at VTUNE 1.1 V and a 60 ns settled run, at 1.2 V and 27 C | power |
-| tuning | command | the loop's gate of each end case from one forced run and a linear step through the .dc transfer, 30 ns forced runs at every code and both ends of VTUNE and at codes 0 and 7 on 0.1 V steps, and .noise of the varactor gate nodes | tuning_low, tuning_high, tuning_continuous, tuning_sign, kvco_spread, varactor_pn |
-| mismatch | deck | detectors, replica, OTA and bias at two fixed sines, one sample a run | amplitude_mismatch |
+| settle | command | the loop equilibrium of code 0 at VTUNE 0.1 V and code 7 at 1.1 V, each with a gate step, .ac of the loop path, .noise of the tail from 0.1 MHz to 3f0, 80 ns settled runs, and pushing from one forced run at a supply 120 mV away | amplitude, settled_drift, tail_noise, supply_pushing, loop_phase_margin, loop_crossover |
+| offstart | command | the same two equilibria without the gate step, 80 ns runs started 10% off them, and pushing at the steepest 0.1 V step of code 0, found on a VTUNE staircase at its loop gate | drift_guard, supply_pushing_steep |
+| ampsum | command | the same two equilibria, and the mismatch deck with the nominal models and seeds 1 to 12 | amplitude_sum |
+| power | command | the loop gate of code 7 at VTUNE 1.1 V from one forced run and a linear step, and a 60 ns settled run, at 1.2 V and 27 C | power |
+| tuning | command | the loop's gate of each end case from one forced run and a linear step through the .dc transfer, a VTUNE staircase of 7 ns levels on 0.1 V steps at codes 0 and 7, 7 ns forced runs at both ends of VTUNE at codes 1 to 6, and .noise of the varactor gate nodes | tuning_low, tuning_high, tuning_continuous, tuning_sign, kvco_spread, varactor_pn |
+| mismatch | deck | detectors, replica, OTA and bias at two fixed sines, one sample a run, and the nominal models | amplitude_mismatch, amplitude_balance |
 | model | command | two quick loop gates, then the block runs of the model's four parts (Model, below) | phase_noise, phase_noise_stretch, loop_settling, model_amplitude |
 | rules | command with `no_corners` (sign-off still runs it once a corner, 5 s each) | `layout/rules.py` on the GDS of the core and the mirror | latchup_tie_distance, wide_metal_spacing |
 | core_layout_tb | deck, in `signoff/core.toml` | the core alone at code 0, VTUNE 0.1 V, with a 1.85 mA bench tail, the inductor model and 30 fF of buffer and detector load a side, 36 ns | core_f_top |
 | mirror_tb | deck, in `signoff/mirror.toml` | the mirror alone with 0.25 mA into GIN, NG fed through 200 kOhm and 150 pF, CS held at 0.46 V, .noise at 1 MHz | mirror_noise |
 
 Forced runs hold the filter node with a bench source and start from a 100 ps differential
-current pulse sized for the expected swing, so nothing stays on the tank. The loop equilibrium
-comes from three or four such runs placed by secant steps and the .dc transfer of the loop path,
-taken from the top level with the tank held at the CS voltage so that the pair is off. Every slow
-node (the hold nodes, VB, the replica tap, the varactor level, VBK and the bank's off nodes) is
-read from the forced runs and set at the start of a settled run. Drift is the change over the run
+current pulse sized for the expected swing on the tank's own capacitance, so nothing stays on the
+tank. Their hold node starts 1 mV over its expected value, since it settles faster from above, and
+a run goes on in 5 ns steps until its 10 ns means move less than 0.4 mV. The figures are read
+only where whole-period means moved less than 0.5 mV over the last 10 ns, and a run that does not
+get there fails. The loop equilibrium comes from a 30 ns probe run, one settled run where the
+probe points, two more spread over 6% of amplitude about where that run points, and the .dc
+transfer of the loop path, taken from the top level with the tank held at the CS voltage so that
+the pair is off. Every slow node (the hold nodes, VB, the replica tap, the varactor level, VBK,
+the bank's off nodes, and CS) is read from the forced runs and set at the start of the next and
+of a settled run. Drift is the change over the run
 plus the change that the end state still commands, from the hold-node error through the .dc
 transfer and the small-signal loop gain. The core and hold-node poles of the loop gain come from
 a gate step of 1% of amplitude at the settled point. Kvco is taken at a fixed gate for each code,
-which is the Kvco that a PLL sees above the amplitude loop's crossover, and the varactor row
-bounds the varactor bias noise by the steepest step times the largest gate-node density, as if
-one section carried the whole Kvco. Every whole-circuit transient, and the mismatch deck, takes
-trapezoidal steps of at most 10 ps.
+which is the Kvco that a PLL sees above the amplitude loop's crossover. The varactor row takes the
+steepest step times the largest gate-node density at 1 MHz, as if one section carried the whole
+Kvco. It covers the gate and tap noise near the offset only, and leaves out their noise near f0
+and 2f0, which the varactors' C-V mixes down and the model's varactor terms carry. Every
+whole-circuit transient, and the mismatch deck, takes trapezoidal steps of at most 10 ps, and the
+whole-circuit transients use the KLU solver.
 
 ## CPU time
 
