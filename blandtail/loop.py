@@ -484,24 +484,40 @@ class QuickPoint:
 
 
 def quick_point(corner, tag, code, vtune, cs_guess=0.6, stop=30e-9):
-    """The loop's gate for a case from one forced run, with its slow nodes.
+    """The loop's gate for a case from a short probe and one settled forced run, with its slow nodes.
 
-    The run starts where the hold node would equal the replica, which leaves the amplitude up to
-    11% off. One linear step through the .dc transfer closes that, with the amplitude taken in
-    proportion to the tail current and a detector gain of 0.45. A 20% error in either slope moves
-    the gate by under a tenth of the step, so the amplitude lands within about 1% of the
-    equilibrium's.
+    The probe starts where the hold node would equal the replica, which leaves the amplitude up
+    to 11% off, and one linear step through the .dc transfer aims the settled run, with the
+    amplitude taken in proportion to the tail current and a detector gain of 0.45. A second such
+    step from the settled run closes what is left. A 20% error in either slope moves the gate by
+    under a tenth of a step, so the amplitude lands within about 1% of the equilibrium's. Run at
+    the probe's gate instead, the settled run started 20 to 35 mV over its end and took 80 to
+    100 ns, and its linear step read the loop amplitude 2.9% high at ss_cold, code 0.
     """
     vrep_guess = replica_level(corner, f"{tag}_replica", code, vtune, cs_guess)
     sweep = transfer(corner, f"{tag}_dc0", code, vtune, vrep_guess, cs_guess)
     gate = sweep.gate_at(vrep_guess)
-    run = forced_run(corner, f"{tag}_core", gate, code, vtune, stop=stop, slow={"x1.vdet": vrep_guess + HOLD_START})
-    sweep = transfer(corner, f"{tag}_dc", code, vtune, run.vrep, run.cs)
-    amplitude_per_gate = run.amplitude * sweep.current_slope_at(gate) / sweep.current_at(gate)
-    solved = measure.linear_equilibrium(gate, run.vdet, sweep.gate_at, DETECTOR_GAIN * amplitude_per_gate)
+    probe = forced_run(corner, f"{tag}_probe", gate, code, vtune, stop=PROBE_STOP,
+                       slow={"x1.vdet": vrep_guess + HOLD_START}, settled=False)
+    probe.vdet = 0.5 * (probe.vdet + probe.heading)
+    sweep = transfer(corner, f"{tag}_dc", code, vtune, probe.vrep, probe.cs)
+
+    def step(run):
+        """(gate, amplitude, hold node) where the loop stands, one linear step from a run."""
+        amplitude_per_gate = run.amplitude * sweep.current_slope_at(run.gate) / sweep.current_at(run.gate)
+        solved = measure.linear_equilibrium(run.gate, run.vdet, sweep.gate_at, DETECTOR_GAIN * amplitude_per_gate)
+        return (solved, run.amplitude * sweep.current_at(solved) / sweep.current_at(run.gate),
+                run.vdet + DETECTOR_GAIN * amplitude_per_gate * (solved - run.gate))
+
+    aim, expected, held = step(probe)
+    slow = dict(probe.slow)
+    slow["x1.vdet"] = held + HOLD_START
+    run = forced_run(corner, f"{tag}_core", aim, code, vtune, stop=stop, slow=slow, swing=expected,
+                     frequency=probe.frequency)
+    solved, _, held = step(run)
     slow = dict(run.slow)
-    slow["x1.vdet"] = run.vdet + DETECTOR_GAIN * amplitude_per_gate * (solved - gate)
-    return QuickPoint(code=code, vtune=vtune, gate=solved, slow=slow, run=run, run_gate=gate, sweep=sweep)
+    slow["x1.vdet"] = held
+    return QuickPoint(code=code, vtune=vtune, gate=solved, slow=slow, run=run, run_gate=aim, sweep=sweep)
 
 
 def near(corner, tag, point, vtune=None, vdd=None):

@@ -35,8 +35,9 @@ First review
    * - R3
      - A 10 mV imbalance set at time zero decays before the tail conducts.
      - serious
-     - The start-up bench applies an 11 fC charge kick to each tank node 10 ns after EN.
-     - ``startup_time``, ``function``, and the run with a halved and a reversed kick (Recorded runs and crossings)
+     - The start-up bench applies an 11 fC charge kick to each tank node 10 ns after EN. It now
+       pumps the tank to a 10 mV amplitude instead (Design failures, "Start-up kick of a fixed charge").
+     - ``startup_time``, ``function``, and the runs with the kick's target at 5 and 20 mV (Recorded runs and crossings)
    * - R4
      - A 300 ns settled run cannot see an equilibrium error, and the equilibrium ignored loop gain.
      - serious
@@ -227,8 +228,9 @@ run on copies. The plan was revised to match. Each finding is kept here with wha
      - Fixed. Growth begins below the preset, so a kick timed by the tail current still came after
        the tank had grown from residue to 30 mV at tt, code 0. The deck now keeps a 1 uA seed at
        2.4 GHz on the tank, fires the 11 fC kick when the tank first passes 2 mV, and prints the
-       kick time, the tank swing before it and the swing in the period after it.
-     - ``startup_time``, and the halved and reversed kicks (Recorded runs and crossings)
+       kick time, the tank swing before it and the swing in the period after it. The kick has
+       since become a pump to a 10 mV amplitude (Design failures, "Start-up kick of a fixed charge").
+     - ``startup_time``, and the kick's target at 5 and 20 mV (Recorded runs and crossings)
    * - R25
      - The start-up deck ran at VTUNE 0.6 V.
      - serious
@@ -380,13 +382,15 @@ came from a transient check of the phase noise with white noise on the gate resi
        from Magic's hierarchical netlist of the drawn cell, and identical cells as one line with
        the kit's multiplier. The schematic writes the pair and the bank switches the same way.
        The fixed trim cap went from 0.347 to 0.317 pF. The README's Layout section gives the cause.
+       In the CI check of 91de628 the top keeps 37 MHz at ss_hot and the bottom 34 MHz at ff_hot.
      - ``tuning_high`` and ``tuning_low`` at every corner; the tuning bench at the five
        crossings (Recorded runs and crossings); the reducer's tests; ``fingers_tb``
    * - R43
      - The tail's noise near 2f0, 22 to 26 pA/rtHz, was in no bench and no budget.
      - serious
      - The settle bench runs the tail's .noise from 0.1 MHz to 3.2 f0 and prints the density
-       near 2f0 beside the 1 MHz figure (``settle.tail_noise_2f0_pa``). The model already took
+       near 2f0 beside the 1 MHz figure (``settle.tail_noise_2f0_pa``, 22.0 to 26.1 pA/rtHz in
+       the CI check of 91de628). The model already took
        the tail's density at the offset and at f0, 2f0 and 3f0, weighted by the sensitivity to
        charge put into CS (``characterise`` in ``blandtail/model/phase_noise.py``); its term is
        printed on its own as ``pn_tail_dbc``.
@@ -399,7 +403,8 @@ came from a transient check of the phase noise with white noise on the gate resi
        steepest VTUNE (``offstart``) and the amplitude sum (``ampsum``) are benches of their own.
        The tuning bench reads codes 0 and 7 from VTUNE staircases and the other codes from 7 ns
        runs, the power bench takes its gate from a quick point, and the whole-circuit transients
-       use the KLU solver.
+       use the KLU solver. In the CI check of 91de628 no bench took more than 280 s a corner, and
+       CI used 101.3 CPU minutes.
      - the README's CPU table
    * - R45
      - Forced runs read the hold node while it still moved 1 to 6 mV in 10 ns, which put the
@@ -409,7 +414,9 @@ came from a transient check of the phase noise with white noise on the gate resi
        capacitance, runs on in the deck until the hold node holds, and is read only where it
        moved less than 0.5 mV in its last 10 ns, or fails. An equilibrium comes from a probe and
        three settled runs spread over 6% of amplitude. Beyond those points the guard takes the
-       detector's secant from the equilibrium to the run's end.
+       detector's secant from the equilibrium to the run's end. drift_guard reads 8.79 to 9.09%
+       and is met at every corner and both codes; the amplitude sum keeps 10.5 and 11.9 mV from
+       its limits, short of 15 mV (the README says which term would have to shrink).
      - ``drift_guard``, ``amplitude_sum``; the forced-run tests
    * - R46
      - IBIAS 20% high was recorded only at tt, and at ff_hot, code 0, 60 uA the crossover was
@@ -435,60 +442,75 @@ Before the model was built, the phase noise at 1 MHz was estimated by hand from 
 model now gives it term by term at every corner, from .noise densities weighted by impulse
 sensitivities taken from charge pulses (Model, in the README), at code 0 where VTUNE tunes it
 fastest. Both are estimates built from .noise. The model's figures are from the CI check of commit
-288e434, and the hand figures from the first-cut review (R27) and the CI check of 21903fb.
+91de628, and the hand figures from the first-cut review (R27) and the CI check of 21903fb.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 14 13 13 13 13
+   :widths: 18 30 12 10 10 10 10
 
    * - Term, dBc/Hz
+     - Source: density and sensitivity
      - Hand estimate
      - tt
      - ss_cold
      - ss_hot
      - ff_hot
    * - Tank loss
+     - .noise of the current into TP held at VDD with the pair off, at f0, 2f0 and 3f0, through
+       the sensitivity at TP (12 pulses over a period)
      - -117.6 with the pair and tail (Rael-Abidi, R of 640 Ohm, F about 4.5)
-     - -121.5
-     - -123.2
-     - -120.2
-     - -118.7
-   * - Pair
-     -
+     - -121.0
+     - -122.0
      - -119.5
-     - -115.5
-     - -118.3
-     - -118.1
-   * - Tail, at 1 MHz and near 2f0 and its harmonics
-     - -120 (the tail's AM-to-FM)
-     - -127.7
-     - -120.2
-     - -125.4
-     - -127.6
-   * - Varactor gate resistors
-     - -121.3 (``varactor_pn`` bound, ss_cold)
-     - -126.2
-     - -127.7
-     - -126.7
-     - -125.2
-   * - Varactor tap
+     - -120.1
+   * - Pair
+     - .noise of the pair's half at 32 phases of its swing, at the offset and at f0 to 3f0,
+       through the sensitivity at CS less that at TP
      -
-     - -163.5
-     - -163.7
-     - -156.2
-     - under -200
+     - -120.3
+     - -116.4
+     - -118.0
+     - -122.2
+   * - Tail
+     - .noise of the tail's output current at CS at the offset and near f0, 2f0 and 3f0
+       (settle bench: 16.5 to 21.5 pA/rtHz at 1 MHz, 22.0 to 26.1 near 2f0), through the
+       sensitivity at CS (8 pulses over half a period)
+     - -120 (the tail's AM-to-FM)
+     - -125.6
+     - -122.8
+     - -127.0
+     - -126.0
+   * - Varactor gate resistors
+     - .noise of each gate's bias resistors at the offset and at f0 to 3f0, through the
+       sensitivity at each varactor gate node (8 pulses over a period each)
+     - -121.3 (``varactor_pn`` bound, ss_cold)
+     - -126.5
+     - -128.4
+     - -127.1
+     - -125.4
+   * - Varactor tap
+     - .noise of the tap voltage at the offset, through the frequency change per volt of a
+       150 fC pulse into the tap
+     -
+     - -163.1
+     - -167.9
+     - -156.1
+     - -164.6
    * - Sum
+     -
      - -114.6
      - -116.5
-     - -113.6
-     - -115.3
-     - -114.7
+     - -114.4
+     - -115.1
+     - -116.7
 
-The model's sum lies within 1 dB of the hand estimate at the worst corner, ss_cold, but its terms
-differ. The pair, weighted by its conduction over the cycle, is the largest term at every corner,
-with the tank's loss 0.6 dB under it at ff_hot. The tail's term is largest at ss_cold, where the
-tail's sensitivity at CS is twice that at tt (0.12 against 0.064 mrad/fC). The gate resistors,
-with their noise at f0 and 2f0 taken through the sensitivity of the gate nodes, lie 3.2, 5.9 and
-3.8 dB under the ``varactor_pn`` figure at tt, ss_cold and ss_hot, and equal it at ff_hot
-(-125.2 dBc/Hz both), where that figure takes the steepest Kvco step on one section and the gate
-node's density at 1 MHz alone.
+The pair is the largest term at every corner but ff_hot, where the tank's loss is 2 dB over it.
+The tail's term, with its density near 2f0 in it, stays 8 to 12 dB under the sum. It is also the
+least steady term of the model: at ss_cold it read -120.2 dBc/Hz in the CI check of 288e434 and
+-126.8 and -122.8 dBc/Hz in two runs of the model bench (``signoff sim``, on the working tree
+between commits d453c98 and 91de628) before and after the pulse plan was shortened (phase read
+6 ns and then 5 ns after each pulse), since the phase steps that the pulses into CS give are
+small. The gate resistors, with their noise at f0 and 2f0 taken through the
+sensitivity of the gate nodes, lie 3.2 to 6.4 dB under the ``varactor_pn`` figure at tt,
+ss_cold and ss_hot, and equal it at ff_hot (-125.4 dBc/Hz both), where that figure takes the
+steepest Kvco step on one section and the gate node's density at 1 MHz alone.

@@ -311,3 +311,13 @@ KLU solver on a cold operating point
   transients add rshunt = 1e12 (1 Tohm from every node to ground), with which the same operating
   point converges without the warning and the forced run's figures are unchanged.
 
+Start-up kick of a fixed charge
+  The 11 fC kick left the tank at 17.8 to 21.1 mV at tt and 8.5 to 21 mV over the corners, since
+  the swing that a fixed charge gives depends on the code's tank capacitance and on the phase of
+  the seed's response when it fires. A gentle pump could not fix that either: between 2 and 10 mV
+  the tank grows 18 to 37% a half period by itself. The deck now pumps the tank with a 2 mS
+  negative conductance from the 2 mV crossing until an amplitude estimate that holds at any phase
+  and frequency (v^2 - v' times the integral of v) reaches 10 mV, and prints the amplitude at the
+  pump's stop, referred back from the two peaks after it. It reads 9.7 to 10.3 mV at every corner
+  and code.
+

@@ -10,7 +10,10 @@ under ``build/records/``. Every figure is from the schematic netlists of commit 
 the core and the mirror were drawn, except the runs with EN high and no FS, which are from fcc73a8
 (the same circuit, with that deck's printed flag corrected), and the second IBIAS table, which is
 from the extracted core and mirror. Figures at the four sign-off corners, quoted for comparison, are from
-the CI checks of 21903fb and 5e2cc12, which agree on every one of them.
+the CI checks of 21903fb and 5e2cc12, which agree on every one of them. The tuning bench at the
+crossings, the start-up kick runs and the IBIAS runs of the settle bench at four corners were run
+again on the extracted core and mirror after the pair was netlisted as drawn, at commit d453c98
+(the circuit of the sign-off run named in the README); their sections say so.
 
 Crossings
 ---------
@@ -230,6 +233,73 @@ divider together load VAREF by 0.61%, over the 0.5% that the plan allows for. Th
 carry that load, since every whole-circuit bench feeds VAREF through its 10 kOhm, and amplitude
 is met at ff_hot (0.7675 V, limit 0.72 V).
 
+Tuning at the crossings, extracted core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make crossings_tuning`` runs the tuning bench at each crossing on the extracted core and mirror,
+with the pair netlisted as drawn and the fixed trim cap at 0.317 pF (commit d453c98). The margins
+are to the 2.25 GHz of tuning_low and the 2.55 GHz of tuning_high.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Lowest frequency, GHz
+     - Highest frequency, GHz
+     - Margin to tuning_low, MHz
+     - Margin to tuning_high, MHz
+     - Least overlap, MHz
+     - Kvco spread
+     - varactor_pn, dBc/Hz
+   * - ss_cold_hv
+     - 2.086
+     - 2.604
+     - 164
+     - 54
+     - 27.46
+     - 2.279
+     - -121.8
+   * - ff_hot_lv
+     - 2.214
+     - 2.655
+     - 36
+     - 105
+     - 28.39
+     - 1.465
+     - -125.4
+   * - ss_cold_pbcs
+     - 2.232
+     - 2.718
+     - 18
+     - 168
+     - 38.95
+     - 1.986
+     - -124.3
+   * - ss_hot_pbcs
+     - 2.234
+     - 2.696
+     - 16
+     - 146
+     - 29.57
+     - 1.549
+     - -125.1
+   * - ff_hot_pwcs
+     - 2.075
+     - 2.555
+     - 175
+     - 5
+     - 21.10
+     - 1.449
+     - -123.1
+
+Every crossing meets tuning_low, tuning_high, tuning_continuous, tuning_sign, kvco_spread and
+varactor_pn, and no tuning step rises with VTUNE. The swapped passive corners leave the least
+room: with bcs capacitors at the slow process the bottom of code 7 sits 16 and 18 MHz under
+2.25 GHz, and with wcs capacitors at the fast process the top of code 0 sits 5 MHz over 2.55 GHz.
+A trim cap moves both ends together, so no trim gives both 30 MHz at every crossing: lifting the
+top at ff_hot_pwcs by 25 MHz would lift the bottom at ss_hot_pbcs to about 2.26 GHz. Sign-off's
+four corners keep 30 MHz or more at both ends (the README's results).
+
 Recorded runs
 -------------
 
@@ -237,9 +307,9 @@ Start-up with FS moved and with the kick changed
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``make fs_fall CORNER=tt,ss_cold,ss_hot,ff_hot`` ends FS 81 and 121 ns after it rises in place
-of 101 ns, and ``make kick CORNER=tt,ss_cold,ss_hot,ff_hot`` halves the kick (5.5 fC) and
-reverses it. The start-up deck's figures are the worst of codes 0 and 7, and a move is the
-largest change of either code's t_half from the sign-off run.
+of 101 ns. These runs are from the schematic netlists of commit f04b846, with the 11 fC kick of
+that time, and were not run again. The start-up deck's figures are the worst of codes 0 and 7, and
+a move is the largest change of either code's t_half from the sign-off run.
 
 .. list-table::
    :header-rows: 1
@@ -248,37 +318,66 @@ largest change of either code's t_half from the sign-off run.
      - t_half, ns
      - FS 20 ns early: t_half move, peak VGS, output at 200 ns
      - FS 20 ns late: t_half move, peak VGS, output at 200 ns
-     - Kick halved: t_half move
-     - Kick reversed: t_half move
    * - tt
      - 39.68
      - 0 ns, 0.904 V, 0.550 V
      - 0 ns, 0.913 V, 0.551 V
-     - 0.51 ns
-     - 0.26 ns
    * - ss_cold
      - 75.21
      - 0 ns, 0.711 V, 0.451 V
      - 0 ns, 0.761 V, 0.480 V
-     - 0.05 ns
-     - 0.21 ns
    * - ss_hot
      - 47.41
      - 0 ns, 0.797 V, 0.505 V
      - 0 ns, 0.806 V, 0.508 V
-     - 0.99 ns
-     - 0.28 ns
    * - ff_hot
      - 31.58
      - 0 ns, 1.033 V, 0.574 V
      - 0 ns, 1.035 V, 0.574 V
-     - 0.49 ns
-     - 0.25 ns
 
 Half amplitude comes before FS falls at every corner, even 20 ns early, so t_half does not move
 with FS. The later fall lets the preset run longer and raises the swing at 200 ns, most at
 ss_cold (peak VGD 0.544, 0.645 and 0.687 V for the early, nominal and late falls), and every pair
-peak stays under 1.04 V. The kick moves t_half by 1 ns at most.
+peak stays under 1.04 V.
+
+The kick pumps the tank from its 2 mV crossing until its amplitude reaches the deck's target, 10 mV
+for sign-off. ``make kick CORNER=...`` runs the deck with the target at 5 and 20 mV, one corner
+at a time, at commit d453c98 on the extracted core and mirror, beside ``make startup`` for the
+10 mV run of the same commit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Imbalance, codes 0 and 7, mV (10 mV target)
+     - t_half, codes 0 and 7, ns (10 mV target)
+     - 5 mV target: imbalance, mV; t_half move, ns
+     - 20 mV target: imbalance, mV; t_half move, ns
+   * - tt
+     - 9.68, 10.11
+     - 40.13, 37.35
+     - 5.19 and 4.95; +0.01 and +0.45
+     - 20.73 and 20.20; -0.01 and -0.01
+   * - ss_cold
+     - 10.29, 9.80
+     - 75.01, 72.70
+     - 5.12 and 4.93; +0.003 and -0.005
+     - 20.31 and 20.12; -0.004 and +0.003
+   * - ss_hot
+     - 10.13, 10.13
+     - 46.71, 47.45
+     - 4.94 and 5.03; +0.37 and +0.01
+     - 20.19 and 20.23; -0.01 and -0.46
+   * - ff_hot
+     - 10.18, 9.84
+     - 31.65, 28.67
+     - 5.27 and 5.02; +0.35 and +0.42
+     - 19.58 and 20.12; -0.01 and -0.02
+
+The imbalance lands within 0.4 mV of its target at every corner and code. A move of t_half is
+either under 0.02 ns or close to one period of the tank (0.39 to 0.47 ns), since t_half is the
+first crossing of 0.4 V and a crossing one peak earlier or later moves it by a whole period. The
+swing at 200 ns and the pair's peaks move by at most 1.3 mV with the kick.
 
 Re-enable and EN without FS
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
