@@ -382,11 +382,15 @@ def equilibrium(corner, tag, code, vtune, vdd=None, cs_guess=0.6, step=False):
     gain = DETECTOR_GAIN
     if abs(points[0].amplitude - probe.amplitude) > SPREAD / 3 * probe.amplitude:
         gain = float(np.clip((points[0].vdet - probe.vdet) / (points[0].amplitude - probe.amplitude), 0.25, 0.6))
+    # A spread run that would land within a quarter of SPREAD of the first run goes to the aim
+    # instead: at ff_hot, code 0, IBIAS 60 uA two runs 0.1% apart bent the quadratic fits, and
+    # the settled run drifted 5.1%.
     aim, target = aimed(points[0], gain)
     for index, share in ((1, SPREAD / 2), (2, -SPREAD / 2)):
-        expected = target * (1 + share)
-        spread = sweep.gate_for_current(sweep.current_at(aim) * (1 + share))
-        points.append(settled_at(index, spread, expected, points[0], gain))
+        expected, current = target * (1 + share), sweep.current_at(aim) * (1 + share)
+        if abs(expected - points[0].amplitude) < SPREAD / 4 * points[0].amplitude:
+            expected, current = target, sweep.current_at(aim)
+        points.append(settled_at(index, sweep.gate_for_current(current), expected, points[0], gain))
 
     while True:
         order = np.argsort([point.gate for point in points])
@@ -396,7 +400,9 @@ def equilibrium(corner, tag, code, vtune, vdd=None, cs_guess=0.6, step=False):
         vdet = np.array([point.vdet for point in points])
         if np.any(np.diff(amplitude) <= 0):
             raise SimulationError(f"{tag}: amplitude does not rise with the tail gate: {amplitude}")
-        amplitude_fit = np.polyfit(gates, amplitude, 2)
+        # a quadratic only where no two runs lie much closer than the rest
+        curved = np.min(np.diff(gates)) > 0.2 * (gates[-1] - gates[0]) / (len(gates) - 1)
+        amplitude_fit = np.polyfit(gates, amplitude, 2 if curved else 1)
         vdet_fit = np.polyfit(amplitude, vdet, 1)
 
         def commanded(candidate):
@@ -420,8 +426,10 @@ def equilibrium(corner, tag, code, vtune, vdd=None, cs_guess=0.6, step=False):
     solved_amplitude = float(np.polyval(amplitude_fit, solved))
     solved_vdet = float(np.polyval(vdet_fit, solved_amplitude))
 
+    # the slow nodes follow the runs' history as much as the gate, so they and the figures are
+    # taken on a straight line through the runs
     def at_gate(values):
-        return float(np.polyval(np.polyfit(gates, values, 2), solved))
+        return float(np.polyval(np.polyfit(gates, values, 1), solved))
 
     found = Equilibrium(
         gate=float(solved), amplitude=solved_amplitude,

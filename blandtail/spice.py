@@ -15,6 +15,11 @@ TOP = ROOT / "cells" / "blandtail.sp"
 _ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|timestep too small|"
                     r"no such command|unable to open|undefined parameter|too (few|many) parameters|"
                     r"could not find a valid modelname|singular matrix", re.I | re.M)
+# A singular matrix in the first Newton step of an operating point that gmin stepping then finds
+# is no error: with the KLU solver a PSP noise node of an off device (at ss_hot, the bias
+# block's follower at 1.2 V) reports one there. Any other singular matrix fails the run.
+_RECOVERED = re.compile(r"^Warning: singular matrix:[^\n]*\n(?:\s*\n)*Note: Starting dynamic gmin stepping\n"
+                        r"(?:\s*\n)*Note: Dynamic gmin stepping completed", re.I | re.M)
 _FAILED_MEASURE = re.compile(r"^\s*(?:error: measure\s+(\S+)|\.?meas\w*\s+\w+\s+(\S+).*failed!)", re.I | re.M)
 # the kit's corner sections that have a mismatch twin: lv and hv MOS, resistors, capacitors, HBT
 _CORNER_SECTION = re.compile(r"^(\.lib\s+\S*corner(?:MOSlv|MOShv|RES|CAP|HBT)\.lib\s+)(\w+)[ \t]*$", re.I | re.M)
@@ -64,7 +69,7 @@ class Corner:
         with open(log, "w") as out:
             done = subprocess.run(["ngspice", "-b", str(deck)], cwd=self.folder, stdout=out, stderr=subprocess.STDOUT)
         text = log.read_text(errors="replace")
-        found = _ERROR.search(text)
+        found = _ERROR.search(_RECOVERED.sub("", text))
         if done.returncode != 0 or found:
             where = found.group(0) if found else f"exit code {done.returncode}"
             raise SimulationError(f"ngspice failed in {name} ({where}); see {log}")

@@ -422,8 +422,12 @@ came from a transient check of the phase noise with white noise on the gate resi
      - IBIAS 20% high was recorded only at tt, and at ff_hot, code 0, 60 uA the crossover was
        98.7 kHz.
      - minor
-     - The V-to-I resistor went from 4.8 to 5.2 um, and the settle bench was recorded at 40 and
-       60 uA at tt, ss_cold, ss_hot and ff_hot.
+     - The V-to-I resistor went from 4.8 to 5.2 um, which lowers the loop path's DC
+       transconductance by 4.3% at tt, code 0 (.ac at the same operating point). With the settled
+       detector gain of R45 the DC loop gain at tt, code 0 went from 20.29 (CI check of 1e42202)
+       to 18.09 (CI check of 91de628). A longer
+       resistor would slow the loop's settling further at ff_hot, where the model gives 18.4 us
+       against 20. The settle bench was recorded at 40 and 60 uA at tt, ss_cold, ss_hot and ff_hot.
      - the IBIAS records (Recorded runs and crossings); ``loop_crossover``, ``loop_phase_margin``
    * - R47
      - ``varactor_pn`` took Kvco squared times the gate-node density at 1 MHz and called it a

@@ -665,8 +665,9 @@ The slip lifts the detector gate bias by about 0.1 V, so the loop holds the tank
 and the model's amplitude follows the transistors' down, 2.4% (code 0) and 5.2% (code 7) under
 them. The smaller swing also raises the top frequency by 15 MHz. The model's settling part stops
 with the slip, since the loop amplifier is saturated at the new operating point (loop gain 0.0015
-at 10 Hz), so the bench prints no phase noise either. Signoff catches the slip on
-amplitude_mismatch at every corner: the loop amplifier's imbalance barely changes between the
+at 10 Hz), so the bench prints no phase noise either. Signoff caught the slip on
+amplitude_mismatch at every corner, and now catches it on amplitude_balance, the same deck with the
+nominal models, which needs four runs in place of 48: the loop amplifier's imbalance barely changes between the
 mismatch deck's two sines of 0.78 and 0.82 V, and the amplitude that the deck extrapolates from
 them lies far outside 0.72 to 0.88 V (-0.90 V at tt, in a run of the deck with the patch applied
 to commit 757df4f, whose deck and blocks are the same as those of 288e434).

@@ -111,3 +111,23 @@ write bias.raw v(a)
     moved = corner(tmp_path, SIGNOFF_IBIAS="40u")
     moved.run("bias", body, top=False)
     assert moved.raw("bias")[-1]["v(a)"][0] == pytest.approx(0.4)
+
+
+RECOVERED_LOG = """Circuit: case
+Warning: singular matrix:  check node n.x1.xbias.xmnf.nsg13_lv_nmos#NOI
+
+Note: Starting dynamic gmin stepping
+Note: Dynamic gmin stepping completed
+ Reference value :  1.00000e-09
+"""
+
+
+def test_singular_operating_point_recovered_by_gmin_stepping_passes():
+    assert not spice._ERROR.search(spice._RECOVERED.sub("", RECOVERED_LOG))
+
+
+def test_singular_matrix_that_is_not_recovered_fails():
+    failed = RECOVERED_LOG.replace("Note: Dynamic gmin stepping completed", "Warning: Dynamic gmin stepping failed")
+    assert spice._ERROR.search(spice._RECOVERED.sub("", failed))
+    in_transient = "Warning: singular matrix:  check node x1.tp\ntimestep too small\n"
+    assert spice._ERROR.search(spice._RECOVERED.sub("", in_transient))
