@@ -38,8 +38,8 @@ TANK_FARADS = 1.1e-12
 TANK_HENRIES = 4e-9
 KICK_WIDTH = 100e-12
 
-# amplitude span of the forced runs behind an equilibrium's slopes
-SPREAD = 0.06
+# least amplitude span between an equilibrium's two forced runs, behind its slopes
+SPREAD = 0.03
 
 # A forced run starts the hold node this far over its expected value and kicks the tank to the
 # expected swing, since it settles faster from above (at ss_cold, code 7, 4 mV over took 11 ns a
@@ -187,7 +187,7 @@ def forced_run(corner, name, gate, code, vtune, vdd=None, stop=30e-9, slow=None,
         if not settled or abs(moved) <= HOLD_SETTLED:
             break
 
-        # again from the end state, the hold node where it heads and the kick scaled to the swing
+        # again from the end state, the hold node where it heads and the tank kicked to its swing
         last = (time >= end - 10e-9) & (time <= end)
         slow = {node: float(np.mean(plot[f"v({node})"][last])) for node in SLOW_NODES}
         slow["x1.vdet"] = heading + HOLD_START
@@ -225,7 +225,7 @@ def _forced(corner, name, gate, code, vtune, vdd, stop, slow, step, swing, settl
     else:
         gate_source = f"{gate:.5f}"
         limit = stop + HOLD_LIMIT if settled else None
-    saved = " ".join(f"v({node})" for node in ("x1.tp", "x1.tn", "x1.cs") + SLOW_NODES)
+    saved = " ".join(f"v({node})" for node in ("x1.tp", "x1.tn") + SLOW_NODES)
     plot, time, tank = _transient(corner, name, code, vtune, kick(swing, frequency) + f"vforce {GATE} 0 {gate_source}\n",
                                   slow, saved, stop, vdd, limit)
     return plot, time, tank, step[0] if step else float(time[-1])
@@ -343,8 +343,8 @@ class Equilibrium:
 
 
 def equilibrium(corner, tag, code, vtune, vdd=None, cs_guess=0.6, step=False):
-    """Loop equilibrium from three settled forced runs spread over SPREAD of amplitude about the gate
-    that a short probe run points to, a fourth at the solution where it falls outside them, and
+    """Loop equilibrium from two settled forced runs, the first where a short probe run points and
+    the second where the first points, a third at the solution where it falls outside them, and
     the .dc transfer.
 
     Holding the filter node with a bench source opens the loop at the filter resistor, so each
@@ -361,8 +361,8 @@ def equilibrium(corner, tag, code, vtune, vdd=None, cs_guess=0.6, step=False):
     probe.vdet = 0.5 * (probe.vdet + probe.heading)
     sweep = transfer(corner, f"{tag}_dc", code, vtune, probe.vrep, probe.cs, vdd=vdd)
 
-    # a settled run where the probe points, and two spread over SPREAD of amplitude about where
-    # that run points, so that the fits are local and the equilibrium falls between their points
+    # settled runs about where the probe points, so that the fits are local and the equilibrium
+    # falls between their points
     def aimed(run, detector_gain):
         """(gate, amplitude) where the loop stands, one linear step from a run."""
         amplitude_per_gate = run.amplitude * sweep.current_slope_at(run.gate) / sweep.current_at(run.gate)
@@ -380,17 +380,18 @@ def equilibrium(corner, tag, code, vtune, vdd=None, cs_guess=0.6, step=False):
     # The settled detector gain lies between 0.3 and 0.5, so the second aim takes it from the probe
     # and the first run where their amplitudes are far enough apart to tell.
     gain = DETECTOR_GAIN
-    if abs(points[0].amplitude - probe.amplitude) > SPREAD / 3 * probe.amplitude:
+    if abs(points[0].amplitude - probe.amplitude) > 2 / 3 * SPREAD * probe.amplitude:
         gain = float(np.clip((points[0].vdet - probe.vdet) / (points[0].amplitude - probe.amplitude), 0.25, 0.6))
-    # A spread run that would land within a quarter of SPREAD of the first run goes to the aim
-    # instead: at ff_hot, code 0, IBIAS 60 uA two runs 0.1% apart bent the quadratic fits, and
-    # the settled run drifted 5.1%.
+    # The second run goes where the first points. Where that is within SPREAD of the first, it
+    # goes SPREAD beyond the first on the aim's side instead, so that the slopes come
+    # from runs far enough apart: at ff_hot, code 0, IBIAS 60 uA two runs 0.1% apart bent the
+    # fits, and the settled run drifted 5.1%.
     aim, target = aimed(points[0], gain)
-    for index, share in ((1, SPREAD / 2), (2, -SPREAD / 2)):
-        expected, current = target * (1 + share), sweep.current_at(aim) * (1 + share)
-        if abs(expected - points[0].amplitude) < SPREAD / 4 * points[0].amplitude:
-            expected, current = target, sweep.current_at(aim)
-        points.append(settled_at(index, sweep.gate_for_current(current), expected, points[0], gain))
+    first = points[0]
+    if abs(target - first.amplitude) < SPREAD * first.amplitude:
+        share = SPREAD if target >= first.amplitude else -SPREAD
+        target, aim = first.amplitude * (1 + share), sweep.gate_for_current(sweep.current_at(first.gate) * (1 + share))
+    points.append(settled_at(1, aim, target, first, gain))
 
     while True:
         order = np.argsort([point.gate for point in points])
@@ -400,8 +401,8 @@ def equilibrium(corner, tag, code, vtune, vdd=None, cs_guess=0.6, step=False):
         vdet = np.array([point.vdet for point in points])
         if np.any(np.diff(amplitude) <= 0):
             raise SimulationError(f"{tag}: amplitude does not rise with the tail gate: {amplitude}")
-        # a quadratic only where no two runs lie much closer than the rest
-        curved = np.min(np.diff(gates)) > 0.2 * (gates[-1] - gates[0]) / (len(gates) - 1)
+        # a quadratic only through three runs of which no two lie much closer than the rest
+        curved = len(gates) > 2 and np.min(np.diff(gates)) > 0.2 * (gates[-1] - gates[0]) / (len(gates) - 1)
         amplitude_fit = np.polyfit(gates, amplitude, 2 if curved else 1)
         vdet_fit = np.polyfit(amplitude, vdet, 1)
 
@@ -413,7 +414,7 @@ def equilibrium(corner, tag, code, vtune, vdd=None, cs_guess=0.6, step=False):
             raise SimulationError(f"{tag}: no loop equilibrium between gate {low:.3f} and {high:.3f} V "
                                   f"(commanded minus forced {commanded(low):.3f}, {commanded(high):.3f} V)")
         solved = brentq(commanded, low, high, xtol=1e-5)
-        if gates[0] <= solved <= gates[-1] or len(points) > 3:
+        if gates[0] <= solved <= gates[-1] or len(points) > 2:
             break
 
         # the probe aimed too far: one more settled run at the solution, fitted with the rest

@@ -413,7 +413,7 @@ came from a transient check of the phase noise with white noise on the gate resi
      - A forced run starts its hold node 1 mV over its expected value and its tank on its own
        capacitance, runs on in the deck until the hold node holds, and is read only where it
        moved less than 0.5 mV in its last 10 ns, or fails. An equilibrium comes from a probe and
-       three settled runs spread over 6% of amplitude. Beyond those points the guard takes the
+       two or three settled runs at least 3% of amplitude apart. Beyond those points the guard takes the
        detector's secant from the equilibrium to the run's end. drift_guard reads 8.79 to 9.09%
        and is met at every corner and both codes; the amplitude sum keeps 10.5 and 11.9 mV from
        its limits, short of 15 mV (the README says which term would have to shrink).

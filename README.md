@@ -345,9 +345,10 @@ current pulse sized for the expected swing on the tank's own capacitance, so not
 tank. Their hold node starts 1 mV over its expected value, since it settles faster from above, and
 a run goes on in 5 ns steps until its 10 ns means move less than 0.4 mV. The figures are read
 only where whole-period means moved less than 0.5 mV over the last 10 ns, and a run that does not
-get there fails. The loop equilibrium comes from a 30 ns probe run, one settled run where the
-probe points, two more spread over 6% of amplitude about where that run points, and the .dc
-transfer of the loop path, taken from the top level with the tank held at the CS voltage so that
+get there fails. The loop equilibrium comes from a 30 ns probe run, a settled run where the probe
+points, a second where that run points (or 3% of amplitude beyond the first, on that side, where
+it points nearer), a third at the solution where it falls outside them, and the .dc transfer of
+the loop path, taken from the top level with the tank held at the CS voltage so that
 the pair is off. Every slow node (the hold nodes, VB, the replica tap, the varactor level, VBK,
 the bank's off nodes, and CS) is read from the forced runs and set at the start of the next and
 of a settled run. Drift is the change over the run
@@ -393,85 +394,3 @@ amplitude's block runs 36 s and the settling runs 17 s. The planted faults rerun
 deck, the nominal mismatch deck and the rule script at four corners, in 56 s of wall time. `make
 layout extract` takes about 9 s of CPU, and the sign-offs of `signoff/core.toml` and
 `signoff/mirror.toml` (DRC, LVS, extraction and their benches) about a minute together.
-
-## Files
-
-| Path | Contents |
-|---|---|
-| `cells/` | one SPICE subcircuit a block, and the top level `blandtail` that connects them |
-| `tools/tail_netlist.py` | types out `cells/tail.sp` with its junction geometry |
-| `benches/` | the start-up, loop-sign and mismatch decks, the shared bench sources and kick, block benches under `blocks/`, and the recorded runs' decks and configuration under `records/` and `records.toml` |
-| `layout/` | the Magic scripts of the core and the mirror, the resistor layers, the netlist reducer, the own rule script and the picture script |
-| `blandtail/` | raw-file reader, measurements, the loop equilibrium, and the command benches |
-| `blandtail/model/` | the model: frequency, amplitude, loop settling, and phase noise with its impulse sensitivities |
-| `tools/datasheet_plots.py` | draws the datasheet's curves from the run folders of a sign-off run |
-| `signoff/` | the main configuration, the configurations of the core and the mirror, the locked limits and the pending list |
-| `tests/` | tests of the measurement code, the rule script and the netlist reducer; inputs written here are in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | the datasheet and its curves, the design review table, the recorded runs and crossings, the record of design failures, and the layout pictures |
-
-## Benches
-
-| Bench | Form | What it runs | Rows |
-|---|---|---|---|
-| startup | deck | EN at 5 ns, FS for 100 ns, a pump from the 2 mV crossing to a 10 mV amplitude, 200 ns at code 0 (VTUNE 0.1 V) and at code 7 (VTUNE 1.1 V) | function_typical, function, startup_time, pair_peak_* |
-| loopsign | deck | the first 80 ns after enable at code 0 | loop_sign |
-| settle | command | the loop equilibrium of code 0 at VTUNE 0.1 V and code 7 at 1.1 V, each with a gate step, .ac of the loop path, .noise of the tail from 0.1 MHz to 3f0, 80 ns settled runs, and pushing from one forced run at a supply 120 mV away | amplitude, settled_drift, tail_noise, supply_pushing, loop_phase_margin, loop_crossover |
-| offstart | command | the same two equilibria without the gate step, 80 ns runs started 10% off them, and pushing at the steepest 0.1 V step of code 0, found on a VTUNE staircase at its loop gate | drift_guard, supply_pushing_steep |
-| ampsum | command | the same two equilibria, and the mismatch deck with the nominal models and seeds 1 to 12 | amplitude_sum |
-| power | command | the loop gate of code 7 at VTUNE 1.1 V from one forced run and a linear step, and a 60 ns settled run, at 1.2 V and 27 C | power |
-| tuning | command | the loop's gate of each end case from one forced run and a linear step through the .dc transfer, a VTUNE staircase of 7 ns levels on 0.1 V steps at codes 0 and 7, 7 ns forced runs at both ends of VTUNE at codes 1 to 6, and .noise of the varactor gate nodes | tuning_low, tuning_high, tuning_continuous, tuning_sign, kvco_spread, varactor_pn |
-| mismatch | deck | detectors, replica, OTA and bias at two fixed sines, one sample a run, and the nominal models | amplitude_mismatch, amplitude_balance |
-| model | command | two quick loop gates, then the block runs of the model's four parts (Model, below) | phase_noise, phase_noise_stretch, loop_settling, model_amplitude |
-| rules | command with `no_corners` (sign-off still runs it once a corner, 5 s each) | `layout/rules.py` on the GDS of the core and the mirror | latchup_tie_distance, wide_metal_spacing |
-| core_layout_tb | deck, in `signoff/core.toml` | the core alone at code 0, VTUNE 0.1 V, with a 1.85 mA bench tail, the inductor model and 30 fF of buffer and detector load a side, 36 ns | core_f_top |
-| mirror_tb | deck, in `signoff/mirror.toml` | the mirror alone with 0.25 mA into GIN, NG fed through 200 kOhm and 150 pF, CS held at 0.46 V, .noise at 1 MHz | mirror_noise |
-
-Forced runs hold the filter node with a bench source and start from a 100 ps differential
-current pulse sized for the expected swing on the tank's own capacitance, so nothing stays on the
-tank. Their hold node starts 1 mV over its expected value, since it settles faster from above, and
-a run goes on in 5 ns steps until its 10 ns means move less than 0.4 mV. The figures are read
-only where whole-period means moved less than 0.5 mV over the last 10 ns, and a run that does not
-get there fails. The loop equilibrium comes from a 30 ns probe run, one settled run where the
-probe points, two more spread over 6% of amplitude about where that run points, and the .dc
-transfer of the loop path, taken from the top level with the tank held at the CS voltage so that
-the pair is off. Every slow node (the hold nodes, VB, the replica tap, the varactor level, VBK,
-the bank's off nodes, and CS) is read from the forced runs and set at the start of the next and
-of a settled run. Drift is the change over the run
-plus the change that the end state still commands, from the hold-node error through the .dc
-transfer and the small-signal loop gain. The core and hold-node poles of the loop gain come from
-a gate step of 1% of amplitude at the settled point. Kvco is taken at a fixed gate for each code,
-which is the Kvco that a PLL sees above the amplitude loop's crossover. The varactor row takes the
-steepest step times the largest gate-node density at 1 MHz, as if one section carried the whole
-Kvco. It covers the gate and tap noise near the offset only, and leaves out their noise near f0
-and 2f0, which the varactors' C-V mixes down and the model's varactor terms carry. Every
-whole-circuit transient, and the mismatch deck, takes trapezoidal steps of at most 10 ps, and the
-whole-circuit transients use the KLU solver.
-
-## CPU time
-
-The CI check named above used 6974 s of CPU (user plus system, from `/usr/bin/time -v`), 116.2
-minutes, and 1134 s of wall time on eight cores. Each run is one ngspice thread, and sign-off runs
-at most eight at once, so the span of a run folder's file times is taken as its CPU time. The
-whole-circuit benches run the core and the mirror extracted.
-
-| Bench | Configuration | CPU time a run, s | Runs | CPU time in all, s |
-|---|---|---|---|---|
-| settle | main | 594 to 625 | 4 | 2451 |
-| tuning | main | 356 to 368 | 4 | 1451 |
-| model | main | 246 to 261 | 4 | 1016 |
-| mismatch | main | 9 to 15 | 48 | 503 |
-| startup | main | 114 to 135 | 4 | 499 |
-| power | main | 69 to 86 | 3 | 228 |
-| loopsign | main | 17 to 22 | 4 | 78 |
-| rules | main | 5 | 4 | 19 |
-| core_layout_tb | core | 13 to 14 | 3 | 41 |
-| mirror_tb | mirror | under 1 | 3 | 1 |
-
-The settle and tuning benches each take more than 300 s a corner. The model bench takes 246 to 261 s.
-Run alone at ss_cold on the same commit (`signoff sim`), its phase-noise part took 118 s of it,
-nearly all in the pulse run, the two quick loop gates 31 s, the frequency runs 41 s, the
-amplitude runs 52 s and the settling runs 19 s.
-The planted faults rerun the loop-sign deck, the mismatch deck and the rule script at four
-corners, in 260 s of wall time. `make layout extract` takes about 9 s of CPU, and the sign-offs of
-`signoff/core.toml` and `signoff/mirror.toml` (DRC, LVS, extraction and their benches) about a
-minute together.
