@@ -108,7 +108,7 @@ reverse bias of their junctions. Across any two terminals of a pair device the p
 Performance
 -----------
 
-Every figure is from the CI check of commit 288e434 on 2026-12-26, the worst over the corners tt
+Every figure is from the CI check of commit 31f97e4 on 2026-12-26, the worst over the corners tt
 (1.20 V, 27 C), ss_cold (1.08 V, -40 C, passives wcs), ss_hot (1.08 V, 125 C, passives wcs) and
 ff_hot (1.32 V, 125 C, passives bcs), and over code 0 at VTUNE 0.1 V and code 7 at 1.1 V where the
 bench runs both. Extracted figures hold the core and the mirror extracted from their layout with
@@ -126,78 +126,83 @@ the model, whose block runs hold the extracted core and mirror.
      - Source
    * - Lowest frequency, any code and VTUNE
      - 2.25 GHz max
-     - 2.215 GHz
+     - 2.216 GHz
      - ff_hot
      - extracted
    * - Highest frequency, any code and VTUNE
      - 2.55 GHz min
-     - 2.578 GHz
+     - 2.585 GHz
      - ss_hot
      - extracted
    * - Least overlap of adjacent bands
      - 0 min
-     - 21.6 MHz
+     - 21.1 MHz
      - ss_hot
      - extracted
    * - Steepest over shallowest Kvco, VTUNE 0.2 to 1.0 V
      - 3 max
-     - 2.03
+     - 2.15
      - ss_cold
      - extracted
    * - Settled tank amplitude, differential peak
      - 0.72 to 0.88 V
-     - 0.769 to 0.848 V
+     - 0.760 to 0.845 V
      - ff_hot, ss_cold
      - extracted
    * - Amplitude set by the detectors, replica and OTA with mismatch, mean and 3 sigma of 12 samples
      - 0.72 to 0.88 V
-     - 0.761 to 0.832 V
+     - 0.744 to 0.818 V
      - ss_cold, ff_hot
      - schematic
-   * - Settled amplitude with the mismatch shift added, bound farthest from 0.80 V
+   * - Loop amplitude with the mismatch shift added, bound farthest from 0.80 V
      - 0.72 to 0.88 V
-     - 0.876 V
+     - 0.872 V
      - ss_cold
      - extracted
    * - Drift of a run started at the loop's equilibrium
      - 2% max
-     - 0.67%
-     - ss_hot
+     - 0.37%
+     - ff_hot
      - extracted
-   * - Time from EN to half amplitude, from a 10 mV kick
+   * - Time from EN to half amplitude, from a 10 mV imbalance
      - 150 ns max
-     - 75.7 ns
+     - 75.0 ns
      - ss_cold
      - extracted
    * - Output into the divider at 200 ns, differential peak
      - 0.3 V min
-     - 0.465 V
+     - 0.466 V
      - ss_cold
      - extracted
    * - Tail output noise at 1 MHz
      - 25 pA/rtHz max
-     - 21.6 pA/rtHz
+     - 21.5 pA/rtHz
      - ff_hot
      - extracted
-   * - Supply pushing
+   * - Supply pushing at VTUNE 0.1 V (code 0) and 1.1 V (code 7)
      - 50 MHz/V max
-     - 17.7 MHz/V
+     - 22.3 MHz/V
+     - ff_hot
+     - extracted
+   * - Supply pushing at the steepest VTUNE step of code 0
+     - 50 MHz/V max
+     - 24.9 MHz/V
      - ff_hot
      - extracted
    * - Supply power at 1.2 V and 27 C
      - 10 mW max
-     - 6.35 mW
-     - tt
+     - 6.26 mW
+     - ff_hot
      - extracted
    * - Amplitude loop phase margin
      - 45 degrees min
-     - 47.2 degrees
+     - 51.4 degrees
      - tt
      - extracted
    * - Amplitude loop crossover
      - 100 kHz max
-     - 95.8 kHz
-     - ff_hot
+     - 77.2 kHz
+     - tt
      - extracted
    * - Peak VGS, VDS and VGD of the pair through start-up
      - 1.5 V max
@@ -206,42 +211,42 @@ the model, whose block runs hold the extracted core and mirror.
      - extracted
    * - Phase noise at 1 MHz offset, an estimate built from .noise
      - -108 dBc/Hz max
-     - -113.6 dBc/Hz
-     - ss_cold
+     - -115.0 dBc/Hz
+     - ss_hot
      - model
    * - Phase noise at 1 MHz offset, stretch goal
      - -114 dBc/Hz max
-     - -113.6 dBc/Hz, missed
-     - ss_cold
+     - -115.0 dBc/Hz
+     - ss_hot
      - model
    * - Time from enable until the amplitude stays within 10%
      - 20 us max
-     - 14.9 us
+     - 16.4 us
      - ff_hot
      - model
    * - Model against the transistors, settled amplitude
      - 5% max
-     - 0.54%
-     - tt
+     - 0.34%
+     - ss_hot
      - model
-   * - Varactor bias noise bound at 1 MHz (steepest Kvco step on one section)
+   * - Varactor bias noise at 1 MHz from the gate-node noise near the offset
      - -119 dBc/Hz max
-     - -121.8 dBc/Hz
+     - -121.9 dBc/Hz
      - ss_cold
      - extracted
    * - VCTRL travel against the amplitude error after enable
      - 20 mV min
-     - 39.0 mV
+     - 38.8 mV
      - ff_hot
      - extracted
    * - Drift figure of a run started 10% off the equilibrium
      - 8 to 12%
-     - 13.04%, open
-     - ss_cold
+     - 8.78%
+     - ff_hot
      - extracted
 
 The drift figure of a start placed 10% off is a check of the drift measurement itself, and it
-must read about 9.2%, the offset taken against the run's own start.
+must read about the offset taken against the run's own start, near 9.1%.
 
 Tuning
 ------
@@ -252,25 +257,26 @@ at each corner:
 .. image:: frequency.png
 
 Kvco at tt, every code. The steepest point of code 0 lies between VTUNE 0.42 and 0.57 V over the
-corners, at 126 to 154 MHz/V, and code 7 reaches 78 to 89 MHz/V.
+corners, at 126 to 152 MHz/V, and code 7 reaches 77 to 88 MHz/V.
 
 .. image:: kvco.png
 
-The model's frequency agrees with the transistor runs it was fitted on within 0.86 MHz rms at
-every corner, and with the three points of code 7, on which it was not fitted, within 2.2 MHz.
+The model's frequency agrees with the transistor runs it was fitted on within 0.89 MHz rms at
+every corner, and with the three points of code 7, on which it was not fitted, within 2.8 MHz.
 
 Amplitude and settling
 ----------------------
 
-The amplitude loop holds the tank within 0.77 to 0.87 V over supply and temperature at every
-process corner, in the model. Over 1.08 to 1.32 V the settled amplitude moves by at most 17 mV,
-and over -40 to 125 C by at most 19 mV, both at ss_cold.
+The amplitude loop holds the tank within 0.76 to 0.86 V over supply and temperature at every
+process corner, in the model. Over 1.08 to 1.32 V the settled amplitude moves by at most 18 mV,
+and over -40 to 125 C by at most 18 mV, both at ss_cold.
 
 .. image:: amplitude.png
 
 After enable, fast-start runs the tail at its preset current for 100 ns, and the loop then
-brings the amplitude to its settled value. The model's envelope follows the recorded 25 us
-transistor runs at ss_cold and ff_hot within 3.5% from 10 us on.
+brings the amplitude to its settled value, within 10% by 16.5 us at ff_hot, the slowest corner. On
+the circuit of commit 288e434, before the V-to-I resistor was lengthened, the model's envelope
+followed the recorded 25 us transistor runs at ss_cold and ff_hot within 3.5% from 10 us on.
 
 .. image:: settling.png
 
@@ -294,37 +300,37 @@ varactor bias noise is largest.
      - ss_hot
      - ff_hot
    * - Tank loss
-     - -121.5
-     - -123.2
-     - -120.2
-     - -118.7
+     - -121.1
+     - -122.3
+     - -119.6
+     - -119.8
    * - Pair
-     - -119.5
-     - -115.5
-     - -118.3
-     - -118.1
+     - -120.6
+     - -117.3
+     - -117.7
+     - -121.2
    * - Tail
-     - -127.7
-     - -120.2
-     - -125.4
-     - -127.6
+     - -125.6
+     - -123.9
+     - -127.3
+     - -127.1
    * - Varactor gate resistors
-     - -126.2
-     - -127.7
-     - -126.7
-     - -125.2
+     - -126.5
+     - -128.3
+     - -127.3
+     - -125.8
    * - Varactor tap
-     - -163.5
      - -163.7
-     - -156.2
-     - under -200
+     - -170.2
+     - -154.1
+     - -169.0
    * - Total
-     - -116.5
-     - -113.6
-     - -115.3
-     - -114.7
+     - -116.7
+     - -115.2
+     - -115.0
+     - -116.4
 
-At ss_cold, the worst corner, against offset, with each term:
+At ss_hot, the worst corner, against offset, with each term:
 
 .. image:: phase_noise.png
 

@@ -382,15 +382,15 @@ came from a transient check of the phase noise with white noise on the gate resi
        from Magic's hierarchical netlist of the drawn cell, and identical cells as one line with
        the kit's multiplier. The schematic writes the pair and the bank switches the same way.
        The fixed trim cap went from 0.347 to 0.317 pF. The README's Layout section gives the cause.
-       In the CI check of 91de628 the top keeps 37 MHz at ss_hot and the bottom 34 MHz at ff_hot.
+       In the CI check of 31f97e4 the top keeps 35 MHz at ss_hot and the bottom 34 MHz at ff_hot.
      - ``tuning_high`` and ``tuning_low`` at every corner; the tuning bench at the five
        crossings (Recorded runs and crossings); the reducer's tests; ``fingers_tb``
    * - R43
      - The tail's noise near 2f0, 22 to 26 pA/rtHz, was in no bench and no budget.
      - serious
      - The settle bench runs the tail's .noise from 0.1 MHz to 3.2 f0 and prints the density
-       near 2f0 beside the 1 MHz figure (``settle.tail_noise_2f0_pa``, 22.0 to 26.1 pA/rtHz in
-       the CI check of 91de628). The model already took
+       near 2f0 beside the 1 MHz figure (``settle.tail_noise_2f0_pa``, 21.0 to 26.1 pA/rtHz in
+       the CI check of 31f97e4). The model already took
        the tail's density at the offset and at f0, 2f0 and 3f0, weighted by the sensitivity to
        charge put into CS (``characterise`` in ``blandtail/model/phase_noise.py``); its term is
        printed on its own as ``pn_tail_dbc``.
@@ -403,8 +403,8 @@ came from a transient check of the phase noise with white noise on the gate resi
        steepest VTUNE (``offstart``) and the amplitude sum (``ampsum``) are benches of their own.
        The tuning bench reads codes 0 and 7 from VTUNE staircases and the other codes from 7 ns
        runs, the power bench takes its gate from a quick point, and the whole-circuit transients
-       use the KLU solver. In the CI check of 91de628 no bench took more than 280 s a corner, and
-       CI used 101.3 CPU minutes.
+       use the KLU solver. In the CI check of 31f97e4 no bench took more than 260 s a corner, and
+       CI used 98.1 CPU minutes.
      - the README's CPU table
    * - R45
      - Forced runs read the hold node while it still moved 1 to 6 mV in 10 ns, which put the
@@ -414,8 +414,8 @@ came from a transient check of the phase noise with white noise on the gate resi
        capacitance, runs on in the deck until the hold node holds, and is read only where it
        moved less than 0.5 mV in its last 10 ns, or fails. An equilibrium comes from a probe and
        two or three settled runs at least 3% of amplitude apart. Beyond those points the guard takes the
-       detector's secant from the equilibrium to the run's end. drift_guard reads 8.79 to 9.09%
-       and is met at every corner and both codes; the amplitude sum keeps 10.5 and 11.9 mV from
+       detector's secant from the equilibrium to the run's end. drift_guard reads 8.8 to 10.7%
+       and is met at every corner and both codes; the amplitude sum keeps 7.7 and 14.0 mV from
        its limits, short of 15 mV (the README says which term would have to shrink).
      - ``drift_guard``, ``amplitude_sum``; the forced-run tests
    * - R46
@@ -425,9 +425,11 @@ came from a transient check of the phase noise with white noise on the gate resi
      - The V-to-I resistor went from 4.8 to 5.2 um, which lowers the loop path's DC
        transconductance by 4.3% at tt, code 0 (.ac at the same operating point). With the settled
        detector gain of R45 the DC loop gain at tt, code 0 went from 20.29 (CI check of 1e42202)
-       to 18.09 (CI check of 91de628). A longer
-       resistor would slow the loop's settling further at ff_hot, where the model gives 18.4 us
-       against 20. The settle bench was recorded at 40 and 60 uA at tt, ss_cold, ss_hot and ff_hot.
+       to 16.78 (CI check of 31f97e4). A longer
+       resistor would slow the loop's settling further at ff_hot, where the model gives 16.5 us
+       against 20. The settle bench was recorded at 40 and 60 uA at tt, ss_cold, ss_hot and
+       ff_hot, where at commit 31f97e4 it meets every row, with 48.4 degrees or more of margin at
+       40 uA and a crossover under 81 kHz at 60 uA.
      - the IBIAS records (Recorded runs and crossings); ``loop_crossover``, ``loop_phase_margin``
    * - R47
      - ``varactor_pn`` took Kvco squared times the gate-node density at 1 MHz and called it a
@@ -446,7 +448,7 @@ Before the model was built, the phase noise at 1 MHz was estimated by hand from 
 model now gives it term by term at every corner, from .noise densities weighted by impulse
 sensitivities taken from charge pulses (Model, in the README), at code 0 where VTUNE tunes it
 fastest. Both are estimates built from .noise. The model's figures are from the CI check of commit
-91de628, and the hand figures from the first-cut review (R27) and the CI check of 21903fb.
+31f97e4, and the hand figures from the first-cut review (R27) and the CI check of 21903fb.
 
 .. list-table::
    :header-rows: 1
@@ -463,58 +465,58 @@ fastest. Both are estimates built from .noise. The model's figures are from the 
      - .noise of the current into TP held at VDD with the pair off, at f0, 2f0 and 3f0, through
        the sensitivity at TP (12 pulses over a period)
      - -117.6 with the pair and tail (Rael-Abidi, R of 640 Ohm, F about 4.5)
-     - -121.0
-     - -122.0
-     - -119.5
-     - -120.1
+     - -121.1
+     - -122.3
+     - -119.6
+     - -119.8
    * - Pair
      - .noise of the pair's half at 32 phases of its swing, at the offset and at f0 to 3f0,
        through the sensitivity at CS less that at TP
      -
-     - -120.3
-     - -116.4
-     - -118.0
-     - -122.2
+     - -120.6
+     - -117.3
+     - -117.7
+     - -121.2
    * - Tail
      - .noise of the tail's output current at CS at the offset and near f0, 2f0 and 3f0
-       (settle bench: 16.5 to 21.5 pA/rtHz at 1 MHz, 22.0 to 26.1 near 2f0), through the
+       (settle bench: 16.5 to 21.5 pA/rtHz at 1 MHz, 21.0 to 26.1 near 2f0), through the
        sensitivity at CS (8 pulses over half a period)
      - -120 (the tail's AM-to-FM)
      - -125.6
-     - -122.8
-     - -127.0
-     - -126.0
+     - -123.9
+     - -127.3
+     - -127.1
    * - Varactor gate resistors
      - .noise of each gate's bias resistors at the offset and at f0 to 3f0, through the
        sensitivity at each varactor gate node (8 pulses over a period each)
      - -121.3 (``varactor_pn`` bound, ss_cold)
      - -126.5
-     - -128.4
-     - -127.1
-     - -125.4
+     - -128.3
+     - -127.3
+     - -125.8
    * - Varactor tap
      - .noise of the tap voltage at the offset, through the frequency change per volt of a
        150 fC pulse into the tap
      -
-     - -163.1
-     - -167.9
-     - -156.1
-     - -164.6
+     - -163.7
+     - -170.2
+     - -154.1
+     - -169.0
    * - Sum
      -
      - -114.6
-     - -116.5
-     - -114.4
-     - -115.1
      - -116.7
+     - -115.2
+     - -115.0
+     - -116.4
 
-The pair is the largest term at every corner but ff_hot, where the tank's loss is 2 dB over it.
-The tail's term, with its density near 2f0 in it, stays 8 to 12 dB under the sum. It is also the
+The pair is the largest term at every corner but ff_hot, where the tank's loss is 1.4 dB over it.
+The tail's term, with its density near 2f0 in it, stays 8.7 to 12.3 dB under the sum. It is also the
 least steady term of the model: at ss_cold it read -120.2 dBc/Hz in the CI check of 288e434 and
 -126.8 and -122.8 dBc/Hz in two runs of the model bench (``signoff sim``, on the working tree
 between commits d453c98 and 91de628) before and after the pulse plan was shortened (phase read
 6 ns and then 5 ns after each pulse), since the phase steps that the pulses into CS give are
 small. The gate resistors, with their noise at f0 and 2f0 taken through the
 sensitivity of the gate nodes, lie 3.2 to 6.4 dB under the ``varactor_pn`` figure at tt,
-ss_cold and ss_hot, and equal it at ff_hot (-125.4 dBc/Hz both), where that figure takes the
-steepest Kvco step on one section and the gate node's density at 1 MHz alone.
+ss_cold and ss_hot, and 0.3 dB under it at ff_hot (-125.8 against -125.5 dBc/Hz), where that
+figure takes the steepest Kvco step on one section and the gate node's density at 1 MHz alone.

@@ -344,3 +344,13 @@ Quick point's long linear step
   it reads within 0.6% of the settle bench's equilibrium at both codes (model bench at ss_cold on
   the tree of commit 1825786).
 
+Equilibrium runs that land together
+  The equilibrium put its second and third settled runs 3% of amplitude either side of where its
+  first run pointed. Where the first run had landed 3% off, one of them fell on it: at ff_hot,
+  code 0, IBIAS 60 uA two runs lay 0.1% apart, the quadratic fits through the three bent, the
+  slow nodes taken from them put VB 22 mV off in the settled run, and that run drifted 5.1%. A
+  first repair (commit 9e93dd8) moved such a run to the aim and took the slow nodes on a straight
+  line, and the same case drifted 0.41%. The equilibrium now takes its second run where the first
+  points, or 3% beyond the first where that is nearer, fits straight lines through two runs, and
+  adds a third only where the solution falls outside them.
+

@@ -11,9 +11,10 @@ the core and the mirror were drawn, except the runs with EN high and no FS, whic
 (the same circuit, with that deck's printed flag corrected), and the second IBIAS table, which is
 from the extracted core and mirror. Figures at the four sign-off corners, quoted for comparison, are from
 the CI checks of 21903fb and 5e2cc12, which agree on every one of them. The tuning bench at the
-crossings, the start-up kick runs and the IBIAS runs of the settle bench at four corners were run
-again on the extracted core and mirror after the pair was netlisted as drawn, at commit d453c98
-(the circuit of the sign-off run named in the README); their sections say so.
+crossings and the start-up kick runs were run again on the extracted core and mirror after the
+pair was netlisted as drawn, at commit d453c98, and the IBIAS runs of the settle bench at four
+corners at commit 31f97e4, both on the circuit of the sign-off run named in the README; their
+sections say so.
 
 Crossings
 ---------
@@ -537,6 +538,94 @@ The same target was run again on the extracted core and mirror, at tt, on the ci
 
 The margin at code 0 and 40 uA falls to 43.91 degrees on the extracted netlists, and the pending
 row gives that figure. Every other row of the bench is met at both currents.
+
+After the pair was netlisted as drawn, the V-to-I resistor lengthened and the forced runs made to
+settle, ``make ibias`` ran at tt, ss_cold, ss_hot and ff_hot, one corner at a time, on the extracted
+core and mirror at commit 31f97e4, beside the CI check of that commit for 50 uA. Each pair of
+figures is code 0 and code 7.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, IBIAS
+     - Phase margin, degrees
+     - Crossover, kHz
+     - DC loop gain
+     - Settled amplitude, V
+     - Drift, %
+     - Tail noise at 1 MHz and near 2f0, pA/rtHz
+   * - tt, 40 uA
+     - 48.39, 68.54
+     - 72.43, 40.32
+     - 16.63, 7.796
+     - 0.7933, 0.8212
+     - 0.22, 0.25
+     - 18.43, 23.31
+   * - tt, 50 uA
+     - 51.36, 68.44
+     - 77.24, 45.97
+     - 16.78, 8.790
+     - 0.7968, 0.8238
+     - 0.14, 0.28
+     - 18.56, 23.45
+   * - tt, 60 uA
+     - 54.42, 66.35
+     - 80.29, 54.87
+     - 16.63, 10.56
+     - 0.7980, 0.8289
+     - 0.12, 0.09
+     - 18.78, 23.73
+   * - ss_cold, 40 uA
+     - 48.68, 90.10
+     - 67.83, 22.69
+     - 17.98, 4.599
+     - 0.8221, 0.8331
+     - 0.14, 0.14
+     - 16.37, 21.79
+   * - ss_cold, 60 uA
+     - 56.57, 82.81
+     - 68.97, 30.11
+     - 16.22, 6.170
+     - 0.8311, 0.8519
+     - 0.10, 0.11
+     - 16.60, 22.31
+   * - ss_hot, 40 uA
+     - 57.80, 89.75
+     - 46.65, 20.56
+     - 10.27, 3.969
+     - 0.7809, 0.7936
+     - 0.19, 0.35
+     - 19.57, 25.78
+   * - ss_hot, 60 uA
+     - 67.00, 92.54
+     - 46.67, 20.14
+     - 9.232, 3.861
+     - 0.7854, 0.8055
+     - 0.24, 0.36
+     - 19.96, 26.53
+   * - ff_hot, 40 uA
+     - 52.49, 66.43
+     - 75.18, 54.84
+     - 13.10, 8.599
+     - 0.7556, 0.7775
+     - 0.35, 0.25
+     - 21.19, 25.33
+   * - ff_hot, 60 uA
+     - 61.75, 87.00
+     - 73.10, 39.62
+     - 11.30, 5.533
+     - 0.7632, 0.7921
+     - 0.39, 0.19
+     - 21.80, 26.13
+
+Every row of the bench is met at both currents at every corner. The phase margin at 40 uA is
+48.4 degrees or more, and the crossover at 60 uA stays under 81 kHz. The same target at commit
+91de628 had read 44.62 degrees at ss_cold and 40 uA, and a drift of 5.1% at ff_hot and 60 uA, where
+two of an equilibrium's runs had landed 0.1% apart (Design failures, "Equilibrium runs that land
+together"). At ss_cold and 40 uA the OTA's gain at code 7 reads 13.7, against 18.9 to 20.1 in the
+other tt and ss_cold runs at 40 and 60 uA and 17.9 in the CI check at ss_cold, which leaves code
+7's loop gain at 4.6 there. The cause was not looked into.
+
 
 Closed loop for 25 us
 ~~~~~~~~~~~~~~~~~~~~~

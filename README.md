@@ -48,7 +48,7 @@ drawn, and every other block is a schematic.
 
 ## Results
 
-Every figure below is from the CI check of commit 91de628 on 2026-12-26 (`.ci/run` in a clean clone
+Every figure below is from the CI check of commit 31f97e4 on 2026-12-26 (`.ci/run` in a clean clone
 with an empty HOME). The sign-off of the main configuration, and those of the core and the mirror,
 ended in SIGNOFF PASS. The
 Netlist column tags each figure. Extracted means the core and the mirror extracted from their layout
@@ -61,32 +61,32 @@ hold the extracted core and mirror. Each figure is the worst of code 0 (VTUNE 0.
 |---|---|---|---|---|---|---|---|
 | function_typical | ≥ 0.3 | V | extracted | 0.5490 |  |  |  |
 | function | ≥ 0.3 | V | extracted | 0.5490 | 0.4656 | 0.5059 | 0.5801 |
-| tuning_low | ≤ 2.25 | GHz | extracted | 2.149 | 2.082 | 2.087 | 2.216 |
-| tuning_high | ≥ 2.55 | GHz | extracted | 2.637 | 2.603 | 2.587 | 2.659 |
-| tuning_continuous | ≥ 0 | MHz | extracted | 32.78 | 28.84 | 21.58 | 27.83 |
-| amplitude | ≥ 0.72 and ≤ 0.88 | V | extracted | 0.8247 | 0.8414 | 0.7833 | 0.7578 |
+| tuning_low | ≤ 2.25 | GHz | extracted | 2.149 | 2.083 | 2.088 | 2.216 |
+| tuning_high | ≥ 2.55 | GHz | extracted | 2.636 | 2.602 | 2.585 | 2.658 |
+| tuning_continuous | ≥ 0 | MHz | extracted | 32.64 | 28.36 | 21.15 | 27.92 |
+| amplitude | ≥ 0.72 and ≤ 0.88 | V | extracted | 0.8238 | 0.8447 | 0.7838 | 0.7603 |
 | amplitude_mismatch, mean ± 3 sigma of 12 samples | ≥ 0.72 and ≤ 0.88 | V | schematic | 0.755 to 0.807 | 0.744 to 0.795 | 0.748 to 0.806 | 0.759 to 0.818 |
-| settled_drift | ≤ 2 | % | extracted | 0.084 | 0.305 | 0.511 | 0.726 |
+| settled_drift | ≤ 2 | % | extracted | 0.283 | 0.190 | 0.362 | 0.375 |
 | startup_time | ≤ 150 | ns | extracted | 40.13 | 75.01 | 47.45 | 31.65 |
-| tail_noise | ≤ 25 | pA/rtHz | extracted | 18.57 | 16.45 | 19.74 | 21.47 |
-| supply_pushing | ≤ 50 | MHz/V | extracted | 12.22 | 9.748 | 8.340 | 10.31 |
-| power, at 1.2 V and 27 C | ≤ 10 | mW | extracted | 6.227 | 6.084 |  | 6.267 |
-| loop_phase_margin | ≥ 45 | deg | extracted | 49.65 | 50.30 | 60.72 | 52.43 |
-| loop_crossover | ≤ 100 | kHz | extracted | 81.29 | 73.70 | 49.58 | 86.22 |
-| phase_noise, at 1 MHz, an estimate built from .noise | ≤ -108 | dBc/Hz | model | -116.5 | -114.4 | -115.1 | -116.7 |
-| phase_noise_stretch (stretch) | ≤ -114 | dBc/Hz | model | -116.5 | -114.4 | -115.1 | -116.7 |
-| loop_settling | ≤ 20 | us | model | 2.77 | 7.29 | 0.10 | 18.36 |
-| model_amplitude | ≤ 5 | % | model | 0.448 | 0.372 | 0.056 | 0.316 |
+| tail_noise | ≤ 25 | pA/rtHz | extracted | 18.56 | 16.46 | 19.75 | 21.47 |
+| supply_pushing | ≤ 50 | MHz/V | extracted | 12 | 8.85 | 10.2 | 22.3 |
+| power, at 1.2 V and 27 C | ≤ 10 | mW | extracted | 6.248 | 6.159 |  | 6.259 |
+| loop_phase_margin | ≥ 45 | deg | extracted | 51.36 | 52.53 | 62.31 | 57.65 |
+| loop_crossover | ≤ 100 | kHz | extracted | 77.24 | 68.90 | 47.35 | 73.93 |
+| phase_noise, at 1 MHz, an estimate built from .noise | ≤ -108 | dBc/Hz | model | -116.7 | -115.2 | -115.0 | -116.4 |
+| phase_noise_stretch (stretch) | ≤ -114 | dBc/Hz | model | -116.7 | -115.2 | -115.0 | -116.4 |
+| loop_settling | ≤ 20 | us | model | 2.17 | 8.36 | 0.10 | 16.45 |
+| model_amplitude | ≤ 5 | % | model | 0.234 | 0.174 | 0.340 | 0.174 |
 | pair_peak_vgs | ≤ 1.5 | V | extracted | 0.9185 | 0.7339 | 0.7971 | 1.0817 |
 | pair_peak_vds | ≤ 1.5 | V | extracted | 0.9171 | 0.7332 | 0.7953 | 1.0799 |
 | pair_peak_vgd | ≤ 1.5 | V | extracted | 0.9089 | 0.6403 | 0.7806 | 1.0707 |
-| drift_guard | ≥ 8 and ≤ 12 | % | extracted | 9.026 | 9.017 | 9.094 | 8.788 |
+| drift_guard | ≥ 8 and ≤ 12 | % | extracted | 8.796 | 8.994 | 9.100 | 8.776 |
 | tuning_sign | ≤ 0 | steps | extracted | 0 | 0 | 0 | 0 |
-| amplitude_sum, mean ± 3 sigma bound farthest from 0.80 V | ≥ 0.72 and ≤ 0.88 | V | extracted | 0.8537 | 0.8695 | 0.7581 | 0.7319 |
-| supply_pushing_steep | ≤ 50 | MHz/V | extracted | 18.52 | 16.26 | 17.39 | 21.10 |
+| amplitude_sum, mean ± 3 sigma bound farthest from 0.80 V | ≥ 0.72 and ≤ 0.88 | V | extracted | 0.8527 | 0.8723 | 0.7586 | 0.7340 |
+| supply_pushing_steep | ≤ 50 | MHz/V | extracted | 19.34 | 17.13 | 17.82 | 24.87 |
 | amplitude_balance | ≥ 0.72 and ≤ 0.88 | V | schematic | 0.7777 | 0.7668 | 0.7732 | 0.7855 |
-| kvco_spread | ≤ 3 | | extracted | 1.579 | 2.075 | 1.528 | 1.437 |
-| varactor_pn | ≤ -119 | dBc/Hz | extracted | -123.3 | -122.0 | -123.1 | -125.4 |
+| kvco_spread | ≤ 3 |  | extracted | 1.592 | 2.150 | 1.602 | 1.423 |
+| varactor_pn | ≤ -119 | dBc/Hz | extracted | -123.3 | -121.9 | -123.0 | -125.5 |
 | loop_sign | ≥ 20 | mV | extracted | 39.81 | 39.79 | 41.93 | 38.78 |
 | latchup_tie_distance | ≤ 20 | um | layout | 10.2 | 10.2 | 10.2 | 10.2 |
 | wide_metal_spacing | ≥ 0 | um | layout | 0.010 | 0.010 | 0.010 | 0.010 |
@@ -101,30 +101,36 @@ The drawn blocks' own rows, from the same CI check, each on that block alone:
 Both blocks have zero DRC errors in the kit's KLayout deck and match their schematics in LVS. The
 core's area is 20,572 um2 and the mirror's 8,588 um2.
 
-The shift from schematic to extracted, against a run of the same commit with `signoff sim
-signoff/blandtail.toml BENCH --schematic` at the four corners, in which the core and the mirror are
-their schematics with no wire loads (a drawn block's estimated loads come out of its schematic):
+The shift from schematic to extracted, from the CI check of commit 91de628 against runs of the same
+commit with `signoff sim signoff/blandtail.toml BENCH --schematic` at the four corners, in which the
+core and the mirror are their schematics with no wire loads (a drawn block's estimated loads come
+out of its schematic). The schematic writes the pair and the bank switches cell by cell as they
+are drawn, so the shift is the wiring's:
 
 | Row | Unit | Netlist | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
-| tuning_low | GHz | schematic | 2.140 | 2.082 | 2.085 | 2.205 |
-| | | extracted | 2.144 | 2.075 | 2.081 | 2.215 |
+| tuning_low | GHz | schematic | 2.145 | 2.089 | 2.091 | 2.206 |
+| | | extracted | 2.149 | 2.082 | 2.087 | 2.216 |
 | | MHz | shift | +4 | -7 | -4 | +10 |
-| tuning_high | GHz | schematic | 2.678 | 2.638 | 2.630 | 2.704 |
-| | | extracted | 2.632 | 2.594 | 2.578 | 2.659 |
-| | MHz | shift | -46 | -44 | -52 | -45 |
-| amplitude | V | schematic | 0.8251 | 0.8364 | 0.7912 | 0.7686 |
-| | | extracted | 0.8360 | 0.8478 | 0.7892 | 0.7693 |
-| | mV | shift | +10.9 | +11.4 | -2.0 | +0.7 |
-| tail_noise | pA/rtHz | schematic | 18.44 | 16.08 | 19.59 | 21.68 |
-| | | extracted | 18.66 | 16.48 | 19.79 | 21.64 |
-| | pA/rtHz | shift | +0.22 | +0.40 | +0.20 | -0.04 |
+| tuning_high | GHz | schematic | 2.682 | 2.647 | 2.639 | 2.703 |
+| | | extracted | 2.637 | 2.603 | 2.587 | 2.659 |
+| | MHz | shift | -45 | -44 | -52 | -44 |
+| amplitude at code 0 | V | schematic | 0.7997 | 0.8286 | | 0.7592 |
+| | | extracted | 0.7976 | 0.8268 | 0.7833 | 0.7578 |
+| | mV | shift | -2.1 | -1.8 | | -1.4 |
+| tail_noise | pA/rtHz | schematic | 18.33 | 16.03 | | 21.51 |
+| | | extracted | 18.57 | 16.45 | 19.74 | 21.47 |
+| | pA/rtHz | shift | +0.24 | +0.42 | | -0.04 |
 
-The top of the range falls by 1.7 to 2.0%, and the bottom hardly moves. That fits the wiring
-found between each bank bit's two bottom plates (10 to 37 fF in the first extraction), which adds
-to the bank's off-state capacitance at code 0 and is shorted by the on switches at code 7. The
-fixed trim cap was set on the extracted core so that the two ends keep similar margins. The amplitude at code 7 rises by about 11 mV at tt and
-ss_cold, and the tail noise moves by under 0.4 pA/rtHz.
+The top of the range falls by 1.7 to 2.0%, and the bottom hardly moves, as before the pair was
+netlisted cell by cell. That fits the wiring found between each bank bit's two bottom plates (10
+to 37 fF in the first extraction), which adds to the bank's off-state capacitance at code 0 and is
+shorted by the on switches at code 7. The fixed trim cap was set on the extracted core so that the
+two ends keep similar margins. The settle bench on the schematic stopped at ss_hot on a singular
+matrix that gmin stepping had recovered (Design failures, "KLU solver on a cold operating point"),
+and its code 7 figures are left out: at commit 91de628 two of an equilibrium's forced runs could
+land 0.1% apart and bend its fits (Design failures, "Equilibrium runs that land together"), which
+later commits mend.
 
 The rows after `model_amplitude` are the project's own: the pair's peak voltages through start-up,
 the drift figure of a start placed 10% off the equilibrium, the count of tuning steps where
@@ -139,29 +145,34 @@ two lower resistors exchanged (which moves the model's amplitude from 0.810 to 0
 tt, Recorded runs and crossings) fail `amplitude_balance`, and the mirror's bus halves drawn too
 close fail `wide_metal_spacing`.
 
-drift_guard starts its runs 10% above the equilibrium (0.9259 V against 0.8408 V at ss_cold, code
-7), which must read as about 9.2%, since the figure is taken against the run's own start. Beyond
-the equilibrium's fitted points the detector's gain rises (at ss_cold, code 7, from 0.325 V/V at
-the equilibrium to a secant of 0.422 V/V to the run's end), so the remaining change is taken
-through that secant. Through the local gain the same run read 12.19%.
+drift_guard moves the gate by 10% of the equilibrium's amplitude over its gain, and reads 8.8 to
+10.7%. At ss_cold, code 7, the run starts at 0.9381 V against the equilibrium's 0.8436 V, 10.07% of
+its own start, and reads 10.74%. Beyond
+the equilibrium's fitted points the detector's gain rises (at ss_cold, code 7, from 0.297 V/V at
+the equilibrium to a secant of 0.440 V/V to the run's end), so the remaining change is taken
+through that secant. Through the local gain a run of this kind read 12.19% (Design failures,
+"Drift guard through the local detector gain").
 
-The amplitude sum keeps 10.5 mV from its upper limit (ss_cold, code 7) and 11.9 mV from its lower
-limit (ff_hot, code 0), against an aim of 15 mV from both, which it misses by 4.5 and 3.1 mV. The
-loop amplitude spans 82.6 mV over the corners (0.7582 V at ff_hot, code 0 to 0.8408 V at ss_cold,
-code 7) and the mismatch bounds add -26.4 and +28.6 mV there, 137.6 mV in all against the 130 mV
-that 15 mV margins leave. With the replica tap centring the sum, either the corner spread of the
-loop amplitude would have to shrink by 7.6 mV (9%) or the mismatch bounds by as much (14%).
+The amplitude sum keeps 7.7 mV from its upper limit (ss_cold, code 7) and 14.0 mV from its lower
+limit (ff_hot, code 0), against an aim of 15 mV from both, which it misses by 7.3 and 1.0 mV. The
+loop amplitude spans 83.3 mV over the corners (0.7603 V at ff_hot, code 0 to 0.8436 V at ss_cold,
+code 7) and the mismatch bounds add -26.4 and +28.6 mV there, 138.3 mV in all against the 130 mV
+that 15 mV margins leave. The replica tap, trimmed on an earlier commit, leaves the sum 3.2 mV high
+of centre, and centred it would keep 10.9 and 10.8 mV. To keep 15 mV, either the corner spread of
+the loop amplitude would have to shrink by 8.3 mV (10%) or the mismatch bounds by as much (15%).
 
-Aims of the design review that are not reached: the phase margin is 49.7 to 52.4 degrees at code 0
-outside ss_hot (aim 55), and the DC loop gain at code 7 is 4.57 at ss_hot and 6.37 at ss_cold
-(aim 5), since the V-to-I resistor was raised to keep the crossover under 100 kHz at IBIAS 60 uA.
-The tuning range keeps 37 MHz over its top limit at ss_hot and 34 MHz under its bottom limit at
-ff_hot. At 125 C with bcs resistors the replica and varactor tap dividers load VAREF by 0.61%
-(aim 0.5%), which the amplitude rows include. At ss_cold_pbcs the pre-charge's time constant is
-near 29 ns (aim 20 ns). loop_settling is 18.4 us at ff_hot, 1.6 us from its limit. The recorded runs
-and crossings in `doc/records.rst` name their commits. With IBIAS 20% low the phase margin at
-ss_cold, code 0, is 44.62 degrees, and with IBIAS 20% high the settled drift at ss_hot, code 0,
-is 2.23%, both of which `signoff/pending` lists.
+Aims of the design review that are not reached: the phase margin at code 0 is 51.4 degrees at tt
+and 52.5 at ss_cold (aim 55), and the DC loop gain at code 7 is 4.12 at ss_hot (aim 5), since the V-to-I
+resistor was raised to keep the crossover under 100 kHz at IBIAS 60 uA. The tuning range keeps
+35 MHz over its top limit at ss_hot and 34 MHz under its bottom limit at ff_hot. At 125 C with bcs
+resistors the replica and varactor tap dividers load VAREF by 0.61% (aim 0.5%), which the
+amplitude rows include. At ss_cold_pbcs the pre-charge's time constant is near 29 ns (aim 20 ns). loop_settling is 16.5 us at ff_hot, 3.5 us from its limit. The recorded runs
+and crossings in `doc/records.rst` name their commits. With IBIAS 20% low or high the settle
+bench meets every row at every corner on the extracted core and mirror, with a phase margin of
+48.4 degrees or more at 40 uA and a crossover under 81 kHz at 60 uA. At the crossings the swapped
+passive corners leave 5 MHz over the top limit (ff_hot_pwcs) and 16 MHz under the bottom one
+(ss_hot_pbcs). `signoff/pending` is empty: every row of the specification and of the project is
+built and met.
 
 ## Model
 
@@ -287,8 +298,9 @@ and this runs the tests of the measurement code:
 `make CORNER=ss_cold settle` runs any bench at any corner of the configuration.
 
 The crossings and the recorded runs of the design review are make targets that CI never runs:
-`make crossings`, and `make closed_loop`, `reference`, `enable`, `no_fs`, `fs_fall`, `kick` and
-`ibias`, each at `CORNER=` one corner or a comma-separated list. They use `benches/records.toml`,
+`make crossings` and `make crossings_tuning` at the five crossings, and `make closed_loop`,
+`reference`, `enable`, `no_fs`, `fs_fall`, `kick` and `ibias`, each at `CORNER=` one corner or a
+comma-separated list. They use `benches/records.toml`,
 which adds their decks and the crossing corners to the sign-off configuration, and keep every
 run's log under `build/records/`. Their figures are in `doc/records.rst`.
 
@@ -364,33 +376,36 @@ whole-circuit transients use the KLU solver.
 
 ## CPU time
 
-The CI check named above used 6078 s of CPU (user plus system, from `/usr/bin/time -v`), 101.3
-minutes, and 955 s of wall time on eight cores. Each run is one ngspice thread, and sign-off runs
+The CI check named above used 5884 s of CPU (user plus system, from `/usr/bin/time -v`), 98.1
+minutes, and 938 s of wall time on eight cores. Each run is one ngspice thread, and sign-off runs
 at most eight at once, so the span of a run folder's file times is taken as its CPU time. The
 whole-circuit benches run the core and the mirror extracted.
 
 | Bench | Configuration | CPU time a run, s | Longest run | Runs | CPU time in all, s |
 |---|---|---|---|---|---|
-| settle | main | 237 to 280 | ss_hot | 4 | 1033 |
-| ampsum | main | 242 to 278 | ss_hot | 4 | 1053 |
-| model | main | 232 to 261 | ss_hot | 4 | 987 |
-| offstart | main | 192 to 234 | ss_cold | 4 | 850 |
-| mismatch | main | 11 to 17 | | 52 | 630 |
-| tuning | main | 106 to 136 | ss_hot | 4 | 499 |
-| startup | main | 114 to 130 | ff_hot | 4 | 486 |
-| power | main | 33 to 48 | ff_hot | 3 | 126 |
-| loopsign | main | 20 to 26 | tt | 4 | 89 |
-| rules | main | 5 | | 4 | 20 |
-| core_layout_tb | core | 14 to 17 | ss_cold | 3 | 48 |
+| model | main | 240 to 258 | ss_hot | 4 | 995 |
+| ampsum | main | 208 to 260 | ss_hot | 4 | 953 |
+| settle | main | 202 to 245 | ss_hot | 4 | 917 |
+| offstart | main | 164 to 200 | ss_hot | 4 | 731 |
+| mismatch | main | 10 to 15 | | 52 | 597 |
+| tuning | main | 139 to 157 | ss_hot | 4 | 593 |
+| startup | main | 121 to 139 | ff_hot | 4 | 521 |
+| power | main | 46 to 52 | ss_cold | 3 | 144 |
+| loopsign | main | 21 to 25 | ff_hot | 4 | 91 |
+| rules | main | 5 to 6 | | 4 | 21 |
+| core_layout_tb | core | 13 to 19 | ss_cold | 3 | 49 |
 | mirror_tb | mirror | under 1 | | 3 | 1 |
 
-No bench takes more than 280 s a corner. In the ampsum, offstart and settle benches the two loop
+No bench takes more than 260 s a corner. In the ampsum, offstart and settle benches the two loop
 equilibria take about half of it, and in ampsum the thirteen balance runs of the mismatch deck
-(11 to 17 s each) the rest. The settle, offstart and ampsum benches each solve the same two
+(10 to 15 s each) the rest. The settle, offstart and ampsum benches each solve the same two
 equilibria, since sign-off runs its benches apart, and each sign-off row is read from one bench.
-In the model bench at ss_hot the pulse run of the phase noise took 82 s, the two quick loop gates
-75 s (each forced run about 34 s, until its hold node held), the frequency runs 49 s, the
-amplitude's block runs 36 s and the settling runs 17 s. The planted faults rerun the loop-sign
-deck, the nominal mismatch deck and the rule script at four corners, in 56 s of wall time. `make
-layout extract` takes about 9 s of CPU, and the sign-offs of `signoff/core.toml` and
+In the model bench at ss_hot the two quick loop gates took 81 s, the pulse run of the phase noise
+87 s, the frequency runs 39 s, the amplitude's block runs 33 s and the settling runs 16 s. The CI
+check of commit 9e93dd8, whose equilibria took a third forced run each, used 111.9 minutes, over
+the budget of 110, and its model bench, the same code as here, took 297 to 332 s a corner against
+240 to 258 s here: the same work takes up to 30% more CPU time from one run to the next on this
+machine. The planted faults rerun the loop-sign deck, the
+nominal mismatch deck and the rule script at four corners, in 60 s of wall time. `make layout
+extract` takes about 9 s of CPU, and the sign-offs of `signoff/core.toml` and
 `signoff/mirror.toml` (DRC, LVS, extraction and their benches) about a minute together.
