@@ -41,6 +41,9 @@ KICK_WIDTH = 100e-12
 # least amplitude span between an equilibrium's two forced runs, behind its slopes
 SPREAD = 0.03
 
+# hold-node volts for each volt of amplitude, the middle of 0.37 to 0.49 over the corners
+DETECTOR_GAIN = 0.45
+
 # A forced run starts the hold node this far over its expected value and kicks the tank to the
 # expected swing, since it settles faster from above (at ss_cold, code 7, 4 mV over took 11 ns a
 # time constant and 20 mV under took 17 ns).
@@ -342,6 +345,29 @@ class Equilibrium:
     settled: object = None
 
 
+def _probe(corner, tag, code, vtune, cs_guess, vdd=None):
+    """(probe run, .dc transfer around it): a short forced run where the hold node would equal the
+    replica, its hold node taken where it heads."""
+    vrep_guess = replica_level(corner, f"{tag}_replica", code, vtune, cs_guess, vdd=vdd)
+    sweep = transfer(corner, f"{tag}_dc0", code, vtune, vrep_guess, cs_guess, vdd=vdd)
+    probe = forced_run(corner, f"{tag}_probe", sweep.gate_at(vrep_guess), code, vtune, vdd=vdd, stop=PROBE_STOP,
+                       slow={"x1.vdet": vrep_guess + HOLD_START}, settled=False)
+    probe.vdet = 0.5 * (probe.vdet + probe.heading)
+    return probe, transfer(corner, f"{tag}_dc", code, vtune, probe.vrep, probe.cs, vdd=vdd)
+
+
+def _linear_step(sweep, run, detector_gain=DETECTOR_GAIN):
+    """(gate, amplitude, hold node) where the loop stands, one linear step from a run.
+
+    The amplitude is taken in proportion to the tail current, and the hold node moves with it by
+    the detector gain.
+    """
+    amplitude_per_gate = run.amplitude * sweep.current_slope_at(run.gate) / sweep.current_at(run.gate)
+    solved = measure.linear_equilibrium(run.gate, run.vdet, sweep.gate_at, detector_gain * amplitude_per_gate)
+    return (solved, run.amplitude * sweep.current_at(solved) / sweep.current_at(run.gate),
+            run.vdet + detector_gain * amplitude_per_gate * (solved - run.gate))
+
+
 def equilibrium(corner, tag, code, vtune, vdd=None, cs_guess=0.6, step=False):
     """Loop equilibrium from two settled forced runs, the first where a short probe run points and
     the second where the first points, a third at the solution where it falls outside them, and
@@ -353,21 +379,12 @@ def equilibrium(corner, tag, code, vtune, vdd=None, cs_guess=0.6, step=False):
     command. The loop stands where the two agree. With step, one more run at the solved gate
     checks it and takes a small gate step for the core and hold-node time constants.
     """
-    vrep_guess = replica_level(corner, f"{tag}_replica", code, vtune, cs_guess, vdd=vdd)
-    sweep = transfer(corner, f"{tag}_dc0", code, vtune, vrep_guess, cs_guess, vdd=vdd)
-    gate = sweep.gate_at(vrep_guess)
-    probe = forced_run(corner, f"{tag}_probe", gate, code, vtune, vdd=vdd, stop=PROBE_STOP,
-                       slow={"x1.vdet": vrep_guess + HOLD_START}, settled=False)
-    probe.vdet = 0.5 * (probe.vdet + probe.heading)
-    sweep = transfer(corner, f"{tag}_dc", code, vtune, probe.vrep, probe.cs, vdd=vdd)
+    probe, sweep = _probe(corner, tag, code, vtune, cs_guess, vdd)
 
     # settled runs about where the probe points, so that the fits are local and the equilibrium
     # falls between their points
     def aimed(run, detector_gain):
-        """(gate, amplitude) where the loop stands, one linear step from a run."""
-        amplitude_per_gate = run.amplitude * sweep.current_slope_at(run.gate) / sweep.current_at(run.gate)
-        aim = measure.linear_equilibrium(run.gate, run.vdet, sweep.gate_at, detector_gain * amplitude_per_gate)
-        return aim, run.amplitude * sweep.current_at(aim) / sweep.current_at(run.gate)
+        return _linear_step(sweep, run, detector_gain)[:2]
 
     def settled_at(index, gate, expected, reference, detector_gain):
         slow = dict(reference.slow)
@@ -455,10 +472,6 @@ def equilibrium(corner, tag, code, vtune, vdd=None, cs_guess=0.6, step=False):
     return found
 
 
-# hold-node volts for each volt of amplitude, the middle of 0.37 to 0.49 over the corners
-DETECTOR_GAIN = 0.45
-
-
 @dataclass
 class QuickPoint:
     """The loop's gate for a case from one forced run, with what led to it."""
@@ -503,27 +516,13 @@ def quick_point(corner, tag, code, vtune, cs_guess=0.6, stop=30e-9):
     the probe's gate instead, the settled run started 20 to 35 mV over its end and took 80 to
     100 ns, and its linear step read the loop amplitude 2.9% high at ss_cold, code 0.
     """
-    vrep_guess = replica_level(corner, f"{tag}_replica", code, vtune, cs_guess)
-    sweep = transfer(corner, f"{tag}_dc0", code, vtune, vrep_guess, cs_guess)
-    gate = sweep.gate_at(vrep_guess)
-    probe = forced_run(corner, f"{tag}_probe", gate, code, vtune, stop=PROBE_STOP,
-                       slow={"x1.vdet": vrep_guess + HOLD_START}, settled=False)
-    probe.vdet = 0.5 * (probe.vdet + probe.heading)
-    sweep = transfer(corner, f"{tag}_dc", code, vtune, probe.vrep, probe.cs)
-
-    def step(run):
-        """(gate, amplitude, hold node) where the loop stands, one linear step from a run."""
-        amplitude_per_gate = run.amplitude * sweep.current_slope_at(run.gate) / sweep.current_at(run.gate)
-        solved = measure.linear_equilibrium(run.gate, run.vdet, sweep.gate_at, DETECTOR_GAIN * amplitude_per_gate)
-        return (solved, run.amplitude * sweep.current_at(solved) / sweep.current_at(run.gate),
-                run.vdet + DETECTOR_GAIN * amplitude_per_gate * (solved - run.gate))
-
-    aim, expected, held = step(probe)
+    probe, sweep = _probe(corner, tag, code, vtune, cs_guess)
+    aim, expected, held = _linear_step(sweep, probe)
     slow = dict(probe.slow)
     slow["x1.vdet"] = held + HOLD_START
     run = forced_run(corner, f"{tag}_core", aim, code, vtune, stop=stop, slow=slow, swing=expected,
                      frequency=probe.frequency)
-    solved, _, held = step(run)
+    solved, _, held = _linear_step(sweep, run)
     slow = dict(run.slow)
     slow["x1.vdet"] = held
     return QuickPoint(code=code, vtune=vtune, gate=solved, slow=slow, run=run, run_gate=aim, sweep=sweep)
