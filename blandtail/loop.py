@@ -356,16 +356,16 @@ def _probe(corner, tag, code, vtune, cs_guess, vdd=None):
     return probe, transfer(corner, f"{tag}_dc", code, vtune, probe.vrep, probe.cs, vdd=vdd)
 
 
-def _linear_step(sweep, run, detector_gain=DETECTOR_GAIN):
-    """(gate, amplitude, hold node) where the loop stands, one linear step from a run.
+def linear_step(sweep, gate, amplitude, vdet, detector_gain=DETECTOR_GAIN):
+    """(gate, amplitude, hold node) where the loop stands, one linear step from a forced run.
 
-    The amplitude is taken in proportion to the tail current, and the hold node moves with it by
-    the detector gain.
+    The run held the gate and left the hold node at vdet. Around it the amplitude is taken in
+    proportion to the tail current, and the hold node moves with it by the detector gain.
     """
-    amplitude_per_gate = run.amplitude * sweep.current_slope_at(run.gate) / sweep.current_at(run.gate)
-    solved = measure.linear_equilibrium(run.gate, run.vdet, sweep.gate_at, detector_gain * amplitude_per_gate)
-    return (solved, run.amplitude * sweep.current_at(solved) / sweep.current_at(run.gate),
-            run.vdet + detector_gain * amplitude_per_gate * (solved - run.gate))
+    amplitude_per_gate = amplitude * sweep.current_slope_at(gate) / sweep.current_at(gate)
+    solved = measure.linear_equilibrium(gate, vdet, sweep.gate_at, detector_gain * amplitude_per_gate)
+    return (solved, amplitude * sweep.current_at(solved) / sweep.current_at(gate),
+            vdet + detector_gain * amplitude_per_gate * (solved - gate))
 
 
 def equilibrium(corner, tag, code, vtune, vdd=None, cs_guess=0.6, step=False):
@@ -384,7 +384,7 @@ def equilibrium(corner, tag, code, vtune, vdd=None, cs_guess=0.6, step=False):
     # settled runs about where the probe points, so that the fits are local and the equilibrium
     # falls between their points
     def aimed(run, detector_gain):
-        return _linear_step(sweep, run, detector_gain)[:2]
+        return linear_step(sweep, run.gate, run.amplitude, run.vdet, detector_gain)[:2]
 
     def settled_at(index, gate, expected, reference, detector_gain):
         slow = dict(reference.slow)
@@ -517,12 +517,12 @@ def quick_point(corner, tag, code, vtune, cs_guess=0.6, stop=30e-9):
     100 ns, and its linear step read the loop amplitude 2.9% high at ss_cold, code 0.
     """
     probe, sweep = _probe(corner, tag, code, vtune, cs_guess)
-    aim, expected, held = _linear_step(sweep, probe)
+    aim, expected, held = linear_step(sweep, probe.gate, probe.amplitude, probe.vdet)
     slow = dict(probe.slow)
     slow["x1.vdet"] = held + HOLD_START
     run = forced_run(corner, f"{tag}_core", aim, code, vtune, stop=stop, slow=slow, swing=expected,
                      frequency=probe.frequency)
-    solved, _, held = _linear_step(sweep, run)
+    solved, _, held = linear_step(sweep, run.gate, run.amplitude, run.vdet)
     slow = dict(run.slow)
     slow["x1.vdet"] = held
     return QuickPoint(code=code, vtune=vtune, gate=solved, slow=slow, run=run, run_gate=aim, sweep=sweep)
@@ -672,11 +672,6 @@ write {name}.raw onoise_spectrum
     corner.run(name, body)
     plot = corner.raw(name)[-1]
     return np.real(plot["frequency"]), np.real(plot["onoise_spectrum"])
-
-
-def tail_noise(corner, name, point, offset=1e6):
-    """Output noise current of the tail at the settled point, in A/rtHz at the offset."""
-    return measure.density_at(*tail_spectrum(corner, name, point), offset)
 
 
 # every varactor section's gate node on one side; the other side is its mirror image

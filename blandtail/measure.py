@@ -144,7 +144,8 @@ def hold_drift(time, reference, signal, stop, span=10e-9):
     first-order approach; where they do not bend as one, the last change is taken again.
     """
     time, reference, signal = (np.asarray(values, float) for values in (time, reference, signal))
-    edges = crossings(time[(time >= stop - 3 * span) & (time <= stop)], reference[(time >= stop - 3 * span) & (time <= stop)])
+    inside = (time >= stop - 3 * span) & (time <= stop)
+    edges = crossings(time[inside], reference[inside])
     if len(edges) < 7:
         raise MeasureError(f"only {len(edges)} rising crossings in the last {3 * span:g} s before {stop:g} s")
     middles, means = [], []

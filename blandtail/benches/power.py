@@ -1,7 +1,7 @@
 """Supply power at code 7 with VTUNE at 1.1 V, where the tail current is largest.
 
-The loop's gate comes from one forced run and a linear step (quick_point), which puts the tail
-current within about 1% of the equilibrium's.
+The loop's gate comes from a quick point (a probe, one settled forced run and a linear step),
+which puts the tail current within about 1% of the equilibrium's.
 """
 
 from .. import loop

@@ -431,12 +431,9 @@ def commanded_gate(sweep, vdet, vrep, sweep_vrep):
 def loop_amplitude(sweep, gate, amplitude, vdet, detector_slope):
     """Amplitude at which the transistor loop stands, one linear step from a forced run.
 
-    The run held the gate and left the hold node at vdet. Around it the amplitude is taken in
-    proportion to the tail current, and the hold node moves with the block detector's slope.
+    The hold node moves with the block detector's slope (loop.linear_step).
     """
-    amplitude_per_gate = amplitude * sweep.current_slope_at(gate) / sweep.current_at(gate)
-    solved = measure.linear_equilibrium(gate, vdet, sweep.gate_at, detector_slope * amplitude_per_gate)
-    return amplitude * sweep.current_at(solved) / sweep.current_at(gate)
+    return loop.linear_step(sweep, gate, amplitude, vdet, detector_slope)[1]
 
 
 def _cpu():
